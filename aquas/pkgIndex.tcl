@@ -1,0 +1,6 @@
+package ifneeded aquas 0.1 [list apply {{dir} {
+    foreach file {sizes comparator netlist} {
+        source [file join $dir $file.tcl]
+    }
+    package provide aquas 0.1
+}} $dir]

@@ -1,0 +1,69 @@
+namespace eval ::aquas::sizes {
+    namespace export read device
+}
+
+# The only devices that a signed-off cell may contain
+set ::aquas::sizes::models {
+    nfet_01v8_lvt {polarity n lmin 0.35 wmin 0.42}
+    pfet_01v8_lvt {polarity p lmin 0.35 wmin 0.42}
+}
+
+proc ::aquas::sizes::read {path} {
+    if {![file readable $path]} {
+        error "sizes file $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match #* [string trimleft $line]]} continue
+        append body $line \n
+    }
+    if {[catch {dict size $body}]} {
+        error "sizes file $path is not a Tcl dict"
+    }
+    return $body
+}
+
+# Check one device entry and return it with numbers normalised
+proc ::aquas::sizes::device {cell role entry polarity} {
+    variable models
+    set where "$cell $role"
+    if {[catch {dict size $entry}]} {
+        error "$where: entry is not a dict"
+    }
+    foreach key {model w l fingers count} {
+        if {![dict exists $entry $key]} {
+            error "$where: missing key '$key'"
+        }
+    }
+    set model [dict get $entry model]
+    if {![dict exists $models $model]} {
+        error "$where: device '$model' is not one of [join [dict keys $models] {, }]"
+    }
+    set limits [dict get $models $model]
+    if {[dict get $limits polarity] ne $polarity} {
+        error "$where: device '$model' has the wrong polarity, the position needs a ${polarity}fet"
+    }
+    foreach key {w l} {
+        set value [dict get $entry $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$where: $key '$value' is not a positive number"
+        }
+    }
+    foreach key {fingers count} {
+        set value [dict get $entry $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "$where: $key '$value' is not a positive whole number"
+        }
+    }
+    if {[dict get $entry l] < [dict get $limits lmin]} {
+        error "$where: l [dict get $entry l] is below [dict get $limits lmin] um"
+    }
+    if {[dict get $entry w] < [dict get $limits wmin]} {
+        error "$where: w [dict get $entry w] is below [dict get $limits wmin] um"
+    }
+    return $entry
+}
