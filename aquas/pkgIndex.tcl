@@ -1,5 +1,5 @@
 package ifneeded aquas 0.1 [list apply {{dir} {
-    foreach file {sizes comparator netlist} {
+    foreach file {sizes corners comparator netlist} {
         source [file join $dir $file.tcl]
     }
     package provide aquas 0.1

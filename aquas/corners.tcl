@@ -1,0 +1,52 @@
+namespace eval ::aquas::corners {}
+
+# Reads the [[corner]] tables of a limits file into a dict name -> {process vdd temp ...}.
+# Only the plain "key = value" lines that corners use are understood; anything else in a corner fails.
+proc ::aquas::corners::read {path} {
+    if {![file readable $path]} {
+        error "limits file $path cannot be read"
+    }
+    set channel [open $path r]
+    set lines [split [::read $channel] \n]
+    close $channel
+
+    set tables {}
+    set inside 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim [regsub {#.*$} $line {}]]
+        if {$text eq ""} continue
+        if {[string match {\[*} $text]} {
+            set inside [expr {$text eq {[[corner]]}}]
+            if {$inside} {
+                lappend tables [dict create]
+            }
+            continue
+        }
+        if {!$inside} continue
+        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $text -> key value]} {
+            error "$path:$number: cannot read corner line '$text'"
+        }
+        if {[regexp {^"(.*)"$} $value -> bare]} {
+            set value $bare
+        } elseif {![string is double -strict $value]} {
+            error "$path:$number: cannot read value '$value' of '$key'"
+        }
+        lset tables end [dict replace [lindex $tables end] $key $value]
+    }
+
+    set corners [dict create]
+    foreach table $tables {
+        foreach key {name process vdd temp} {
+            if {![dict exists $table $key]} {
+                error "$path: a corner has no $key"
+            }
+        }
+        dict set corners [dict get $table name] [dict remove $table name]
+    }
+    if {[dict size $corners] == 0} {
+        error "$path: no corner"
+    }
+    return $corners
+}

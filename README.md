@@ -1,0 +1,54 @@
+# AQUAS
+
+AQUAS is an ADC quick auto-sizer written in Tcl. From a short specification it sweeps gm/ID tables in
+ngspice, works out an error budget, sizes a StrongARM comparator, a bootstrapped switch and a
+split-monotonic CDAC, writes a sizes file and builds the converter from it: netlists, Magic layouts,
+xschem testbenches and a CACE datasheet. The first design is `sar10`, a 10 bit, 1 MS/s duty-cycled SAR ADC
+on SKY130 at 1.2 V for a sensor-node microcontroller.
+
+Today the comparator is built from a sizes file through netlist, layout, extraction and its noise
+testbench. The sizer steps, the other cells and the converter are listed as open in `signoff/pending`.
+
+## Use
+
+| Command | Does |
+|---|---|
+| `make` | writes the netlists from `sizes/sar10.tcl` into `build/cells/` and draws the layouts into `build/gds/` |
+| `make test` | runs the Tcl unit tests, then `signoff run signoff/sar10.toml` |
+| `make check` | the Tcl unit tests alone |
+| `make views` | copies the built netlists over the committed ones in `cells/` after a change of the sizes |
+
+`make test` is the test command, and `.ci/run` runs it after installing what it needs.
+
+## Requirements
+
+The machine image provides ngspice 45, Magic 8.3, netgen, xschem 3.4, KLayout, the sky130A PDK under
+`$PDK_ROOT` and the sign-off command `signoff`. `.ci/run` installs Tcl 8.6, tcllib, make and rsync from
+Debian and stops with a message when one of the image's tools is missing.
+
+`signoff` is the project's sign-off. It judges the built layouts and benches against the locked limits
+in `signoff/sar10.limits.toml`. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
+that every failing item is still listed in `signoff/pending`, so nothing is signed off yet.
+
+## Results
+
+Figures of the extracted comparator. The figure of each corner comes from the run named below it.
+
+| Corner | `comparator_noise.sigma_mv` | Limit |
+|---|---|---|
+| tt, 1.20 V, 27 C | not run yet | 0.5 mV rms |
+| ss, 1.14 V, 85 C | not run yet | 0.5 mV rms |
+| ff, 1.26 V, -40 C | not run yet | 0.5 mV rms |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `aquas/`, `bin/aquas` | the sizer and netlister |
+| `sizes/` | sizes of every cell |
+| `cells/` | cell netlists written from the sizes (generated, committed) |
+| `layout/` | Magic Tcl layout generators |
+| `benches/` | ngspice testbenches and their Tcl post scripts |
+| `signoff/` | `sar10.toml`, the locked `sar10.limits.toml`, `pending` |
+| `tests/` | tcltest unit tests, `cases/`, `fixtures/`, `faults/` |
+| `doc/` | design notes, `runtime.rst` |
