@@ -20,9 +20,9 @@ views: netlists
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: $(SIZES) layout/%.tcl layout/build.tcl $(wildcard aquas/*.tcl)
+build/gds/%.gds: $(SIZES) layout/%.tcl layout/build.tcl layout/devices.tcl $(wildcard aquas/*.tcl)
 	mkdir -p build/gds
-	cd build/gds && CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl </dev/null
+	cd build/gds && CELL=$* SIZES=$(SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl </dev/null
 
 check:
 	$(TCLSH) tests/all.tcl
