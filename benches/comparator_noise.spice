@@ -35,8 +35,8 @@ einn inn cm diff 0 -0.5
 
 .control
 set num_threads=1
-set pilot_count = 400
-set main_count = 5200
+set pilot_count = 600
+set main_count = 6200
 let record_count = $pilot_count + $main_count
 echo "# comparator_noise decisions $&record_count" > decisions.txt
 

@@ -1,0 +1,102 @@
+Comparator noise bench
+======================
+
+The ``comparator_noise`` bench measures the input-referred noise of the
+StrongARM comparator as the rms of a probit fitted to its decisions. The deck
+(``benches/comparator_noise.spice``) finds the white input-referred density with
+``.noise``, drives the differential input with a ``trnoise`` source of that
+density in an otherwise noiseless transient, and writes one decision per clock
+cycle. The post script (``benches/comparator_noise.tcl``) fits the probit with
+``aquas/probit.tcl`` and prints the figures.
+
+Operation
+---------
+
+The deck runs four analyses in one ngspice session:
+
+1. ``op`` and ``.noise`` at the start of evaluation. The clock sits at its dc
+   value vdd, both inputs at vdd/2, and two noiseless 10 ohm resistors hold
+   ``mid_p`` and ``mid_n`` at vdd, as the precharge leaves them. The input pair
+   is then in saturation and the latch is off, and the density is the
+   differential noise current of the mid nodes over the transconductance. It is
+   read at 30 MHz, above the flicker corner of the input pair. The run stops if
+   a held node sits more than 50 mV below vdd. The transients open the two
+   resistors (1e15 ohm).
+2. A noiseless transient at 1 mV input gives the decision time. Every timing
+   of the later runs is a multiple of a quantum of one twelfth of it, which is
+   also the ``trnoise`` sample step. A cycle is 20 quanta of evaluation, 20 of
+   reset and one of edges.
+3. A pilot of 600 decisions on a ramp over four guessed sigmas either side of
+   zero. The guess is the density integrated over half the decision time.
+4. The main run of 6200 decisions at two levels, 1.57 sigma of the pilot
+   either side of its offset. A probit learns most about sigma there.
+
+The ``trnoise`` amplitude is ``density * sqrt(1 / (2 * quantum))``, so that its
+one-sided density equals the ``.noise`` result. Every clock and level edge sits a
+quarter quantum off the noise grid. An edge on a noise sample point stalls the
+ngspice time step.
+
+Decision record
+---------------
+
+The deck writes ``decisions.txt`` in the run folder. Its first line is
+``# comparator_noise decisions N``, other lines starting with ``#`` are
+comments, and each remaining line holds the sample time, the differential
+input in volts and the decision (1 when ``outp`` is above ``outn`` at the end
+of evaluation). The post script fails, with a message on stderr and no figures,
+when the record is missing, has no valid header, holds any number of decisions
+other than N, has a line that is not three numbers ending in 0 or 1, has every
+decision the same, or when the fit does not converge in 60 Newton iterations.
+A path given on its command line replaces ``$SIGNOFF_DIR/decisions.txt``, which
+is how ``tests/comparator_noise.test`` feeds it the records in
+``tests/cases/comparator_noise``.
+
+Figures
+-------
+
+=================  =============================================  ========
+Figure             Meaning                                        Unit
+=================  =============================================  ========
+``density_nv``     white input-referred density from ``.noise``   nV/rtHz
+``sigma_mv``       probit rms, the spec row ``comparator_noise``  mV
+``offset_mv``      input at which both decisions are equally      mV
+                   likely
+``sigma_se_pct``   standard error of ``sigma_mv``                 %
+``decisions``      decisions in the fit                           count
+=================  =============================================  ========
+
+``trnoise`` does not repeat from run to run, so two runs differ by about the
+standard error. With 6800 decisions it is about 1.6 %, and the project row
+``comparator_noise_error`` holds it at 2 % or less.
+
+Why the mid nodes are held
+--------------------------
+
+Without the two resistors the DC solution with the clock high is the balanced
+latch, where the comparator ends a tie. There the mid nodes sit near 40 mV, the
+input pair is in the linear region and the latch pMOS, latch nMOS and output
+inverters all conduct and add noise with gain. An uncommitted first version of
+the deck read its density there, 90 nV/rtHz at tt, and ``signoff sim
+signoff/sar10.toml comparator_noise --corner C --schematic`` gave 1.08 mV (tt),
+1.19 mV (ss) and 1.01 mV (ff), about five times the density of the integrating
+input pair. During integration the latch is off, so that figure was a bound and not an
+estimate.
+
+Note that the held point leaves out the noise of the latch devices after they
+turn on. The figure is the noise of the input pair, filtered by the real
+comparator in the transient.
+
+Hand check of the density
+-------------------------
+
+``ngspice -b benches/comparator_start_op.spice`` (tt, schematic netlist, the same
+held point) gives gm = 153.5 uS and ID = 8.45 uA for one side of the input pair
+(two devices), so gm/ID is 18.2. The long-channel density
+``sqrt(2 * 4kT * (2/3) / gm)`` is 12.0 nV/rtHz, against 18.2 nV/rtHz from the
+bench at tt on the extracted netlist. The ratio of 1.5 is the excess noise of a
+0.35 um channel in the kit's model, which behaves like gamma = 1 here.
+
+The integrated noise follows ``sigma^2 = 4kT gamma / ((gm/ID) C Vth)``. With
+gamma = 1, C = 42 fF (29 fF of load gate, about 10 fF of wiring from the
+extraction and the device junctions) and the 0.6 V threshold of the latch nMOS
+with its body effect, this gives 0.19 mV at tt, against 0.18 mV from the bench.
