@@ -1,0 +1,63 @@
+Runtime
+=======
+
+Every bench runs single-threaded, and ``signoff run`` spreads corners over the
+cores. CI may have only two cores, so the time of each bench is kept here and
+renewed when it changes by more than 20 %. All figures below were measured on
+the 8-core development machine with other jobs running, at commit 0709bbc.
+
+Comparator noise bench
+----------------------
+
+One run of ``comparator_noise`` is a noise analysis, a noiseless transient
+for the decision time and 6800 decisions under ``trnoise``.
+
+=================  ===========  ==========================================
+Corner             CPU s a run  Run
+=================  ===========  ==========================================
+tt, 1.20 V, 27 C   163          ``signoff sim signoff/sar10.toml
+                                comparator_noise --corner tt``
+ss, 1.14 V, 85 C   162          the same with ``--corner ss``
+ff, 1.26 V, -40 C  164          the same with ``--corner ff``
+=================  ===========  ==========================================
+
+Each of these commands also runs the 85 C case of its corner, because the
+project row ``comparator_noise_ff_hot`` sets ``at = {temp = 85}``, so the figure
+is half of the user time that ``/usr/bin/time`` gave for the command. The
+extracted netlist was used. This is within the 3 CPU minutes per corner that
+the bench is allowed. A whole ``.ci/run`` in a clean clone took 3 minutes 27 s
+of wall time and 13 minutes 12 s of CPU time, most of it in the four noise runs.
+
+Extracted comparator in a plain clocked run
+-------------------------------------------
+
+``tclsh benches/comparator_runtime.tcl build/extracted/comparator.spice CORNER
+200`` clocks the extracted comparator (``signoff extract signoff/sar10.toml
+comparator``) at 25 MHz for 200 decisions with 0.5 mV either side of the
+threshold, KLU and a ``tmax`` of 20 ns. The CPU time is ngspice's transient
+analysis time, without the 4 to 5 s of model loading.
+
+======  =========  ==================  ====================  =============  ===============
+Corner  Instances  Timepoints a        Newton iterations a   CPU ms a       CPU us an
+                   decision            timepoint             decision       instance and
+                                                                            iteration
+======  =========  ==================  ====================  =============  ===============
+tt      21         33.6                4.01                  5.17           1.83
+ss      21         33.6                4.05                  5.05           1.77
+ff      21         35.7                4.34                  5.67           1.74
+======  =========  ==================  ====================  =============  ===============
+
+The extracted netlist holds 53 capacitors besides the 21 transistors, and they
+cost little. The schematic netlist gives 4.9 ms a decision at ss.
+
+What this means for the converter
+---------------------------------
+
+A conversion costs about instances x timepoints x iterations x 1.8 us. The
+converter is allowed 0.9 CPU-s a conversion (15 CPU minutes for 1024
+conversions at one corner). With 4.1 iterations a timepoint that is about
+122 000 instance-timepoints a conversion, for example 160 transistors and
+760 timepoints, or 76 timepoints for each of the ten decisions with its
+logic and drivers. A lone comparator decision already takes 34, so the SAR
+logic and the drivers must add few timepoints of their own. A converter of
+300 transistors would need about 1.8 CPU-s a conversion, twice the budget.
