@@ -523,31 +523,27 @@ proc ::aquas::layout::comparator::level_count {levels} {
     return $count
 }
 
-# Drain and source contacts of a placed row, as {x contact_y}
-proc ::aquas::layout::comparator::sd_terminals {row} {
+# Contacts of a placed row, as {x y}: the drain and source contacts
+# (terminals, contact_y) or the gate contacts (fingers, gate_y)
+proc ::aquas::layout::comparator::row_terminals {row positions height} {
     set result {}
     foreach slot $row {
         dict with slot {
             set sign [expr {$flip ? -1 : 1}]
-            foreach tx [dict get $cell terminals] {
-                lappend result [list [expr {$x + $sign * $tx}] [expr {$y + [dict get $cell contact_y]}]]
+            foreach offset [dict get $cell $positions] {
+                lappend result [list [expr {$x + $sign * $offset}] [expr {$y + [dict get $cell $height]}]]
             }
         }
     }
     return $result
 }
 
+proc ::aquas::layout::comparator::sd_terminals {row} {
+    return [row_terminals $row terminals contact_y]
+}
+
 proc ::aquas::layout::comparator::gate_terminals {row} {
-    set result {}
-    foreach slot $row {
-        dict with slot {
-            set sign [expr {$flip ? -1 : 1}]
-            foreach fx [dict get $cell fingers] {
-                lappend result [list [expr {$x + $sign * $fx}] [expr {$y + [dict get $cell gate_y]}]]
-            }
-        }
-    }
-    return $result
+    return [row_terminals $row fingers gate_y]
 }
 
 proc ::aquas::layout::comparator::draw_tracks {spans level_y spines spine_var} {
