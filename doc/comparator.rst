@@ -60,8 +60,8 @@ load           nfet_01v8_lvt  2.0     1.0     2      gate on mid_p, rest on vss
 
 Count is per side for the paired positions. Every device is its own instance.
 
-Sizing by hand
---------------
+Sizing calculation
+------------------
 
 The integrated noise of the input pair is
 ``sigma^2 = 4kT gamma / ((gm/ID) C Vth)``, where C is the whole capacitance of one mid
