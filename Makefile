@@ -1,13 +1,15 @@
 # AQUAS build of sar10
 TCLSH ?= tclsh
 MAGIC ?= magic
+XSCHEM ?= xschem
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES = sizes/sar10.tcl
 CELLS = comparator
+BENCHES = comparator_noise
 
-.PHONY: all netlists views layouts check test clean
+.PHONY: all netlists views benches layouts noise wiring check test clean
 
-all: netlists layouts
+all: netlists benches layouts noise
 
 netlists: $(CELLS:%=build/cells/%.spice)
 
@@ -18,11 +20,31 @@ build/cells/%.spice: $(SIZES) bin/aquas $(wildcard aquas/*.tcl)
 views: netlists
 	cp $(CELLS:%=build/cells/%.spice) cells/
 
+benches: $(BENCHES:%=build/benches/%.spice)
+
+# --pipe keeps xschem's stderr open, and netlist.tcl fails on its ERC messages
+build/benches/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc xschem/netlist.tcl
+	mkdir -p build/benches
+	$(XSCHEM) --pipe -q --no_x -s --rcfile xschem/xschemrc -o build/benches -N $*.spice --script xschem/netlist.tcl xschem/$*.sch
+
 layouts: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: $(SIZES) layout/%.tcl layout/build.tcl layout/devices.tcl $(wildcard aquas/*.tcl)
 	mkdir -p build/gds
 	cd build/gds && CELL=$* SIZES=$(SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl </dev/null
+
+# predicted comparator noise at every corner
+noise: build/noise/report.txt
+
+build/noise/report.txt: $(SIZES) sizes/comparator_wiring.tcl signoff/sar10.limits.toml bin/aquas $(wildcard aquas/*.tcl)
+	mkdir -p build/noise
+	$(TCLSH) bin/aquas noise $(SIZES) -jobs 2 -o build/noise > $@.new
+	mv $@.new $@
+
+# refresh the committed wiring capacitance after a change of the layout
+wiring: layouts
+	signoff extract signoff/sar10.toml comparator
+	$(TCLSH) bin/aquas wiring build/extracted/comparator.spice
 
 check:
 	$(TCLSH) tests/all.tcl

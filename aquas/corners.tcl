@@ -3,12 +3,7 @@ namespace eval ::aquas::corners {}
 # Reads the [[corner]] tables of a limits file into a dict name -> {process vdd temp ...}.
 # Only the plain "key = value" lines that corners use are understood; anything else in a corner fails.
 proc ::aquas::corners::read {path} {
-    if {![file readable $path]} {
-        error "limits file $path cannot be read"
-    }
-    set channel [open $path r]
-    set lines [split [::read $channel] \n]
-    close $channel
+    set lines [::aquas::file_lines $path "limits file"]
 
     set tables {}
     set inside 0

@@ -8,6 +8,17 @@ set ::aquas::sizes::models {
     pfet_01v8_lvt {polarity p lmin 0.35 wmin 0.42}
 }
 
+# Lines of a text file, or an error that names what the file was for
+proc ::aquas::file_lines {path what} {
+    if {![file readable $path]} {
+        error "$what $path cannot be read"
+    }
+    set channel [open $path r]
+    set lines [split [::read $channel] \n]
+    close $channel
+    return $lines
+}
+
 proc ::aquas::sizes::read {path} {
     if {![file readable $path]} {
         error "sizes file $path cannot be read"

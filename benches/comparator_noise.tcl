@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Probit fit of the decisions that benches/comparator_noise.spice writes in $SIGNOFF_DIR
+# Probit fit of the decisions that the comparator_noise deck (xschem/comparator_noise.sch) writes in $SIGNOFF_DIR
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require aquas

@@ -3,11 +3,20 @@ Comparator noise bench
 
 The ``comparator_noise`` bench measures the input-referred noise of the
 StrongARM comparator as the rms of a probit fitted to its decisions. The deck
-(``benches/comparator_noise.spice``) finds the white input-referred density with
-``.noise``, drives the differential input with a ``trnoise`` source of that
-density in an otherwise noiseless transient, and writes one decision per clock
-cycle. The post script (``benches/comparator_noise.tcl``) fits the probit with
-``aquas/probit.tcl`` and prints the figures.
+finds the white input-referred density with ``.noise``, drives the differential
+input with a ``trnoise`` source of that density in an otherwise noiseless
+transient, and writes one decision per clock cycle. The post script
+(``benches/comparator_noise.tcl``) fits the probit with ``aquas/probit.tcl`` and
+prints the figures.
+
+The testbench is drawn in xschem (``xschem/comparator_noise.sch``), and
+``make benches``, which ``make`` runs, netlists it into the deck
+``build/benches/comparator_noise.spice`` that signoff simulates. The sources and
+the comparator ``xdut`` are drawn, and the parameters and the control section
+are code blocks. So are the two hold resistors, because they reach nodes inside
+``xdut`` that no wire can reach. ``outp`` and ``outn`` carry no-connect marks,
+since only the control section reads them. The build fails on any xschem
+warning, such as an open net or a missing symbol.
 
 Operation
 ---------
@@ -93,10 +102,13 @@ Hand check of the density
 held point) gives gm = 153.5 uS and ID = 8.45 uA for one side of the input pair
 (two devices), so gm/ID is 18.2. The long-channel density
 ``sqrt(2 * 4kT * (2/3) / gm)`` is 12.0 nV/rtHz, against 18.2 nV/rtHz from the
-bench at tt on the extracted netlist. The ratio of 1.5 is the excess noise of a
-0.35 um channel in the kit's model, which behaves like gamma = 1 here.
+bench at tt on the extracted netlist. The ratio of 1.5 in density is a ratio
+of 2.3 in power, so the kit's model behaves like gamma = 1.5 here, against the
+long-channel 2/3.
 
 The integrated noise follows ``sigma^2 = 4kT gamma / ((gm/ID) C Vth)``. With
-gamma = 1, C = 42 fF (29 fF of load gate, about 10 fF of wiring from the
-extraction and the device junctions) and the 0.6 V threshold of the latch nMOS
-with its body effect, this gives 0.19 mV at tt, against 0.18 mV from the bench.
+gamma = 1.5, C = 46 fF (29 fF of load gate, about 10 fF of wiring from the
+extraction and the device junctions) and the 0.64 V threshold of the latch nMOS
+with its body effect, this gives 0.22 mV at tt, 22 % above the 0.18 mV of the
+bench. ``make noise`` computes the same figure at every corner (see the
+comparator note, section Predicted noise).

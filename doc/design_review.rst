@@ -2,9 +2,191 @@ Design review
 =============
 
 This page keeps the findings of the reviews of the ``sar10`` plan, each with
-the test or run that covers it. The table of the first review (R1 to R7 and the
-lesser finding on split-monotonic energy) is not written yet and is listed in
-``signoff/pending`` as ``aquas:design_review``.
+the test or run that covers it. A finding whose part is not built yet stays
+open in ``signoff/pending`` under the row of that part.
+
+First review of the plan
+------------------------
+
+The first review was done by reading and hand calculation. Severity is high
+where the finding would let a block miss a limit, or let sign-off pass such a
+block, and medium where it would only make a run fail or cost time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run, or the part that will cover it
+   * - R1
+     - The extracted converter (about 300 transistors, 1024 conversions at
+       ss) takes about 45 CPU minutes a corner, so three corners on a 2-core
+       CI machine overrun its 60 minutes.
+     - high
+     - The benches are budgeted as conversions x timepoints x iterations x
+       instances x the time an instance and iteration. The converter is held
+       to 0.9 CPU-s a conversion, and every bench sets ``minutes``.
+     - Partly. ``benches/comparator_runtime.tcl`` on the extracted comparator
+       gives 1.8 us an instance and iteration and 34 timepoints a decision,
+       and ``doc/runtime.rst`` extrapolates it to 1.8 CPU-s a conversion for
+       300 transistors. The timing of the first converter (32 conversions at
+       ss) is not built yet and belongs to ``aquas:cell:sar10``.
+   * - R2
+     - Halving the added load capacitors need not take the comparator past
+       0.5 mV, and a fit of 2000 decisions scatters by about 4 %, so a
+       design near the limit fails some CI runs.
+     - high
+     - The bench takes 6800 decisions for a standard error near 1.6 %. The
+       noise prediction reports the added share of each integrating node and
+       the noise of the design and of the halved design at every corner. The
+       comparator is to be sized at ss for 0.45 mV, with the node's own
+       capacitance small.
+     - Partly. The project row ``comparator_noise_error`` holds the standard
+       error at 2 % or less in every sign-off run. ``make noise`` writes the
+       prediction, and ``tests/noise.test`` checks it against a hand
+       calculation and against the bench at tt. The fault ``half_load_caps``
+       is in ``signoff/sar10.toml`` and is not caught, see below. Sizing to
+       the allocation belongs to ``aquas:size:comparator``.
+   * - R3
+     - At ss and 1.14 V, with the source of the sampling switch near 1.08 V,
+       body effect nearly doubles its on-resistance. The tracking error then
+       depends on the input, with HD3 near -52 to -55 dBc against -62 dBc.
+     - high
+     - The gm/ID tables get a VSB axis, and the switch is sized at ss with the
+       boosted gate after charge sharing and the source at the top of the
+       range.
+     - Not built yet. The tables belong to ``aquas:gmid``, the sizing to
+       ``aquas:size:bootstrap_switch``, and the tracking bench with its
+       operating point at the worst input to ``aquas:cell:bootstrap_switch``.
+   * - R4
+     - In standby at ff, 27 C and 1.26 V every node behind an nMOS footer
+       drifts to vdd. The comparator clock rises, the comparator leaves reset,
+       and ``done`` reads high.
+     - high
+     - Every signal that leaves the footered domain is forced to its
+       power-down state by ``pd`` on the real rails. Only blocks whose
+       power-down state is high sit behind the footer, and every bottom-plate
+       driver outputs high.
+     - Not built yet. The logic belongs to ``aquas:cell:sar_logic`` and
+       ``aquas:cell:dac_drivers``, and the standby bench at all three
+       corners, entered from a running conversion, to ``sar10:spec:standby*``.
+   * - R5
+     - At ss, with ``pd`` released 25 ns before a rising ``clk`` edge, boost
+       capacitors that charge only in the first low half-period spoil the
+       first sample, and the first valid ``done`` comes near 2.005 us.
+     - high
+     - The boost capacitors stay charged through power-down by devices that
+       ``pd`` does not cut. The wakeup bench releases ``pd`` around each
+       ``clk`` edge at +0.9 and -0.9 of full scale and reports every case.
+     - Not built yet. The switch belongs to ``aquas:cell:bootstrap_switch``
+       and the wakeup bench, with its check against a hand timeline, to
+       ``sar10:spec:first_code*``.
+   * - R6
+     - With monotonic switching below the split MSBs each decision moves one
+       capacitor on one side. A bench that steps pairs reads about 0.7 of the
+       true DNL, so 0.6 LSB reads 0.42 LSB and passes.
+     - high
+     - ``cdac_weights`` steps every bottom plate of each side on its own and
+       computes the code transitions through the decision tree of the
+       switching scheme.
+     - Not built yet. The bench and a weight file with opposite errors on
+       the two sides, which must read -0.2 LSB at the transition that uses
+       w_n5, belong to ``sar10:spec:dnl*``.
+   * - R7
+     - At ff and 27 C the virtual ground behind the footer charges through
+       nanoamps for several microseconds, so a mean current taken after 2 us
+       reads about 1.5 uA against a settled leakage of nanoamps.
+     - medium
+     - The standby bench reports the current only when its last two averaging
+       windows agree within 5 %, and fails with a message otherwise.
+     - Not built yet. The bench at ff, entered mid-conversion and run to
+       50 us, belongs to ``sar10:spec:standby*``.
+   * - Lesser
+     - Split-monotonic switching of the three MSBs needs about twice the
+       energy of monotonic switching on those bits, so the array takes about
+       480 rather than 255 unit-capacitor Vref^2 a conversion.
+     - low
+     - The plan's power estimate was raised to about 26 uW at tt and 40 uW at
+       ff, still inside 60 uW.
+     - Not built yet. The power figure of the ``dynamic`` bench at every
+       corner belongs to ``sar10:spec:power*``.
+
+Proof fault and noise statistics
+--------------------------------
+
+The proof fault ``half_load_caps`` (``tests/faults/half_load_caps.patch``)
+keeps one of the two load gate capacitors on each mid node. It is a
+``[[fault]]`` entry of ``signoff/sar10.toml`` that must fail
+``spec:comparator_noise``, and it is not caught by the hand-sized comparator.
+The halved design stays near 0.24 mV at ss, less than half the 0.5 mV limit,
+because the added capacitors are only 62 % of the integrating node. The entry
+is therefore planted only by ``signoff run --release``, and the pending row
+``aquas:fault:half_load_caps`` stays open until the sizer sizes the comparator
+to its 0.45 mV allocation (``aquas:size:comparator``). It was run once as a
+plain fault entry, in a copy of commit e738f35 with the entry added, by
+``signoff run signoff/sar10.toml``: the fault check failed with "no item of
+spec:comparator_noise went from pass to fail", and the patched copy read
+0.2428 mV at ss, its worst corner.
+
+To see how steady the noise figure is, ``signoff sim signoff/sar10.toml
+comparator_noise --corner ss -j 1`` was run three times in clean copies of
+commit e738f35 and three times in copies with the fault patch applied and
+``make views layouts`` run, all on the extracted layout. These copies still ran
+the hand-written deck of that commit, which the xschem testbench now replaces
+with the same circuit and control section. Each command also
+runs the case ``ss temp=85`` of the project row ``comparator_noise_ff_hot``,
+which is the same point (ss is already at 85 C) and so a second independent
+run. Its figures are given as well.
+
+=======  =========  ==============  ===================  ==============
+Copy     Run        ``sigma_mv``    Standard error of    Repeat at
+                    at ss (mV)      the fit (%)          ss, 85 C (mV)
+=======  =========  ==============  ===================  ==============
+clean    1          0.2009          1.62                 0.2060
+clean    2          0.2035          1.69                 0.2010
+clean    3          0.2090          1.63                 0.2062
+halved   1          0.2375          1.64                 0.2467
+halved   2          0.2466          1.61                 0.2433
+halved   3          0.2364          1.60                 0.2495
+=======  =========  ==============  ===================  ==============
+
+The three clean figures have a mean of 0.2045 mV and a standard deviation
+of 2.0 %, and the three halved ones 0.2402 mV and 2.3 %, against the 1.6 %
+that the fit reports. With the repeats (six figures each) the deviations are
+1.6 % and 2.2 %. Three or six runs cannot tell such deviations from 1.6 %, so
+we read the fit's standard error as the scatter of one run. Every clean figure
+lies at least 85 standard errors below 0.5 mV and every halved figure at least
+64, so both stand well clear of the limit, and the fault cannot be caught by
+this design in any run. Halving the loads raised the noise by a factor of 1.17,
+against 1.21 from the prediction below.
+
+Predicted noise of the design and of the halved design
+------------------------------------------------------
+
+``make noise`` (``bin/aquas noise sizes/sar10.tcl``, in the work tree of this
+change on top of commit e738f35) predicts the noise at every corner from the
+sizes, the kit's device capacitances and the extracted wiring. The bench
+figures at tt, ff and ff at 85 C are those of commit 0709bbc in the README,
+and at ss the mean of the three clean runs above.
+
+==========  ========  =======  ==========  ===========  ==========
+Case        Added     Node     Predicted   Predicted    Bench
+            share     (fF)     sigma (mV)  halved (mV)  (mV)
+==========  ========  =======  ==========  ===========  ==========
+tt          63 %      45.8     0.217       0.262        0.178
+ss          62 %      45.9     0.247       0.297        0.205
+ff          64 %      45.9     0.176       0.214        0.144
+ff, 85 C    63 %      45.9     0.310       0.375        0.239
+==========  ========  =======  ==========  ===========  ==========
+
+The prediction reads 20 % to 30 % above the bench at every corner, and 24 %
+above the halved design at ss (0.297 against 0.240 mV). This is tight enough
+to catch a factor of 2 or a swapped share, and ``tests/noise.test`` holds the
+prediction at tt within 35 % of the bench. The comparator note gives the
+method in its section Predicted noise.
 
 Second review of the plan
 -------------------------

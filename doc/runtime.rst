@@ -28,6 +28,16 @@ extracted netlist was used. This is within the 3 CPU minutes per corner that
 the bench is allowed. A whole ``.ci/run`` in a clean clone took 3 minutes 27 s
 of wall time and 13 minutes 12 s of CPU time, most of it in the four noise runs.
 
+Noise prediction
+----------------
+
+``make noise`` runs four short ngspice decks (operating point, DC sweep, AC
+and noise at one frequency) and took 9.5 s of wall time and 15 CPU-s with two
+jobs, in the work tree of the change that added it on top of commit e738f35.
+The fault ``half_load_caps`` is planted only with ``--release`` today, so it
+adds nothing to CI. Planted, it runs the noise bench at three corners, about
+165 CPU-s each.
+
 Extracted comparator in a plain clocked run
 -------------------------------------------
 

@@ -1,0 +1,147 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set sizes [::aquas::sizes::read [file join $root sizes sar10.tcl]]
+set wiring_cases [file join $root tests cases wiring]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# Figures of a deck for gamma 1.5, gm 150 uS and ID 8 uA a side, 35 fF of
+# devices and 29 fF of load on the node, and a 0.62 V latch threshold.
+# The output density is sqrt(2 * 4kT * gamma * gm) * 10 ohm at 27 C.
+set figures {input_gm 1.5e-4 input_id 8e-6 latch_vth 0.62 load_cgg 29e-15
+    node_capacitance 35e-15 onoise 2.7311595e-11}
+set wiring {mid_p 10e-15 mid_n 9e-15 mid_pair 1e-15}
+
+# sigma^2 = 4 * 1.380649e-23 * 300.15 * 1.5 / (18 * 45e-15 * 0.6) gives 0.2262 mV
+test noise-sigma-hand {the integrated noise formula at one point} -body {
+    near [::aquas::noise::sigma 1.5 18 45e-15 0.6 27] 0.22619e-3 1e-3
+} -result 1
+
+test noise-sigma-zero-capacitance {a node of no capacitance fails} -body {
+    ::aquas::noise::sigma 1.5 18 0 0.6 27
+} -returnCodes error -result {noise: capacitance '0' is not a positive number}
+
+# Hand calculation: node 35 + 10 + 1 = 46 fF (the pair counts twice), share
+# 29 / 46, sigma 0.2156 mV, halved node 31.5 fF and 0.2606 mV.
+test noise-predict-hand {node, share and both sigmas of one corner} -body {
+    set prediction [::aquas::noise::predict $figures $wiring 27]
+    list [near [dict get $prediction node_ff] 46 1e-6] [near [dict get $prediction share] 0.63043 1e-4] \
+        [near [dict get $prediction gamma] 1.5 1e-4] [near [dict get $prediction gm_over_id] 18.75 1e-6] \
+        [near [dict get $prediction sigma_mv] 0.21563 1e-3] [near [dict get $prediction halved_mv] 0.26058 1e-3]
+} -result {1 1 1 1 1 1}
+
+test noise-predict-missing {a deck figure that is missing fails} -body {
+    ::aquas::noise::predict [dict remove $figures latch_vth] $wiring 27
+} -returnCodes error -result {noise: figure 'latch_vth' is missing}
+
+test noise-predict-negative {a negative deck figure fails} -body {
+    ::aquas::noise::predict [dict replace $figures load_cgg -29e-15] $wiring 27
+} -returnCodes error -result {noise: figure load_cgg '-29e-15' is not a positive number}
+
+test noise-wiring-missing {a wiring table without the pair coupling fails} -body {
+    ::aquas::noise::wiring_capacitance {mid_p 1e-15 mid_n 1e-15}
+} -returnCodes error -result {wiring: no entry 'mid_pair'}
+
+test noise-wiring-larger-side {the larger mid node sets the wiring, in either order} -body {
+    list [::aquas::noise::wiring_capacitance {mid_p 3e-15 mid_n 2e-15 mid_pair 1e-15}] \
+        [::aquas::noise::wiring_capacitance {mid_p 2e-15 mid_n 3e-15 mid_pair 1e-15}]
+} -result {4e-15 4e-15}
+
+test noise-worst-first {the noisier corner is picked when it comes first} -body {
+    ::aquas::noise::worst {ss {sigma_mv 0.25} tt {sigma_mv 0.21}}
+} -result ss
+
+test noise-worst-last {the noisier corner is picked when it comes last} -body {
+    ::aquas::noise::worst {tt {sigma_mv 0.21} ss {sigma_mv 0.25}}
+} -result ss
+
+test noise-worst-empty {no prediction at all fails} -body {
+    ::aquas::noise::worst {}
+} -returnCodes error -result {noise: no prediction to choose from}
+
+test noise-no-load {sizes without a load capacitor fail} -body {
+    set unloaded $sizes
+    ::aquas::noise::deck [dict unset unloaded comparator load] nokit.lib {process tt vdd 1.2 temp 27}
+} -returnCodes error -result {comparator: missing key 'load'}
+
+test noise-negative-load {sizes with a negative load width fail} -body {
+    set negative $sizes
+    ::aquas::noise::deck [dict set negative comparator load w -2.0] nokit.lib {process tt vdd 1.2 temp 27}
+} -returnCodes error -result {comparator load: w '-2.0' is not a positive number}
+
+test noise-deck-junctions {the prediction deck gives every device its junctions} -body {
+    set deck [::aquas::noise::deck $sizes nokit.lib {process tt vdd 1.2 temp 27}]
+    list [regexp -line {^xinput_p1 .* w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58$} $deck] \
+        [expr {[regexp -all -line {^x\S+ .* ad=} $deck] == [llength [::aquas::comparator::devices $sizes]]}]
+} -result {1 1}
+
+test noise-cases-hot {the fast corner is added at the hottest temperature of the range} -body {
+    set cases [::aquas::noise::cases {tt {process tt vdd 1.2 temp 27} ff {process ff vdd 1.26 temp -40}
+        ss {process ss vdd 1.14 temp 85}}]
+    list [dict keys $cases] [dict get $cases ff_hot]
+} -result {{tt ff ss ff_hot} {process ff vdd 1.26 temp 85}}
+
+test noise-parse {every figure of a log is read} -body {
+    ::aquas::noise::parse "input_gm = 1.5e-04\ninput_id = 8e-06\nload_cgg = 2.9e-14\nlatch_vth = 6.2e-01\nnode_capacitance = 3.5e-14\nonoise = 2.7e-11\n"
+} -result {input_gm 1.5e-04 input_id 8e-06 load_cgg 2.9e-14 latch_vth 6.2e-01 node_capacitance 3.5e-14 onoise 2.7e-11}
+
+test noise-parse-missing {a log without the noise figure fails} -body {
+    ::aquas::noise::parse "input_gm = 1.5e-04\ninput_id = 8e-06\nload_cgg = 2.9e-14\nlatch_vth = 6.2e-01\nnode_capacitance = 3.5e-14\n"
+} -returnCodes error -result {noise: the deck printed no 'onoise'}
+
+test noise-parse-garbled {a figure that is not a number fails} -body {
+    ::aquas::noise::parse "input_gm = nan\n"
+} -returnCodes error -result {noise: figure input_gm 'nan' is not a number}
+
+test noise-parse-twice {a figure printed twice fails} -body {
+    ::aquas::noise::parse "onoise = 1e-11\nonoise = 2e-11\n"
+} -returnCodes error -result {noise: figure 'onoise' is printed twice}
+
+test wiring-read {capacitors on the mid nodes add up, the pair counted on both} -body {
+    set totals [::aquas::wiring::read [file join $wiring_cases extracted.spice]]
+    list [near [dict get $totals mid_p] 3.5e-15 1e-9] [near [dict get $totals mid_n] 3.5e-15 1e-9] \
+        [near [dict get $totals mid_pair] 0.5e-15 1e-9]
+} -result {1 1 1}
+
+test wiring-garbled {a capacitor line without a value fails with its line number} -body {
+    ::aquas::wiring::read [file join $wiring_cases garbled.spice]
+} -returnCodes error -match glob -result {*garbled.spice:4: cannot read capacitor line 'C1 clk mid_p'}
+
+test wiring-bad-value {a value that is not a capacitance fails} -body {
+    ::aquas::wiring::read [file join $wiring_cases bad_value.spice]
+} -returnCodes error -match glob -result {*bad_value.spice:4: 'fast' is not a capacitance}
+
+test wiring-no-node {an extraction with nothing on a mid node fails} -body {
+    ::aquas::wiring::read [file join $wiring_cases no_mid_n.spice]
+} -returnCodes error -match glob -result {*: no capacitor on mid_n in subcircuit comparator}
+
+test wiring-missing {a missing extraction fails} -body {
+    ::aquas::wiring::read [file join $wiring_cases absent.spice]
+} -returnCodes error -match glob -result {extracted netlist * cannot be read}
+
+# The kit is simulated from here on, and a missing kit or ngspice fails.
+test noise-simulate-no-library {a model library that does not exist fails the run} -body {
+    set folder [file join [temporaryDirectory] noise_nokit]
+    ::aquas::noise::simulate $sizes {tt {process tt vdd 1.2 temp 27}} /nonexistent/nokit.lib.spice $folder 1
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {noise: *}
+
+# The bench read 0.178 mV at tt on the extracted comparator (signoff run at
+# commit 0709bbc). A factor of 2 either way, or a swapped share, falls outside.
+test noise-against-bench {the prediction at tt lies within 35 % of the bench} -body {
+    set folder [file join [temporaryDirectory] noise_tt]
+    set wiring_table [::aquas::sizes::read [file join $root sizes comparator_wiring.tcl]]
+    set corner [dict get [::aquas::corners::read [file join $root signoff sar10.limits.toml]] tt]
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set figures [::aquas::noise::simulate $sizes [dict create tt $corner] $library $folder 1]
+    set prediction [::aquas::noise::predict [dict get $figures tt] $wiring_table 27]
+    list [near [dict get $prediction sigma_mv] 0.178 0.35] [expr {[dict get $prediction share] > 0.5}]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+cleanupTests

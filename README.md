@@ -13,10 +13,11 @@ testbench. The sizer steps, the other cells and the converter are listed as open
 
 | Command | Does |
 |---|---|
-| `make` | writes the netlists from `sizes/sar10.tcl` into `build/cells/` and draws the layouts into `build/gds/` |
+| `make` | writes the netlists from `sizes/sar10.tcl` into `build/cells/`, netlists the testbenches from `xschem/` into `build/benches/`, draws the layouts into `build/gds/` and writes the predicted comparator noise into `build/noise/report.txt` |
 | `make test` | runs the Tcl unit tests, then `signoff run signoff/sar10.toml` |
 | `make check` | the Tcl unit tests alone |
 | `make views` | copies the built netlists over the committed ones in `cells/` after a change of the sizes |
+| `make wiring` | extracts the comparator layout and renews the mid-node wiring capacitance in `sizes/comparator_wiring.tcl` |
 
 `make test` is the test command, and `.ci/run` runs it after installing what it needs.
 
@@ -51,10 +52,11 @@ The comparator layout is 370.6 um2 and passes drc, lvs and pex in the same run. 
 | Path | Contents |
 |---|---|
 | `aquas/`, `bin/aquas` | the sizer and netlister |
-| `sizes/` | sizes of every cell |
+| `sizes/` | sizes of every cell, and the extracted wiring that the noise prediction adds |
 | `cells/` | cell netlists written from the sizes (generated, committed) |
 | `layout/` | Magic Tcl layout generators |
-| `benches/` | ngspice testbenches and their Tcl post scripts |
+| `benches/` | Tcl post scripts of the benches and hand-written ngspice decks |
+| `xschem/` | xschem testbench schematics and cell symbols, with the `xschemrc` and `netlist.tcl` that `make benches` runs them through |
 | `signoff/` | `sar10.toml`, the locked `sar10.limits.toml`, `pending` |
 | `tests/` | tcltest unit tests, `cases/`, `fixtures/`, `faults/` |
 | `doc/` | design notes, `runtime.rst` |
