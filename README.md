@@ -34,15 +34,19 @@ that every failing item is still listed in `signoff/pending`, so nothing is sign
 ## Results
 
 Figures of the extracted comparator from `signoff run signoff/sar10.toml`, run by `.ci/run` in a clean
-clone at commit 0709bbc. The noise figure changes by about its standard error (1.6 %) from run to run,
-because `trnoise` does not repeat.
+clone at commit c3c659d, with the deck netlisted from the xschem testbench. The noise figure changes by
+about its standard error (1.6 %) from run to run, because `trnoise` does not repeat.
 
 | Corner | `comparator_noise.sigma_mv` | Standard error | Limit |
 |---|---|---|---|
-| tt, 1.20 V, 27 C | 0.178 mV | 1.61 % | 0.5 mV rms |
-| ss, 1.14 V, 85 C | 0.205 mV | 1.65 % | 0.5 mV rms |
-| ff, 1.26 V, -40 C | 0.144 mV | 1.66 % | 0.5 mV rms |
-| ff, 1.26 V, 85 C (project row) | 0.239 mV | | 0.5 mV rms |
+| tt, 1.20 V, 27 C | 0.180 mV | 1.61 % | 0.5 mV rms |
+| ss, 1.14 V, 85 C | 0.204 mV | 1.63 % | 0.5 mV rms |
+| ff, 1.26 V, -40 C | 0.145 mV | 1.60 % | 0.5 mV rms |
+| ff, 1.26 V, 85 C (project row) | 0.246 mV | | 0.5 mV rms |
+
+`make noise` predicts 0.217, 0.247, 0.176 and 0.310 mV at these corners, 20 % to 30 % above the bench
+(`doc/comparator.rst`, section Predicted noise). The proof fault `half_load_caps` is not caught by this
+comparator: halving its load capacitors gives 0.236 to 0.250 mV at ss (`doc/design_review.rst`).
 
 The comparator layout is 370.6 um2 and passes drc, lvs and pex in the same run. The verdict is
 `SIGNOFF OPEN`, because the rows of the converter benches are still open.
