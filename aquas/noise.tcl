@@ -258,8 +258,8 @@ proc ::aquas::noise::report {predictions} {
     return [join $lines \n]
 }
 
-# Predicted noise of every case from a sizes file
-proc ::aquas::noise::run {sizes_path wiring_path limits_path folder jobs} {
+# The kit's model library under PDK_ROOT
+proc ::aquas::noise::library {} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "noise: PDK_ROOT is not set"
@@ -268,6 +268,12 @@ proc ::aquas::noise::run {sizes_path wiring_path limits_path folder jobs} {
     if {![file readable $library]} {
         error "noise: the kit's model library $library cannot be read"
     }
+    return $library
+}
+
+# Predicted noise of every case from a sizes file
+proc ::aquas::noise::run {sizes_path wiring_path limits_path folder jobs} {
+    set library [library]
     set sizes [::aquas::sizes::read $sizes_path]
     ::aquas::comparator::devices $sizes
     set wiring [::aquas::sizes::read $wiring_path]

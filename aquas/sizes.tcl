@@ -20,15 +20,8 @@ proc ::aquas::file_lines {path what} {
 }
 
 proc ::aquas::sizes::read {path} {
-    if {![file readable $path]} {
-        error "sizes file $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-
     set body {}
-    foreach line [split $text \n] {
+    foreach line [::aquas::file_lines $path "sizes file"] {
         if {[string match #* [string trimleft $line]]} continue
         append body $line \n
     }

@@ -3,7 +3,7 @@ namespace import -force ::tcltest::*
 
 set xschem_cases [file join $root tests cases xschem]
 
-# Batch netlist as the Makefile runs it: {exit_code netlist_written stderr}
+# Batch netlist as the Makefile runs it: {exit_code netlist_written output}
 proc batch_netlist {schematic} {
     global root
     set folder [file join [temporaryDirectory] xschem_[file rootname [file tail $schematic]]]

@@ -1,4 +1,4 @@
-* comparator wiring case, written by hand: mid_p 1 + 2 + 0.5 fF, mid_n 0.5 + 3 fF, pair 0.5 fF
+* comparator wiring case: mid_p 1 + 2 + 0.5 fF, mid_n 0.5 + 3 fF, pair 0.5 fF
 .subckt comparator clk inp inn outp outn vdd vss
 X0 mid_p inp tail vss sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.35
 C0 mid_p vss 1e-15
