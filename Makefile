@@ -4,12 +4,14 @@ MAGIC ?= magic
 XSCHEM ?= xschem
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES = sizes/sar10.tcl
+LIMITS = signoff/sar10.limits.toml
+JOBS ?= 2
 CELLS = comparator
 BENCHES = comparator_noise
 
-.PHONY: all netlists views benches layouts noise wiring check test clean
+.PHONY: all netlists views benches layouts gmid noise wiring check test clean
 
-all: netlists benches layouts noise
+all: netlists benches layouts gmid noise
 
 netlists: $(CELLS:%=build/cells/%.spice)
 
@@ -33,12 +35,18 @@ build/gds/%.gds: $(SIZES) layout/%.tcl layout/build.tcl layout/devices.tcl $(wil
 	mkdir -p build/gds
 	cd build/gds && CELL=$* SIZES=$(SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl </dev/null
 
+# gm/ID tables of both devices at every corner, and the datasheet plots.
+# aquas gmid sweeps only the tables whose models, corner or sweep changed.
+gmid:
+	$(TCLSH) bin/aquas gmid $(LIMITS) -jobs $(JOBS) -o build/gmid
+	gnuplot -e "folder='build/gmid'" doc/gmid.gp
+
 # predicted comparator noise at every corner
 noise: build/noise/report.txt
 
 build/noise/report.txt: $(SIZES) sizes/comparator_wiring.tcl signoff/sar10.limits.toml bin/aquas $(wildcard aquas/*.tcl)
 	mkdir -p build/noise
-	$(TCLSH) bin/aquas noise $(SIZES) -jobs 2 -o build/noise > $@.new
+	$(TCLSH) bin/aquas noise $(SIZES) -jobs $(JOBS) -o build/noise > $@.new
 	mv $@.new $@
 
 # refresh the committed wiring capacitance after a change of the layout

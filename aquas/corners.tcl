@@ -45,3 +45,17 @@ proc ::aquas::corners::read {path} {
     }
     return $corners
 }
+
+# The kit named at the top level of a limits file
+proc ::aquas::corners::kit {path} {
+    set number 0
+    foreach line [::aquas::file_lines $path "limits file"] {
+        incr number
+        set text [string trim [regsub {#.*$} $line {}]]
+        if {[string match {\[*} $text]} break
+        if {[regexp {^kit\s*=\s*"([^"]*)"$} $text -> kit]} {
+            return $kit
+        }
+    }
+    error "$path: no kit"
+}

@@ -1,11 +1,6 @@
 namespace eval ::aquas::noise {
     variable boltzmann 1.380649e-23
 
-    # Contacted source and drain length that Magic extracts from the kit's
-    # generators (ad = 0.58 um2 for w = 2 um). The schematic netlist carries no
-    # junction areas, so the prediction deck adds them from this.
-    variable diffusion_length 0.29
-
     # Frequency at which the white density and the node capacitance are read
     variable frequency 30e6
 
@@ -87,7 +82,7 @@ proc ::aquas::noise::worst {predictions} {
 
 # Comparator subcircuit with junction areas and perimeters on every device
 proc ::aquas::noise::subcircuit {sizes} {
-    variable diffusion_length
+    set diffusion_length $::aquas::sizes::diffusion_length
     set lines [list ".subckt comparator [join $::aquas::comparator::ports]"]
     foreach device [::aquas::comparator::devices $sizes] {
         set width [expr {[dict get $device w] * [dict get $device fingers]}]
@@ -208,38 +203,15 @@ proc ::aquas::noise::cases {corners} {
 
 # Run the deck of every case in its own folder, at most `jobs` at a time
 proc ::aquas::noise::simulate {sizes cases library folder jobs} {
-    if {[auto_execok ngspice] eq ""} {
-        error "noise: ngspice is not on the PATH"
+    set decks [dict create]
+    dict for {name case} $cases {
+        dict set decks $name [deck $sizes $library $case]
     }
-    set pending [dict keys $cases]
-    set running {}
+    if {[catch {::aquas::ngspice::batch $decks $folder $jobs} logs]} {
+        error "noise: $logs"
+    }
     set results [dict create]
-    while {[llength $pending] > 0 || [dict size $running] > 0} {
-        while {[llength $pending] > 0 && [dict size $running] < $jobs} {
-            set name [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-            set run [file join $folder $name]
-            file mkdir $run
-            set channel [open [file join $run predict.spice] w]
-            puts -nonewline $channel [deck $sizes $library [dict get $cases $name]]
-            close $channel
-            set here [pwd]
-            cd $run
-            set pipe [open "|[list ngspice -b predict.spice] 2>@1" r]
-            cd $here
-            dict set running $name [list $pipe $run]
-        }
-        set name [lindex [dict keys $running] 0]
-        lassign [dict get $running $name] pipe run
-        set log [read $pipe]
-        set failed [catch {close $pipe} message]
-        set channel [open [file join $run predict.log] w]
-        puts -nonewline $channel $log
-        close $channel
-        dict unset running $name
-        if {$failed} {
-            error "noise: ngspice failed at $name, see [file join $run predict.log]: $message"
-        }
+    dict for {name log} $logs {
         dict set results $name [parse $log]
     }
     return $results
@@ -258,22 +230,11 @@ proc ::aquas::noise::report {predictions} {
     return [join $lines \n]
 }
 
-# The kit's model library under PDK_ROOT
-proc ::aquas::noise::library {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "noise: PDK_ROOT is not set"
-    }
-    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $library]} {
-        error "noise: the kit's model library $library cannot be read"
-    }
-    return $library
-}
-
 # Predicted noise of every case from a sizes file
 proc ::aquas::noise::run {sizes_path wiring_path limits_path folder jobs} {
-    set library [library]
+    if {[catch {::aquas::ngspice::library} library]} {
+        error "noise: $library"
+    }
     set sizes [::aquas::sizes::read $sizes_path]
     ::aquas::comparator::devices $sizes
     set wiring [::aquas::sizes::read $wiring_path]

@@ -8,6 +8,11 @@ set ::aquas::sizes::models {
     pfet_01v8_lvt {polarity p lmin 0.35 wmin 0.42}
 }
 
+# Contacted source and drain length that Magic extracts from the kit's
+# generators (ad = 0.58 um2 for w = 2 um). Schematic netlists carry no
+# junction areas, so decks that need them add them from this.
+set ::aquas::sizes::diffusion_length 0.29
+
 # Lines of a text file, or an error that names what the file was for
 proc ::aquas::file_lines {path what} {
     if {![file readable $path]} {

@@ -58,7 +58,9 @@ block, and medium where it would only make a run fail or cost time.
      - The gm/ID tables get a VSB axis, and the switch is sized at ss with the
        boosted gate after charge sharing and the source at the top of the
        range.
-     - Not built yet. The tables belong to ``aquas:gmid``, the sizing to
+     - Partly. The gm/ID tables have a VSB axis up to the supply
+       (``doc/gmid.rst``), and ``tests/gmid.test`` compares them with a
+       direct operating point at VSB = 0.4 V. The sizing belongs to
        ``aquas:size:bootstrap_switch``, and the tracking bench with its
        operating point at the worst input to ``aquas:cell:bootstrap_switch``.
    * - R4

@@ -40,6 +40,20 @@ The fault ``half_load_caps`` is planted only with ``--release`` today, so it
 adds nothing to CI. Planted, it runs the noise bench at three corners, about
 165 CPU-s each.
 
+gm/ID tables
+------------
+
+``bin/aquas gmid signoff/sar10.limits.toml -jobs 2 -o build/gmid`` sweeps six
+runs (two devices at three corners, four lengths each) and took 65 s of wall
+time and 107 CPU-s, ngspice and Tcl together, into an empty folder, in the work
+tree of the change that added it on top of commit 8b0a060. That is within the
+5 CPU minutes the sweep is allowed. About 15 CPU-s of each run is ngspice, of
+which 3.4 s is loading the model library, and 2 s is reading its 30 MB raw
+file. With every table up to date the same command takes 1.1 s, most of it in
+the plot curves and the summary. The first lookup of a length between two
+tables reads both in 72 ms, and later lookups take 0.09 ms at a VGS and 0.5 ms
+at a gm/ID.
+
 Extracted comparator in a plain clocked run
 -------------------------------------------
 

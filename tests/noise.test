@@ -136,7 +136,7 @@ test noise-against-bench {the prediction at tt lies within 35 % of the bench} -b
     set folder [file join [temporaryDirectory] noise_tt]
     set wiring_table [::aquas::sizes::read [file join $root sizes comparator_wiring.tcl]]
     set corner [dict get [::aquas::corners::read [file join $root signoff sar10.limits.toml]] tt]
-    set figures [::aquas::noise::simulate $sizes [dict create tt $corner] [::aquas::noise::library] $folder 1]
+    set figures [::aquas::noise::simulate $sizes [dict create tt $corner] [::aquas::ngspice::library] $folder 1]
     set prediction [::aquas::noise::predict [dict get $figures tt] $wiring_table 27]
     list [near [dict get $prediction sigma_mv] 0.178 0.35] [expr {[dict get $prediction share] > 0.5}]
 } -cleanup {

@@ -1,0 +1,369 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set tables [file join $root build gmid]
+set cases [file join $root tests cases gmid]
+set scratch [file join $root build tests gmid]
+set limits [file join $root signoff sar10.limits.toml]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+proc tt_lookup {device quantity args} {
+    ::aquas::gmid::lookup $::tables $device tt $quantity {*}$args
+}
+
+# Direct decks at tt, one device each at l = 0.5, both 2 um wide. VDS is 0.6 V
+# and VSB 0.4 V, and the gate steps from weak (0.31 V) to strong inversion
+# (0.81 V). The nfet source sits 0.4 V above the grounded bulk, and the pfet
+# bulk 0.4 V above a source at the supply, unlike the sweep.
+set direct_decks {
+nfet_01v8_lvt {* nfet_01v8_lvt at tt against the gm/ID tables
+.lib LIBRARY tt
+.temp 27
+.option gmin=1e-15
+vsource s 0 dc 0.4
+vdrain supply 0 dc 1.0
+vmeasure supply d dc 0
+vgate g 0 dc 0.71 ac 1
+xn d g s 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+hsense out 0 vmeasure 1
+* off current at l = 0.35 and VDS = 1.2
+voff doff 0 dc 1.2
+xoff doff 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.control
+set num_threads=1
+op
+let weak_id = i(vmeasure)
+let weak_gm = @m.xn.msky130_fd_pr__nfet_01v8_lvt[gm]
+let off_id = -i(voff)
+print weak_id weak_gm off_id
+alter vgate dc=1.21
+op
+let strong_id = i(vmeasure)
+let strong_gm = @m.xn.msky130_fd_pr__nfet_01v8_lvt[gm]
+print strong_id strong_gm
+let strong_gds = @m.xn.msky130_fd_pr__nfet_01v8_lvt[gds]
+print strong_gds
+ac lin 1 1e6 1e6
+let strong_cgg = -imag(i(vgate)) / (2 * pi * 1e6)
+print strong_cgg
+alter vgate ac=0
+alter vdrain ac=1
+ac lin 1 1e6 1e6
+let strong_cgd = imag(i(vgate)) / (2 * pi * 1e6)
+let strong_cdd = imag(i(vmeasure)) / (2 * pi * 1e6)
+print strong_cgd strong_cdd
+alter vdrain ac=0
+alter vsource ac=1
+ac lin 1 1e6 1e6
+let strong_cgs = imag(i(vgate)) / (2 * pi * 1e6)
+print strong_cgs
+alter vsource ac=0
+alter vgate ac=1
+noise v(out) vgate lin 2 1e8 1e9
+* noise leaves the integrated plot current, and the spectrum is the one before it
+setplot previous
+let noise_low = onoise_spectrum[0]
+let noise_high = onoise_spectrum[1]
+print noise_low noise_high
+.endc
+.end
+}
+pfet_01v8_lvt {* pfet_01v8_lvt at tt against the gm/ID tables
+.lib LIBRARY tt
+.temp 27
+.option gmin=1e-15
+vsource s 0 dc 1.2
+vbulk b 0 dc 1.6
+vdrain supply 0 dc 0.6
+vmeasure d supply dc 0
+vgate g 0 dc 1.04 ac 1
+xp d g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.control
+set num_threads=1
+op
+let weak_id = i(vmeasure)
+let weak_gm = @m.xp.msky130_fd_pr__pfet_01v8_lvt[gm]
+print weak_id weak_gm
+alter vgate dc=0.39
+op
+let strong_id = i(vmeasure)
+let strong_gm = @m.xp.msky130_fd_pr__pfet_01v8_lvt[gm]
+print strong_id strong_gm
+ac lin 1 1e6 1e6
+let strong_cgg = -imag(i(vgate)) / (2 * pi * 1e6)
+print strong_cgg
+.endc
+.end
+}
+}
+
+# Both decks run once, on the first case that needs them. A failed run is kept
+# and reported by every later case, so ngspice is never started twice.
+proc direct {} {
+    global direct_result
+    if {![info exists direct_result]} {
+        set code [catch {
+            set library [::aquas::ngspice::library]
+            set decks [dict map {name text} $::direct_decks {string map [list LIBRARY $library] $text}]
+            set figures [dict create]
+            dict for {name log} [::aquas::ngspice::batch $decks [file join $::scratch direct] 2] {
+                foreach {- key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+                    dict set figures $name $key $value
+                }
+            }
+            set figures
+        } result]
+        set direct_result [list $code $result]
+    }
+    lassign $direct_result code result
+    if {$code} {
+        error $result
+    }
+    return $result
+}
+
+# id_w and gm_id of the table against the direct deck, within 10 % and 5 %
+proc against_direct {device level vgs vsb} {
+    set figures [dict get [direct] $device]
+    set id [dict get $figures ${level}_id]
+    set at [list -l 0.5 -vgs $vgs -vds 0.6 -vsb $vsb]
+    list [near [tt_lookup $device id_w {*}$at] [expr {$id / 2.0}] 0.1] \
+        [near [tt_lookup $device gm_id {*}$at] [expr {[dict get $figures ${level}_gm] / $id}] 0.05]
+}
+
+# Direct simulation
+test gmid-direct-nfet-weak {nfet in weak inversion matches the direct deck} -body {
+    against_direct nfet_01v8_lvt weak 0.31 0.4
+} -result {1 1}
+
+test gmid-direct-nfet-strong {nfet in strong inversion matches the direct deck} -body {
+    against_direct nfet_01v8_lvt strong 0.81 0.4
+} -result {1 1}
+
+test gmid-direct-pfet-weak {pfet in weak inversion matches the direct deck} -body {
+    against_direct pfet_01v8_lvt weak 0.16 0.4
+} -result {1 1}
+
+test gmid-direct-pfet-strong {pfet in strong inversion matches the direct deck} -body {
+    against_direct pfet_01v8_lvt strong 0.81 0.4
+} -result {1 1}
+
+test gmid-direct-bulk-tied {the comparison catches a bulk tied to the source} -body {
+    lmap {device level vgs} {nfet_01v8_lvt weak 0.31 nfet_01v8_lvt strong 0.81
+        pfet_01v8_lvt weak 0.16 pfet_01v8_lvt strong 0.81} {against_direct $device $level $vgs 0}
+} -result {{0 0} {0 0} {0 0} {0 0}}
+
+test gmid-direct-cgg {cgg matches the gate current of the direct AC analysis} -body {
+    lmap device {nfet_01v8_lvt pfet_01v8_lvt} {
+        near [tt_lookup $device cgg_w -l 0.5 -vgs 0.81 -vds 0.6 -vsb 0.4] \
+            [expr {[dict get [direct] $device strong_cgg] / 2.0}] 0.05
+    }
+} -result {1 1}
+
+# A drain, gate or source swapped in the sweep moves one of these by far more
+# than 10 %: cgs is about six times cgd in saturation.
+test gmid-direct-terminals {gds, cgd, cdd and cgs of the nfet match the direct deck} -body {
+    set figures [dict get [direct] nfet_01v8_lvt]
+    set at {-l 0.5 -vgs 0.81 -vds 0.6 -vsb 0.4}
+    lmap {quantity key} {gds_w strong_gds cgd_w strong_cgd cdd_w strong_cdd cgs_w strong_cgs} {
+        near [tt_lookup nfet_01v8_lvt $quantity {*}$at] [expr {[dict get $figures $key] / 2.0}] 0.1
+    }
+} -result {1 1 1 1}
+
+test gmid-ft-hand {ft is gm / (2 pi cgg) of the looked-up figures} -body {
+    set at {-l 0.5 -vgs 0.81 -vds 0.6 -vsb 0.4}
+    set gm [expr {[tt_lookup nfet_01v8_lvt gm_id {*}$at] * [tt_lookup nfet_01v8_lvt id_w {*}$at]}]
+    near [tt_lookup nfet_01v8_lvt ft {*}$at] [expr {$gm / (2 * acos(-1) * [tt_lookup nfet_01v8_lvt cgg_w {*}$at])}] 0.02
+} -result 1
+
+# The spectra are in V/sqrt(Hz) of 1 V/A. A 1/f flicker part drops out of
+# (f2 S2 - f1 S1) / (f2 - f1), which leaves the thermal density.
+test gmid-direct-gamma {gamma matches a direct noise analysis in strong inversion} -body {
+    set figures [dict get [direct] nfet_01v8_lvt]
+    set low [expr {[dict get $figures noise_low] ** 2}]
+    set high [expr {[dict get $figures noise_high] ** 2}]
+    set thermal [expr {(1e9 * $high - 1e8 * $low) / (1e9 - 1e8)}]
+    set gamma [expr {$thermal / (4 * 1.380649e-23 * 300.15 * [dict get $figures strong_gm])}]
+    near [tt_lookup nfet_01v8_lvt gamma -l 0.5 -vgs 0.81 -vds 0.6 -vsb 0.4] $gamma 0.1
+} -result 1
+
+test gmid-direct-ioff {the off current at l = 0.35 and VDS = 1.2 V matches the direct deck} -body {
+    set off [expr {[dict get [direct] nfet_01v8_lvt off_id] / 2.0}]
+    set at {-l 0.35 -vgs 0 -vds 1.2 -vsb 0}
+    list [near [tt_lookup nfet_01v8_lvt ioff_w {*}$at] $off 0.1] [near [tt_lookup nfet_01v8_lvt id_w {*}$at] $off 0.1]
+} -result {1 1}
+
+# Table edges
+foreach {name options message} {
+    vds {-l 0.5 -vgs 0.5 -vds 1.201} {gmid: vds 1.201 is outside the table (0.025 to 1.2)}
+    vgs {-l 0.5 -vgs -0.001} {gmid: vgs -0.001 is outside the table (0 to 1.2)}
+    vsb {-l 0.5 -vgs 0.5 -vsb -0.001} {gmid: vsb -0.001 is outside the table (0 to 1.2)}
+    short {-l 0.34 -vgs 0.5} {gmid: l 0.34 is outside the table (0.35 to 2)}
+    long {-l 2.01 -vgs 0.5} {gmid: l 2.01 is outside the table (0.35 to 2)}
+    gm-id-high {-l 0.5 -gm_id 40} {gmid: gm_id 40 is above the greatest gm/ID of the table (* at vds 0.6, vsb 0)}
+    gm-id-low {-l 0.5 -gm_id 0.5} {gmid: gm_id 0.5 is below the least gm/ID of the table (* at vds 0.6, vsb 0)}
+} {
+    test gmid-outside-$name "a query just outside the table fails ($name)" -body {
+        tt_lookup nfet_01v8_lvt id_w {*}$options
+    } -returnCodes error -match glob -result $message
+}
+
+test gmid-inside-edges {queries on the last points of the table pass} -body {
+    list [expr {[tt_lookup nfet_01v8_lvt id_w -l 2 -vgs 1.2 -vds 1.2] > 0}] \
+        [expr {[tt_lookup nfet_01v8_lvt id_w -l 0.35 -vgs 0 -vds 0.025 -vsb 1.2] > 0}]
+} -result {1 1}
+
+# Missing and garbled tables
+test gmid-missing-folder {a folder without a table of the device fails} -body {
+    ::aquas::gmid::lookup $cases nfet_01v8_lvt tt id_w -l 0.5 -vgs 0.5
+} -returnCodes error -result "gmid: no table of nfet_01v8_lvt at tt in $cases"
+
+test gmid-missing-path {a folder that does not exist fails} -body {
+    ::aquas::gmid::lookup [file join $scratch absent] nfet_01v8_lvt tt id_w -l 0.5 -vgs 0.5
+} -returnCodes error -result "gmid: no table of nfet_01v8_lvt at tt in [file join $scratch absent]"
+
+test gmid-missing-file {loading a table file that does not exist fails} -body {
+    ::aquas::gmid::load [file join $cases absent_1_tt.tsv]
+} -returnCodes error -result "gm/ID table [file join $cases absent_1_tt.tsv] cannot be read"
+
+foreach {name message} {
+    word {word_1_tt.tsv:16: cannot read 'fast'}
+    field {short_1_tt.tsv:16: 14 fields where the table has 15}
+    grid {offgrid_1_tt.tsv: row 7 is not on the grid (vgs 0, vds 1, vsb 0.5)}
+    columns {nocolumns_1_tt.tsv:10: the table has no column line 'vgs vds vsb *'}
+    header {novdd_1_tt.tsv: the header has no vdd}
+} {
+    test gmid-garbled-$name "a garbled table fails ($name)" -body {
+        ::aquas::gmid::load [file join $cases [lindex [split $message :] 0]]
+    } -returnCodes error -match glob -result "gmid: [file join $cases $message]"
+}
+
+# Hand-checked fixtures. At l = 1 id_w is (1 + 2 vgs + 4 vds + 8 vsb +
+# 16 vgs vds vsb) uA/um, which trilinear interpolation gives exactly, and at
+# l = 2 it is half of that. gm_id falls from 20 at vgs 0 to 4 (vds 0.5) or 6
+# (vds 1) at vgs 1.
+test gmid-fixture-load {the small table reads back with its axes} -body {
+    set table [::aquas::gmid::load [file join $cases tiny_1_tt.tsv]]
+    list [dict get $table vgs] [dict get $table vds] [dict get $table vsb] [llength [dict get $table rows]]
+} -result {{0 1} {0.5 1} {0 0.5} 8}
+
+test gmid-fixture-trilinear {id_w between the grid points: 1 + 0.5 + 3 + 1 + 0.375 uA/um} -body {
+    near [::aquas::gmid::lookup $cases tiny tt id_w -l 1 -vgs 0.25 -vds 0.75 -vsb 0.125] 5.875e-6 1e-9
+} -result 1
+
+test gmid-fixture-length {id_w at l = 1.25 is 0.875 times that at l = 1} -body {
+    near [::aquas::gmid::lookup $cases tiny tt id_w -l 1.25 -vgs 0.25 -vds 0.75 -vsb 0.125] 5.140625e-6 1e-9
+} -result 1
+
+# gm_id 12 lies at vgs 0.5 for vds 0.5 and at 4/7 for vds 1, so 0.5357 halfway.
+# At vds 0.5 and vsb 0 id_w is 4 uA/um there.
+test gmid-fixture-peak-first {gm/ID inversion with the peak at the first VGS point} -body {
+    list [near [::aquas::gmid::lookup $cases tiny tt vgs -l 1 -gm_id 12.0 -vds 0.75 -vsb 0.25] 0.5357143 1e-6] \
+        [near [::aquas::gmid::lookup $cases tiny tt id_w -l 1 -gm_id 12.0] 4e-6 1e-9]
+} -result {1 1}
+
+test gmid-fixture-whole-number {a gm/ID written without a decimal point gives the same VGS} -body {
+    near [::aquas::gmid::lookup $cases tiny tt vgs -l 1 -gm_id 12 -vds 0.75 -vsb 0.25] 0.5357143 1e-6
+} -result 1
+
+# gm_id runs 6.5, 2.5, 24.5, 4.5 over vgs 0, 0.25, 0.5, 1. The 5 on the
+# falling part before the peak is not the answer, the one at 0.9875 is.
+test gmid-fixture-peak-later {gm/ID inversion starts at a peak after the first VGS point} -body {
+    set table [::aquas::gmid::load [file join $cases hump_1_tt.tsv]]
+    list [near [::aquas::gmid::value $table vgs gm_id 5 0.5 0] 0.9875 1e-9] \
+        [near [::aquas::gmid::value $table vgs gm_id 24.5 1 0.5] 0.5 1e-9]
+} -result {1 1}
+
+test gmid-fixture-single-length {a device with one table is looked up at its length} -body {
+    near [::aquas::gmid::lookup $cases hump tt id_w -l 1 -vgs 0.5] 2e-6 1e-9
+} -result 1
+
+# Kit and devices
+test gmid-nokit-device {a device the kit does not have fails} -body {
+    ::aquas::gmid::polarity nokit
+} -returnCodes error -result {gmid: the kit sky130 has no device 'nokit'}
+
+test gmid-nokit-build {a sweep of a device the kit does not have fails before it runs} -body {
+    ::aquas::gmid::build $limits nokit {} [file join $scratch nokit] 1 tests/gmid.test {lappend ::reported}
+} -returnCodes error -result {gmid: the kit sky130 has no device 'nokit'}
+
+test gmid-nokit-limits {a limits file of an unknown kit fails} -body {
+    file mkdir $scratch
+    set copy [file join $scratch nokit.limits.toml]
+    set channel [open $copy w]
+    puts -nonewline $channel [string map {{kit = "sky130"} {kit = "nokit"}} [join [::aquas::file_lines $limits limits] \n]]
+    close $channel
+    ::aquas::gmid::build $copy nfet_01v8_lvt {} [file join $scratch nokit] 1 tests/gmid.test {lappend ::reported}
+} -returnCodes error -result {gmid: kit 'nokit' has no model library that the sizer knows (sky130)}
+
+# Cache
+# A stale table would be swept again for minutes, so the case lists stale
+# tables and fails before it calls the build.
+test gmid-cache-fresh {a build on fresh tables sweeps nothing} -body {
+    set devices {nfet_01v8_lvt pfet_01v8_lvt}
+    set models [::aquas::gmid::models_stamp [::aquas::ngspice::library]]
+    set stale {}
+    dict for {name corner} [::aquas::corners::read $limits] {
+        foreach device $devices {
+            foreach length [::aquas::gmid::lengths {} $device] {
+                set file [::aquas::gmid::path $tables $device $length $name]
+                if {[::aquas::gmid::file_stamp $file] ne [::aquas::gmid::stamp $device $length $name $corner $models]} {
+                    lappend stale [file tail $file]
+                }
+            }
+        }
+    }
+    if {[llength $stale] > 0} {
+        return "stale or missing: $stale"
+    }
+    set ::reported {}
+    ::aquas::gmid::build $limits $devices {} $tables 1 tests/gmid.test {lappend ::reported}
+    set ::reported
+} -result {{gmid: 24 tables, 24 up to date, 0 runs to sweep}}
+
+# Each table is a device of its own in the deck, so a longer list of lengths
+# leaves the tables it already had valid.
+test gmid-stamp {the stamp follows the temperature, the length and the models} -setup {
+    set saved $::aquas::gmid::lengths
+} -body {
+    set corner {process tt vdd 1.2 temp 27}
+    set stamp {::aquas::gmid::stamp nfet_01v8_lvt 0.35 tt}
+    set base [{*}$stamp $corner 1234]
+    set hot [{*}$stamp [dict replace $corner temp 85] 1234]
+    set other [::aquas::gmid::stamp nfet_01v8_lvt 0.5 tt $corner 1234]
+    set models [{*}$stamp $corner 1235]
+    set ::aquas::gmid::lengths {0.35 0.5 1 2 4}
+    list [expr {$hot ne $base}] [expr {$other ne $base}] [expr {$models ne $base}] \
+        [expr {[{*}$stamp $corner 1234] eq $base}]
+} -cleanup {
+    set ::aquas::gmid::lengths $saved
+} -result {1 1 1 1}
+
+# Raw reader. The fixtures were written by ngspice from an RC divider
+# (1 k, 1 k, 1 nF), so v(out) is 0.5 / (1 + j 0.31416) at 100 kHz.
+test gmid-raw-read {a raw file with one point a plot reads back} -body {
+    lassign [::aquas::ngspice::raw [file join $cases rc.raw]] op ac
+    lassign [lindex [dict get [lindex $ac 1] v(out)] 0] real imaginary
+    list [lindex $op 0] [dict get [lindex $op 1] i(v1)] [lindex $ac 0] [near $real 0.455085 1e-5] \
+        [near $imaginary -0.142969 1e-5]
+} -result {{Operating Point} -5.000000000000000e-04 {AC Analysis} 1 1}
+
+test gmid-raw-points {a raw file with four frequencies reads back} -body {
+    set ac [lindex [::aquas::ngspice::raw [file join $cases rc_points.raw]] 0 1]
+    lmap point [dict get $ac frequency] {format %.3g [lindex $point 0]}
+} -result {1e+03 1e+04 1e+05 1e+06}
+
+test gmid-raw-garbled {a value that is not a number fails with its line} -body {
+    ::aquas::ngspice::raw [file join $cases rc_garbled.raw]
+} -returnCodes error -result "[file join $cases rc_garbled.raw]:14: cannot read value 'garbled' of v(out)"
+
+test gmid-raw-missing {a raw file that does not exist fails} -body {
+    ::aquas::ngspice::raw [file join $cases absent.raw]
+} -returnCodes error -result "raw file [file join $cases absent.raw] cannot be read"
+
+file delete -force $scratch
+catch {file delete [file dirname $scratch]}
+cleanupTests

@@ -6,14 +6,16 @@ split-monotonic CDAC, writes a sizes file and builds the converter from it: netl
 xschem testbenches and a CACE datasheet. The first design is `sar10`, a 10 bit, 1 MS/s duty-cycled SAR ADC
 on SKY130 at 1.2 V for a sensor-node microcontroller.
 
-Today the comparator is built from a sizes file through netlist, layout, extraction and its noise
-testbench. The sizer steps, the other cells and the converter are listed as open in `signoff/pending`.
+Today the gm/ID tables are swept, and the comparator is built from a sizes file through netlist,
+layout, extraction and its noise testbench. The sizer steps, the other cells and the converter are listed as open in `signoff/pending`.
 
 ## Use
 
 | Command | Does |
 |---|---|
-| `make` | writes the netlists from `sizes/sar10.tcl` into `build/cells/`, netlists the testbenches from `xschem/` into `build/benches/`, draws the layouts into `build/gds/` and writes the predicted comparator noise into `build/noise/report.txt` |
+| `make` | writes the netlists from `sizes/sar10.tcl` into `build/cells/`, netlists the testbenches from `xschem/` into `build/benches/`, draws the layouts into `build/gds/`, sweeps the gm/ID tables into `build/gmid/` and writes the predicted comparator noise into `build/noise/report.txt` |
+| `make gmid` | sweeps the gm/ID tables of both LVT devices at every corner into `build/gmid/` when the models, the corners or the sweep changed, and plots them (`doc/gmid.rst`) |
+| `bin/aquas lookup DEVICE CORNER QUANTITY -l L -gm_id X` | one figure from the tables, for example `bin/aquas lookup nfet_01v8_lvt ss id_w -l 0.35 -gm_id 15` |
 | `make test` | runs the Tcl unit tests, then `signoff run signoff/sar10.toml` |
 | `make check` | the Tcl unit tests alone |
 | `make views` | copies the built netlists over the committed ones in `cells/` after a change of the sizes |
@@ -24,8 +26,8 @@ testbench. The sizer steps, the other cells and the converter are listed as open
 ## Requirements
 
 The machine image provides ngspice 45, Magic 8.3, netgen, xschem 3.4, KLayout, the sky130A PDK under
-`$PDK_ROOT` and the sign-off command `signoff`. `.ci/run` installs Tcl 8.6, tcllib, make and rsync from
-Debian and stops with a message when one of the image's tools is missing.
+`$PDK_ROOT` and the sign-off command `signoff`. `.ci/run` installs Tcl 8.6, tcllib, make, rsync and gnuplot
+from Debian and stops with a message when one of the image's tools is missing.
 
 `signoff` is the project's sign-off. It judges the built layouts and benches against the locked limits
 in `signoff/sar10.limits.toml`. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
