@@ -103,8 +103,8 @@ length at tt and 0.35 um at ss and ff. They are not committed.
 The table below is ``build/gmid/summary.txt`` at gm/ID = 15, VDS at half the
 supply and VSB = 0, with the off current at VGS = 0 and VDS at the supply. It
 was written by ``bin/aquas gmid signoff/sar10.limits.toml -jobs 2 -o
-build/gmid`` (``make gmid``) at every corner of the limits file, in the work
-tree of the change that added the sweep on top of commit 8b0a060.
+build/gmid`` (``make gmid``) at every corner of the limits file, by ``.ci/run``
+in a clean clone at commit 3de3507.
 
 =============  ======  ======  =======  ============  ========  ======  =====  =============  ==============
 Device         Corner  L (um)  VGS (V)  ID/W (uA/um)  ft (GHz)  gm/gds  gamma  cgg/W (fF/um)  Ioff/W (pA/um)

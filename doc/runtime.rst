@@ -29,6 +29,8 @@ the bench is allowed. A whole ``.ci/run`` in a clean clone took 3 minutes 27 s
 of wall time and 13 minutes 12 s of CPU time, most of it in the four noise runs.
 At commit c3c659d, held to two cores with ``taskset -c 0,1`` and an empty
 HOME, it took 5 minutes 52 s of wall time and 11 minutes 16 s of CPU time.
+At commit 3de3507, which adds the gm/ID sweep, the same run took 6 minutes
+36 s of wall time and 12 minutes 3 s of CPU time.
 
 Noise prediction
 ----------------

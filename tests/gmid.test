@@ -299,6 +299,15 @@ test gmid-nokit-limits {a limits file of an unknown kit fails} -body {
     ::aquas::gmid::build $copy nfet_01v8_lvt {} [file join $scratch nokit] 1 tests/gmid.test {lappend ::reported}
 } -returnCodes error -result {gmid: kit 'nokit' has no model library that the sizer knows (sky130)}
 
+test gmid-command-nokit {the command line names a device the kit does not have} -body {
+    catch {exec tclsh [file join $root bin aquas] gmid $limits -devices nokit -o [file join $scratch nokit]} message
+    set message
+} -result {aquas gmid: the kit sky130 has no device 'nokit'}
+
+test gmid-command-lookup {the command line looks a figure up in a folder of tables} -body {
+    exec tclsh [file join $root bin aquas] lookup tiny tt id_w -l 1 -vgs 0.25 -vds 0.75 -vsb 0.125 -tables $cases
+} -result 5.875e-06
+
 # Cache
 # A stale table would be swept again for minutes, so the case lists stale
 # tables and fails before it calls the build.
