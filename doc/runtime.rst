@@ -53,8 +53,8 @@ tree of the change that added it on top of commit 8b0a060. That is within the
 which 3.4 s is loading the model library, and 2 s is reading its 30 MB raw
 file. With every table up to date the same command takes 1.1 s, most of it in
 the plot curves and the summary. The first lookup of a length between two
-tables reads both in 72 ms, and later lookups take 0.09 ms at a VGS and 0.5 ms
-at a gm/ID.
+tables reads both in 47 to 72 ms, and later lookups take 0.2 ms at a VGS and
+0.5 ms at a gm/ID, most of it in reading the stamp of each table again.
 
 Extracted comparator in a plain clocked run
 -------------------------------------------
