@@ -351,23 +351,38 @@ test gmid-stamp {the stamp follows the temperature, the length and the models} -
     set ::aquas::gmid::lengths $saved
 } -result {1 1 1 1}
 
-# Raw reader. The fixtures were written by ngspice from an RC divider
-# (1 k, 1 k, 1 nF), so v(out) is 0.5 / (1 + j 0.31416) at 100 kHz.
+# Raw reader. ngspice writes the files from an RC divider (1 k, 1 k, 1 nF),
+# so v(out) is 0.5 / (1 + j 0.31416) at 100 kHz. The garbled copy has a word
+# in place of the operating point of v(out).
+proc rc_raw {name} {
+    global rc_folder
+    if {![info exists rc_folder]} {
+        set deck [join [::aquas::file_lines [file join $::cases rc.spice] "rc deck"] \n]
+        ::aquas::ngspice::batch [dict create rc $deck] [file join $::scratch raw] 1
+        set rc_folder [file join $::scratch raw rc]
+        set lines [::aquas::file_lines [file join $rc_folder rc.raw] "raw file"]
+        set channel [open [file join $rc_folder rc_garbled.raw] w]
+        puts -nonewline $channel [join [lreplace $lines 13 13 "\tgarbled"] \n]
+        close $channel
+    }
+    return [file join $rc_folder $name]
+}
+
 test gmid-raw-read {a raw file with one point a plot reads back} -body {
-    lassign [::aquas::ngspice::raw [file join $cases rc.raw]] op ac
+    lassign [::aquas::ngspice::raw [rc_raw rc.raw]] op ac
     lassign [lindex [dict get [lindex $ac 1] v(out)] 0] real imaginary
     list [lindex $op 0] [dict get [lindex $op 1] i(v1)] [lindex $ac 0] [near $real 0.455085 1e-5] \
         [near $imaginary -0.142969 1e-5]
 } -result {{Operating Point} -5.000000000000000e-04 {AC Analysis} 1 1}
 
 test gmid-raw-points {a raw file with four frequencies reads back} -body {
-    set ac [lindex [::aquas::ngspice::raw [file join $cases rc_points.raw]] 0 1]
+    set ac [lindex [::aquas::ngspice::raw [rc_raw rc_points.raw]] 0 1]
     lmap point [dict get $ac frequency] {format %.3g [lindex $point 0]}
 } -result {1e+03 1e+04 1e+05 1e+06}
 
 test gmid-raw-garbled {a value that is not a number fails with its line} -body {
-    ::aquas::ngspice::raw [file join $cases rc_garbled.raw]
-} -returnCodes error -result "[file join $cases rc_garbled.raw]:14: cannot read value 'garbled' of v(out)"
+    ::aquas::ngspice::raw [rc_raw rc_garbled.raw]
+} -returnCodes error -result "[file join $scratch raw rc rc_garbled.raw]:14: cannot read value 'garbled' of v(out)"
 
 test gmid-raw-missing {a raw file that does not exist fails} -body {
     ::aquas::ngspice::raw [file join $cases absent.raw]
