@@ -43,6 +43,14 @@ proc ::aquas::gmid::polarity {device {kit sky130}} {
     return [dict get $::aquas::sizes::models $device polarity]
 }
 
+# +1 for an nFET, -1 for a pFET. The kit was checked once by polarity.
+proc ::aquas::gmid::sign {device} {
+    if {![dict exists $::aquas::sizes::models $device]} {
+        error "gmid: device '$device' is not one the sizer uses ([dict keys $::aquas::sizes::models])"
+    }
+    return [expr {[dict get $::aquas::sizes::models $device polarity] eq "n" ? 1 : -1}]
+}
+
 # Axes of one corner: the supply ends VGS, VDS and VSB
 proc ::aquas::gmid::axes {vdd} {
     variable vgs_step
@@ -76,7 +84,7 @@ proc ::aquas::gmid::deck {device corner lengths library} {
     variable width
     variable frequency
     variable gmin
-    set sign [expr {[polarity $device] eq "n" ? 1 : -1}]
+    set sign [sign $device]
     set vdd [dict get $corner vdd]
     set axes [axes $vdd]
     set diffusion $::aquas::sizes::diffusion_length
@@ -137,7 +145,7 @@ proc ::aquas::gmid::deck {device corner lengths library} {
 # noise and the AC analyses with the gate, the drain and the source driven.
 proc ::aquas::gmid::parse {plots device corner lengths} {
     variable width
-    set sign [expr {[polarity $device] eq "n" ? 1 : -1}]
+    set sign [sign $device]
     set omega [expr {2 * acos(-1) * $::aquas::gmid::frequency}]
     set kt4 [expr {4 * $::aquas::noise::boltzmann * ([dict get $corner temp] + 273.15)}]
     set axes [axes [dict get $corner vdd]]
@@ -337,12 +345,13 @@ proc ::aquas::gmid::build {limits devices extra folder jobs command {report puts
             [list apply {{report name text} {{*}$report "gmid: $name $text"}} $report]
     }
     dict for {run part} $stale {
-        dict with part {}
-        set raw [file join $folder runs $run sweep.raw]
-        set rows [parse [::aquas::ngspice::raw $raw] $device [dict get $corners $corner] $lengths]
-        file delete $raw
-        set name $corner
+        set device [dict get $part device]
+        set name [dict get $part corner]
         set corner [dict get $corners $name]
+        set lengths [dict get $part lengths]
+        set raw [file join $folder runs $run sweep.raw]
+        set rows [parse [::aquas::ngspice::raw $raw] $device $corner $lengths]
+        file delete $raw
         foreach length $lengths {
             set header [dict create command $command device $device length $length corner $name \
                 process [dict get $corner process] vdd [dict get $corner vdd] temp [dict get $corner temp] \
