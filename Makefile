@@ -3,15 +3,16 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 XSCHEM ?= xschem
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SPEC = specs/sar10.tcl
 SIZES = sizes/sar10.tcl
 LIMITS = signoff/sar10.limits.toml
 JOBS ?= 2
 CELLS = comparator
 BENCHES = comparator_noise
 
-.PHONY: all netlists views benches layouts gmid noise wiring check test clean
+.PHONY: all netlists views benches layouts gmid sized resize budget noise wiring check test clean
 
-all: netlists benches layouts gmid noise
+all: gmid sized budget netlists benches layouts noise
 
 netlists: $(CELLS:%=build/cells/%.spice)
 
@@ -40,6 +41,20 @@ build/gds/%.gds: $(SIZES) layout/%.tcl layout/build.tcl layout/devices.tcl $(wil
 gmid:
 	$(TCLSH) bin/aquas gmid $(LIMITS) -jobs $(JOBS) -o build/gmid
 	gnuplot -e "folder='build/gmid'" doc/gmid.gp
+
+# sizes from the specification, the tables and the committed wiring; the
+# committed sizes file must equal build/sizes/sar10.tcl
+sized: gmid
+	mkdir -p build/sizes
+	$(TCLSH) bin/aquas size $(SPEC) -o build/sizes/sar10.tcl > build/sizes/report.txt.new
+	mv build/sizes/report.txt.new build/sizes/report.txt
+
+# refresh the committed sizes after a change of the sizer, the specification or the wiring
+resize: sized
+	cp build/sizes/sar10.tcl $(SIZES)
+
+budget:
+	$(TCLSH) bin/aquas budget $(SPEC) -o build/budget/sar10.tcl
 
 # predicted comparator noise at every corner
 noise: build/noise/report.txt

@@ -59,3 +59,48 @@ proc ::aquas::corners::kit {path} {
     }
     error "$path: no kit"
 }
+
+# The locked corners and the fast corner at the hottest temperature of the
+# range, which the second review found noisier than either.
+proc ::aquas::corners::cases {corners} {
+    set hottest ""
+    dict for {name corner} $corners {
+        if {$hottest eq "" || [dict get $corner temp] > $hottest} {
+            set hottest [dict get $corner temp]
+        }
+    }
+    set cases $corners
+    if {[dict exists $corners ff]} {
+        dict set cases ff_hot [dict replace [dict get $corners ff] temp $hottest]
+    }
+    return $cases
+}
+
+# One bound (min or max) of a [[spec]] row of a limits file
+proc ::aquas::corners::limit {path row key} {
+    set number 0
+    set inside 0
+    set name ""
+    set bounds {}
+    foreach line [::aquas::file_lines $path "limits file"] {
+        incr number
+        set text [string trim [regsub {#.*$} $line {}]]
+        if {[string match {\[*} $text]} {
+            set inside [expr {$text eq {[[spec]]}}]
+            set name ""
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp {^name\s*=\s*"([^"]*)"$} $text -> name]} continue
+        if {$name eq $row && [regexp {^(min|max)\s*=\s*(\S+)$} $text -> bound value]} {
+            if {![string is double -strict $value]} {
+                error "$path:$number: cannot read $bound '$value' of row $row"
+            }
+            dict set bounds $bound $value
+        }
+    }
+    if {![dict exists $bounds $key]} {
+        error "$path: row $row has no $key"
+    }
+    return [dict get $bounds $key]
+}

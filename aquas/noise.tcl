@@ -121,7 +121,6 @@ proc ::aquas::noise::deck {sizes library case} {
         lappend cgg [format $instance load_p$k [dict get $load model] cgg]
     }
     set latch [dict get $cell devices latch_n]
-    set probe "@m.xprobe.msky130_fd_pr__[dict get $latch model]\[vth\]"
 
     return [join [list \
         "* comparator start of evaluation for the predicted noise, [dict get $case process]" \
@@ -146,10 +145,11 @@ proc ::aquas::noise::deck {sizes library case} {
         "let input_id = [join $id { + }]" \
         "let load_cgg = [join $cgg { + }]" \
         "print input_gm input_id load_cgg" \
-        "save $probe probe_source" \
+        "set side_current = \"\$&input_id\"" \
+        "save probe_source vprobe#branch" \
         "dc vprobe [dict get $case vdd] 0 -0.002" \
         "let drop = [dict get $case vdd] - v(probe_source)" \
-        "let latch_vth = vecmin(drop + 10 * (drop lt $probe))" \
+        "let latch_vth = vecmin(drop + 10 * (abs(vprobe#branch) lt \$side_current))" \
         "print latch_vth" \
         "save all" \
         "ac lin 1 $frequency $frequency" \
@@ -183,22 +183,6 @@ proc ::aquas::noise::parse {text} {
         }
     }
     return $result
-}
-
-# The locked corners and the fast corner at the hottest temperature of the
-# range, which the second review found noisier than either.
-proc ::aquas::noise::cases {corners} {
-    set hottest ""
-    dict for {name corner} $corners {
-        if {$hottest eq "" || [dict get $corner temp] > $hottest} {
-            set hottest [dict get $corner temp]
-        }
-    }
-    set cases $corners
-    if {[dict exists $corners ff]} {
-        dict set cases ff_hot [dict replace [dict get $corners ff] temp $hottest]
-    }
-    return $cases
 }
 
 # Run the deck of every case in its own folder, at most `jobs` at a time
@@ -239,7 +223,7 @@ proc ::aquas::noise::run {sizes_path wiring_path limits_path folder jobs} {
     ::aquas::comparator::devices $sizes
     set wiring [::aquas::sizes::read $wiring_path]
     wiring_capacitance $wiring
-    set cases [cases [::aquas::corners::read $limits_path]]
+    set cases [::aquas::corners::cases [::aquas::corners::read $limits_path]]
 
     set figures [simulate $sizes $cases $library [file normalize $folder] $jobs]
     set predictions [dict create]

@@ -24,16 +24,21 @@ proc ::aquas::file_lines {path what} {
     return $lines
 }
 
-proc ::aquas::sizes::read {path} {
+# A file that holds one Tcl dict, with comment lines starting with #
+proc ::aquas::dict_file {path what} {
     set body {}
-    foreach line [::aquas::file_lines $path "sizes file"] {
+    foreach line [::aquas::file_lines $path $what] {
         if {[string match #* [string trimleft $line]]} continue
         append body $line \n
     }
     if {[catch {dict size $body}]} {
-        error "sizes file $path is not a Tcl dict"
+        error "$what $path is not a Tcl dict"
     }
     return $body
+}
+
+proc ::aquas::sizes::read {path} {
+    return [::aquas::dict_file $path "sizes file"]
 }
 
 # Check one device entry and return it with numbers normalised

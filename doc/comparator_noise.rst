@@ -98,8 +98,9 @@ comparator in the transient.
 Hand check of the density
 -------------------------
 
-``ngspice -b benches/comparator_start_op.spice`` (tt, schematic netlist, the same
-held point) gives gm = 153.5 uS and ID = 8.45 uA for one side of the input pair
+The check below was made on the hand-sized comparator, before the sizer (commit
+755e24c and earlier). ``ngspice -b benches/comparator_start_op.spice`` (tt,
+schematic netlist, the same held point) gave gm = 153.5 uS and ID = 8.45 uA for one side of the input pair
 (two devices), so gm/ID is 18.2. The long-channel density
 ``sqrt(2 * 4kT * (2/3) / gm)`` is 12.0 nV/rtHz, against 18.2 nV/rtHz from the
 bench at tt on the extracted netlist. The ratio of 1.5 in density is a ratio
@@ -110,5 +111,5 @@ The integrated noise follows ``sigma^2 = 4kT gamma / ((gm/ID) C Vth)``. With
 gamma = 1.5, C = 46 fF (29 fF of load gate, about 10 fF of wiring from the
 extraction and the device junctions) and the 0.64 V threshold of the latch nMOS
 with its body effect, this gives 0.22 mV at tt, 22 % above the 0.18 mV of the
-bench. ``make noise`` computes the same figure at every corner (see the
-comparator note, section Predicted noise).
+bench. ``make noise`` computes the same plain figure at every corner. The
+sizer adds the latch phase to it (see the comparator note, section Sizing).

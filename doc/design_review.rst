@@ -45,11 +45,15 @@ block, and medium where it would only make a run fail or cost time.
        comparator is to be sized at ss for 0.45 mV, with the node's own
        capacitance small.
      - Partly. The project row ``comparator_noise_error`` holds the standard
-       error at 2 % or less in every sign-off run. ``make noise`` writes the
-       prediction, and ``tests/noise.test`` checks it against a hand
-       calculation and against the bench at tt. The fault ``half_load_caps``
-       is in ``signoff/sar10.toml`` and is not caught, see below. Sizing to
-       the allocation belongs to ``aquas:size:comparator``.
+       error at 2 % or less in every sign-off run. ``bin/aquas size`` sizes
+       the comparator for 0.45 mV at the noisier of ss and ff at 85 C and
+       reports the share, the noise of the design and of the halved design at
+       every corner, and ``tests/sizer.test`` holds its prediction at ss
+       within 15 % of the bench. The fault ``half_load_caps`` now halves the
+       load in the sizer's equation. On the sized comparator it reads
+       0.367 mV at ss and 0.417 mV at ff and 85 C, against 0.348 and
+       0.393 mV for the design, so it is still not caught, see below. It
+       stays open as ``aquas:fault:half_load_caps``.
    * - R3
      - At ss and 1.14 V, with the source of the sampling switch near 1.08 V,
        body effect nearly doubles its on-resistance. The tracking error then
@@ -189,6 +193,43 @@ above the halved design at ss (0.297 against 0.240 mV). This is tight enough
 to catch a factor of 2 or a swapped share, and ``tests/noise.test`` holds the
 prediction at tt within 35 % of the bench. The comparator note gives the
 method in its section Predicted noise.
+
+The sized comparator and the proof fault
+----------------------------------------
+
+The sizer (``bin/aquas size specs/sar10.tcl``) sized the comparator to its
+0.45 mV allocation at ff and 85 C, its noisier sizing case, with the smallest
+core that decides half an LSB in time (``doc/comparator.rst``). The node fell
+from 46 fF to 13.9 fF, and the added capacitors are 4.4 fF of it, a share of
+32 %. Most of the rest is wiring: 8.2 fF on each mid node, with the capacitor
+to its mirror counted twice, against 11.4 fF in the hand-sized layout. The fault patch
+now halves the added capacitance in the sizer's load-capacitor equation, so
+sizes, netlist and layout are all rebuilt from the halved load.
+
+In a copy of the work tree of that change (on top of commit 755e24c) with the
+patch applied and ``make resize views layouts benches`` run, ``signoff sim
+signoff/sar10.toml comparator_noise --corner C`` for tt, ss and ff gave:
+
+==========  ==========  ===========  ==========
+Case        Design      Halved       Ratio
+            (mV)        (mV)
+==========  ==========  ===========  ==========
+tt          0.306       0.322        1.05
+ss          0.348       0.367        1.05
+ff          0.253       0.270        1.07
+ff, 85 C    0.393       0.417        1.06
+==========  ==========  ===========  ==========
+
+The design figures are from ``signoff run signoff/sar10.toml`` in the same work
+tree without the patch. The repeat of ss at 85 C in the halved copy read
+0.375 mV. The fault is not caught at any corner. With a share of 32 %, halving
+the loads can raise the noise by only about 8 % (the prediction gives 0.426
+against 0.396 mV at ss), and at ss no halving of any share could take
+0.348 mV past 0.5 mV, because that needs the node to shrink by more than a
+factor of 2. At ff and 85 C the added capacitors would need 76 % of the node.
+We do not make the comparator noisier so that the fault is caught, so
+``half_load_caps`` stays planted only at a release and its pending row gives
+these figures.
 
 Second review of the plan
 -------------------------

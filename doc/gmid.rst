@@ -7,7 +7,9 @@ ngspice at every corner of ``signoff/sar10.limits.toml`` (process, supply and
 temperature of the corner) and at channel lengths of 0.35, 0.5, 1 and 2 um.
 ``-lengths`` adds more. Each device, length and corner gives one table,
 ``build/gmid/DEVICE_L_CORNER.tsv``, for example
-``build/gmid/nfet_01v8_lvt_0.35_ss.tsv``.
+``build/gmid/nfet_01v8_lvt_0.35_ss.tsv``. The sweep also covers ``ff_hot``, the
+fast corner at 85 C, because the comparator is sized for the noisier of ss and
+that case. The summary and the plots below cover the three locked corners.
 
 A table is swept in VGS from 0 to the supply in 25 mV steps, at VDS of 0.025,
 0.1, 0.2, 0.4, 0.6, 0.8, 1.0 V and the supply, and at VSB of 0, 0.2, 0.4, 0.6,

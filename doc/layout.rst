@@ -17,8 +17,14 @@ with the p half (driven by ``inp``) on the left. From the bottom the rows are:
 #. the load capacitors, at most two per side in a row,
 #. the input pair with the tail transistors in the middle,
 #. the inverter and latch nMOS,
-#. the inverter and latch pMOS,
-#. the precharge and reset switches.
+#. the precharge and reset switches,
+#. the inverter and latch pMOS.
+
+The precharge row sits directly above the latch nMOS, because the mid nodes
+(``mid_p``, ``mid_n``) reach the loads, the input drains, the latch nMOS sources and
+the precharge drains. Their spine then ends one row lower than it would with the
+precharge row on top, which took the extracted wiring of each mid node from 8.2 fF
+to 7.3 fF with the sizes of the first sized comparator.
 
 The input pair is placed in alternating AB and BA pairs with the tail in the middle,
 for example ``A B T B A`` for two devices a side. With an even or odd count this puts

@@ -21,6 +21,10 @@ ss, 1.14 V, 85 C   162          the same with ``--corner ss``
 ff, 1.26 V, -40 C  164          the same with ``--corner ff``
 =================  ===========  ==========================================
 
+The sized comparator of the change that added the sizer (on top of commit
+755e24c) takes 132 CPU-s a run at ss, by the same measure, with its first
+noiseless transient now 250 ns long so that a slow decision still shows.
+
 Each of these commands also runs the 85 C case of its corner, because the
 project row ``comparator_noise_ff_hot`` sets ``at = {temp = 85}``, so the figure
 is half of the user time that ``/usr/bin/time`` gave for the command. The
@@ -39,8 +43,18 @@ Noise prediction
 and noise at one frequency) and took 9.5 s of wall time and 15 CPU-s with two
 jobs, in the work tree of the change that added it on top of commit e738f35.
 The fault ``half_load_caps`` is planted only with ``--release`` today, so it
-adds nothing to CI. Planted, it runs the noise bench at three corners, about
-165 CPU-s each.
+adds nothing to CI. Planted, it sizes again and runs the noise bench at three
+corners, about 135 CPU-s each.
+
+Error budget and sizer
+----------------------
+
+``bin/aquas budget specs/sar10.tcl`` takes 0.03 s. ``bin/aquas size
+specs/sar10.tcl`` took 5.1 s of wall time and 5.1 CPU-s on fresh tables, in
+the work tree of the change that added it on top of commit 755e24c. Most of it
+is table lookups: the search tries seven tail ratios, each with a bisection
+over the pair width, and every try looks up the operating point, the two drops
+and the latch gm at ss and at ff and 85 C.
 
 gm/ID tables
 ------------
@@ -48,7 +62,11 @@ gm/ID tables
 ``bin/aquas gmid signoff/sar10.limits.toml -jobs 2 -o build/gmid`` sweeps six
 runs (two devices at three corners, four lengths each) and took 65 s of wall
 time and 107 CPU-s, ngspice and Tcl together, into an empty folder, in the work
-tree of the change that added it on top of commit 8b0a060. That is within the
+tree of the change that added it on top of commit 8b0a060. Since the sizer
+came, it also sweeps ff at 85 C, eight runs, and took 89 s of wall time and
+150 CPU-s into an empty folder with a noise bench running beside it (work tree
+of the sizer change on top of commit 755e24c). The tables came out the same
+as before, byte for byte below their first line. That is within the
 5 CPU minutes the sweep is allowed. About 15 CPU-s of each run is ngspice, of
 which 3.4 s is loading the model library, and 2 s is reading its 30 MB raw
 file. With every table up to date the same command takes 1.1 s, most of it in

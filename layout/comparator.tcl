@@ -67,7 +67,7 @@ proc ::aquas::layout::comparator::rows {devices} {
     lappend rows $slots
 
     # latch, inverters and the precharge and reset switches, outer to inner on the left
-    foreach roles {{inverter_n latch_n} {inverter_p latch_p} {precharge reset}} {
+    foreach roles {{inverter_n latch_n} {precharge reset} {inverter_p latch_p}} {
         set left {}
         set right {}
         foreach role $roles {

@@ -315,7 +315,7 @@ test gmid-cache-fresh {a build on fresh tables sweeps nothing} -body {
     set devices {nfet_01v8_lvt pfet_01v8_lvt}
     set models [::aquas::gmid::models_stamp [::aquas::ngspice::library]]
     set stale {}
-    dict for {name corner} [::aquas::corners::read $limits] {
+    dict for {name corner} [::aquas::corners::cases [::aquas::corners::read $limits]] {
         foreach device $devices {
             foreach length [::aquas::gmid::lengths {} $device] {
                 set file [::aquas::gmid::path $tables $device $length $name]
@@ -331,7 +331,7 @@ test gmid-cache-fresh {a build on fresh tables sweeps nothing} -body {
     set ::reported {}
     ::aquas::gmid::build $limits $devices {} $tables 1 tests/gmid.test {lappend ::reported}
     set ::reported
-} -result {{gmid: 24 tables, 24 up to date, 0 runs to sweep}}
+} -result {{gmid: 32 tables, 32 up to date, 0 runs to sweep}}
 
 # Each table is a device of its own in the deck, so a longer list of lengths
 # leaves the tables it already had valid.

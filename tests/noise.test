@@ -72,14 +72,16 @@ test noise-negative-load {sizes with a negative load width fail} -body {
     ::aquas::noise::deck [dict set negative comparator load w -2.0] nokit.lib {process tt vdd 1.2 temp 27}
 } -returnCodes error -result {comparator load: w '-2.0' is not a positive number}
 
+# an input device of the committed sizes, 0.61 um wide: ad = 0.61 * 0.29 = 0.1769 um2,
+# pd = 2 * (0.61 + 0.29) = 1.8 um
 test noise-deck-junctions {the prediction deck gives every device its junctions} -body {
     set deck [::aquas::noise::deck $sizes nokit.lib {process tt vdd 1.2 temp 27}]
-    list [regexp -line {^xinput_p1 .* w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58$} $deck] \
+    list [regexp -line {^xinput_p1 .* w=0.61 l=0.35 nf=1 ad=0.1769 as=0.1769 pd=1.8 ps=1.8$} $deck] \
         [expr {[regexp -all -line {^x\S+ .* ad=} $deck] == [llength [::aquas::comparator::devices $sizes]]}]
 } -result {1 1}
 
 test noise-cases-hot {the fast corner is added at the hottest temperature of the range} -body {
-    set cases [::aquas::noise::cases {tt {process tt vdd 1.2 temp 27} ff {process ff vdd 1.26 temp -40}
+    set cases [::aquas::corners::cases {tt {process tt vdd 1.2 temp 27} ff {process ff vdd 1.26 temp -40}
         ss {process ss vdd 1.14 temp 85}}]
     list [dict keys $cases] [dict get $cases ff_hot]
 } -result {{tt ff ss ff_hot} {process ff vdd 1.26 temp 85}}
@@ -130,15 +132,20 @@ test noise-simulate-no-library {a model library that does not exist fails the ru
     file delete -force $folder
 } -returnCodes error -match glob -result {noise: *}
 
-# The bench read 0.178 mV at tt on the extracted comparator (signoff run at
-# commit 0709bbc). A factor of 2 either way, or a swapped share, falls outside.
+# The bench read 0.3056 mV at tt on the extracted comparator (signoff run in
+# the work tree of the change that added the sizer, on top of commit 755e24c).
+# The deck's plain formula leaves out the latch phase and reads about 23 %
+# above it. A factor of 2 either way falls outside 35 %. The deck counts only
+# the intrinsic gate capacitance of the loads, 27 % of the node against the
+# sizer's 32 %, so a share swapped with the core's 73 % falls outside.
 test noise-against-bench {the prediction at tt lies within 35 % of the bench} -body {
     set folder [file join [temporaryDirectory] noise_tt]
     set wiring_table [::aquas::sizes::read [file join $root sizes comparator_wiring.tcl]]
     set corner [dict get [::aquas::corners::read [file join $root signoff sar10.limits.toml]] tt]
     set figures [::aquas::noise::simulate $sizes [dict create tt $corner] [::aquas::ngspice::library] $folder 1]
     set prediction [::aquas::noise::predict [dict get $figures tt] $wiring_table 27]
-    list [near [dict get $prediction sigma_mv] 0.178 0.35] [expr {[dict get $prediction share] > 0.5}]
+    set share [dict get $prediction share]
+    list [near [dict get $prediction sigma_mv] 0.3056 0.35] [expr {$share > 0.2 && $share < 0.4}]
 } -cleanup {
     file delete -force $folder
 } -result {1 1}

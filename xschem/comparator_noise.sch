@@ -48,8 +48,8 @@ N 200 90 200 110 {lab=0}
 N 300 0 360 0 {lab=outp}
 N 300 40 360 40 {lab=outn}
 C {devices/code_shown.sym} -880 -520 0 0 {name=SETUP only_toplevel=true value=".options klu
-.param quantum=200p cycle_quanta=120 eval_quanta=60 start_quanta=60
-.param noise_rms=0 ramp_low=1m ramp_high=1m ramp_stop=100n
+.param quantum=1n cycle_quanta=120 eval_quanta=60 start_quanta=60
+.param noise_rms=0 ramp_low=1m ramp_high=1m ramp_stop=1u
 .param level_mid=0 level_half=0 level_quanta=90"}
 C {devices/vsource.sym} -840 -280 0 0 {name=vdd value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} -840 -340 0 0 {name=p1 lab=vdd}
@@ -121,12 +121,17 @@ echo \\"density_nv = $&density_nv\\"
 option klu
 alterparam hold = 1e15
 reset
-tran 200p 50n 0 200p
-let rise_at = 180.5 * 200p
+tran 200p 250n 0 200p
+let rise_at = 180.5 * 1n
 let settled = (time gt rise_at) * (v(outp) gt $half)
 let decision_time = vecmin(time + 1 - settled) - rise_at
+if decision_time > 50n
+  echo \\"comparator_noise: no decision within 50 ns at 1 mV\\"
+  quit 1
+end
 set decision_time = \\"$&decision_time\\"
-echo \\"comparator_noise: decision time $decision_time s at 1 mV\\"
+let decision_ns = decision_time * 1e9
+echo \\"decision_ns = $&decision_ns\\"
 
 * timing from the decision time
 * The noise grid is a twelfth of the decision time, about a seventh of the

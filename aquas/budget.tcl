@@ -1,0 +1,184 @@
+namespace eval ::aquas::budget {
+    variable boltzmann 1.380649e-23
+}
+
+# Leading numbers of the named parameters in the text of one kit file, as a
+# dict name -> number. A braced value gives its nominal, the number before
+# the corner term.
+proc ::aquas::budget::parameters {text path names} {
+    set number_pattern {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set found [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string match {\**} [string trimleft $line]]} continue
+        foreach name $names {
+            if {![regexp -nocase "^\\s*(?:\\.param\\s+|\\+\\s*)$name\\s*=\\s*(.*)\$" $line -> value]} continue
+            set value [string trim $value]
+            if {![regexp "^\\{($number_pattern)(?:\\}|\[-+\])" $value -> figure]
+                && ![regexp "^($number_pattern)(?:\[\\s;\]|\$)" $value -> figure]} {
+                error "budget: $path:$number: cannot read $name '$value'"
+            }
+            if {[dict exists $found $name]} {
+                error "budget: $path:$number: $name is set a second time"
+            }
+            dict set found $name $figure
+        }
+    }
+
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "budget: $path has no entry $name"
+        }
+    }
+    return $found
+}
+
+# Figures of one kit file's named parameters
+proc ::aquas::budget::kit_parameters {path names} {
+    if {![file readable $path]} {
+        error "budget: kit file $path cannot be read for [join $names {, }]"
+    }
+    return [parameters [join [::aquas::file_lines $path "kit file"] \n] $path $names]
+}
+
+# MIM capacitor of the kit: {density F/um2 dw um matching relative*um}
+proc ::aquas::budget::mim {kit} {
+    set folder [file join [file dirname [::aquas::ngspice::library $kit]] continuous]
+    set global_path [file join $folder models_global.spice]
+    set cap_path [file join $folder parameters_cap_nom.spice]
+    set global [kit_parameters $global_path sw_mm_cmim]
+    set cap [kit_parameters $cap_path {sw_cap_mim_ca sw_cap_mim_dw}]
+
+    foreach {path name figure} [list $global_path sw_mm_cmim [dict get $global sw_mm_cmim] \
+            $cap_path sw_cap_mim_ca [dict get $cap sw_cap_mim_ca]] {
+        if {$figure <= 0} {
+            error "budget: $path: $name '$figure' is not a positive number"
+        }
+    }
+
+    # the kit gives dw in metres and w, l in um
+    return [dict create density [expr {double([dict get $cap sw_cap_mim_ca])}] \
+        dw [expr {1e6 * [dict get $cap sw_cap_mim_dw]}] \
+        matching [expr {double([dict get $global sw_mm_cmim])}]]
+}
+
+# Mean square mismatch error of the differential array in LSB^2. Each side
+# holds weights 2^i units for i = 0..bits-2 and one dummy unit, and one unit
+# is one LSB of the differential output. Every code is counted, each side's
+# error taken after normalising to its own total. Monotonic switching moves
+# one side per decision, so the sides carry complementary codes and their
+# errors add: the result is twice one side's.
+proc ::aquas::budget::mismatch {bits sigma} {
+    set weights [expr {$bits - 1}]
+    set codes [expr {2 ** $weights}]
+    set sum 0.0
+    for {set code 0} {$code < $codes} {incr code} {
+        set x [expr {double($code) / $codes}]
+        set square [expr {$x ** 2}]
+        for {set i 0} {$i < $weights} {incr i} {
+            set square [expr {$square + 2 ** $i * ((($code >> $i) & 1) - $x) ** 2}]
+        }
+        set sum [expr {$sum + $square}]
+    }
+    return [expr {2 * $sigma ** 2 * $sum / $codes}]
+}
+
+# Error budget of a checked specification
+proc ::aquas::budget::compute {spec} {
+    variable boltzmann
+    set bits [dict get $spec resolution]
+    set vdd [dict get $spec supply]
+    set amplitude [dict get $spec signal amplitude]
+    set allocations [dict get $spec budget]
+    set limits [dict get $spec limits]
+
+    # limits and kit
+    set corners [::aquas::corners::read $limits]
+    if {![dict exists $corners tt]} {
+        error "budget: limits file $limits has no corner tt"
+    }
+    set temp [dict get $corners tt temp]
+    if {![string is double -strict $temp]} {
+        error "budget: corner tt of $limits has temp '$temp', not a number"
+    }
+    set target [::aquas::corners::limit $limits enob min]
+    set ceiling [::aquas::corners::limit $limits comparator_noise max]
+
+    # The row is in mV and the allocation in V; the slack keeps an allocation
+    # written exactly at the row from failing on the change of unit.
+    set comparator [dict get $allocations comparator_noise]
+    if {$comparator * 1e3 > $ceiling * (1 + 1e-9)} {
+        error "budget: budget.comparator_noise [expr {$comparator * 1e3}] mV rms is above\
+            the $ceiling mV rms of row comparator_noise"
+    }
+    set mim [mim [::aquas::corners::kit $limits]]
+
+    # unit capacitor and array
+    set lsb [expr {2.0 * $vdd / 2 ** $bits}]
+    set side [expr {sqrt([dict get $allocations unit_area]) + [dict get $mim dw]}]
+    set unit [expr {[dict get $mim density] * $side ** 2}]
+    set array [expr {2 ** ($bits - 1) * $unit}]
+    set unit_sigma [expr {[dict get $mim matching] / $side}]
+
+    # powers in LSB^2
+    set kt [expr {$boltzmann * ($temp + 273.15)}]
+    set residual [expr {2 ** ($bits - 1) * exp(-[dict get $allocations settling_tau])}]
+    set powers [dict create \
+        quantisation [expr {1 / 12.0}] \
+        kt_c [expr {2 * $kt / $array / $lsb ** 2}] \
+        comparator [expr {($comparator / $lsb) ** 2}] \
+        cdac_mismatch [mismatch $bits $unit_sigma] \
+        settling [expr {$residual ** 2}] \
+        switch_distortion [expr {[dict get $allocations switch_distortion] ** 2}]]
+
+    set sources [dict create]
+    set total 0.0
+    set largest ""
+    dict for {name power} $powers {
+        dict set sources $name [dict create lsb2 $power lsb_rms [expr {sqrt($power)}] \
+            mv_rms [expr {1e3 * sqrt($power) * $lsb}]]
+        set total [expr {$total + $power}]
+        if {$largest eq "" || $power > [dict get $powers $largest]} {
+            set largest $name
+        }
+    }
+
+    # SNDR and ENOB
+    set signal [expr {$amplitude * $vdd / sqrt(2) / $lsb}]
+    set sndr [expr {10 * log10($signal ** 2 / $total)}]
+    set enob [expr {($sndr - 1.76) / 6.02}]
+    set allowed [expr {1e3 * $signal * $lsb / 10 ** ((6.02 * $target + 1.76) / 20)}]
+    if {$enob < $target} {
+        error "budget: ENOB [format %.2f $enob] bit is below the target of $target bit of row enob,\
+            the largest source is $largest at [format %.4f [dict get $powers $largest]] LSB^2"
+    }
+
+    return [dict create lsb_v $lsb temp $temp unit_fF [expr {1e15 * $unit}] side_pF [expr {1e12 * $array}] \
+        unit_sigma $unit_sigma sources $sources total_lsb2 $total rms_lsb [expr {sqrt($total)}] \
+        rms_mv [expr {1e3 * sqrt($total) * $lsb}] allowed_mv $allowed signal_lsb $signal \
+        sndr_db $sndr enob $enob target $target margin [expr {$enob - $target}]]
+}
+
+# The budget as a text table
+proc ::aquas::budget::report {budget} {
+    set lines [list [format "%-18s %10s %9s %9s" source LSB^2 "LSB rms" "mV rms"]]
+    dict for {name source} [dict get $budget sources] {
+        lappend lines [format "%-18s %10.6f %9.4f %9.4f" $name \
+            [dict get $source lsb2] [dict get $source lsb_rms] [dict get $source mv_rms]]
+    }
+    lappend lines [format "%-18s %10.6f %9.4f %9.4f" sum \
+        [dict get $budget total_lsb2] [dict get $budget rms_lsb] [dict get $budget rms_mv]]
+    lappend lines [format "%-18s %10s %9s %9.4f" "allowed at target" "" "" [dict get $budget allowed_mv]]
+    lappend lines ""
+    lappend lines [format "%-18s %10.2f dB" SNDR [dict get $budget sndr_db]]
+    lappend lines [format "%-18s %10.2f bit" ENOB [dict get $budget enob]]
+    lappend lines [format "%-18s %10.2f bit" target [dict get $budget target]]
+    lappend lines [format "%-18s %10.2f bit" margin [dict get $budget margin]]
+    return [join $lines \n]
+}
+
+# Budget of a specification file
+proc ::aquas::budget::run {path} {
+    return [compute [::aquas::spec::read $path]]
+}

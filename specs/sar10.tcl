@@ -1,0 +1,29 @@
+# sar10: 10 bit, 1 MS/s duty-cycled SAR ADC on SKY130 at 1.2 V
+limits signoff/sar10.limits.toml
+resolution 10
+supply 1.2
+sample_rate 1e6
+
+# test sine, as a fraction of the differential full scale of 2 vdd
+signal {amplitude 0.9}
+
+# allocations of the error budget
+budget {
+    comparator_noise 0.45e-3
+    switch_distortion 0.25
+    settling_tau 7.62
+    unit_area 15
+}
+
+# The conversion runs in the low half of the clock. Within one bit the
+# comparator decides, the logic switches the plates, and the array settles
+# while the comparator resets.
+timing {
+    bit_window 45e-9
+    decision 15e-9
+    logic 5e-9
+    reset 10e-9
+}
+
+# the one size of the logic cells, also the comparator's output inverters
+digital {wn 0.5 wp 1.0 l 0.35}

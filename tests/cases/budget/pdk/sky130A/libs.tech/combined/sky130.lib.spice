@@ -1,0 +1,1 @@
+* A kit without its capacitor parameters

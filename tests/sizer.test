@@ -1,0 +1,235 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set sar10 [file join specs sar10.tcl]
+set tables [file join $root build gmid]
+set wiring_path [file join $root sizes comparator_wiring.tcl]
+set absent [file join tests cases absent]
+source [file join $root tests variants.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# Devices of the committed sizes, the load among them
+proc committed_devices {} {
+    set cell [dict get [::aquas::sizes::read [file join $::root sizes sar10.tcl]] comparator]
+    return [dict merge [dict get $cell devices] [dict create load [dict get $cell load]]]
+}
+
+proc sar10_cases {} {
+    ::aquas::sizer::cases [::aquas::spec::read $::sar10] $::tables
+}
+
+# Specification checks
+test sizer-spec-bit-window {ten bits of 51 ns do not fit the 500 ns low half of the clock} -body {
+    ::aquas::spec::read [spec_variant long_window {bit_window 45e-9} {bit_window 51e-9}]
+} -returnCodes error -match glob -result {*timing.bit_window: 10 bits of 51e-9 s do not fit the 5e-7 s low half of the clock}
+
+test sizer-spec-bit-window-fits {ten bits of 50 ns fit exactly} -body {
+    dict get [::aquas::spec::read [spec_variant full_window {bit_window 45e-9} {bit_window 50e-9}]] timing bit_window
+} -result 50e-9
+
+test sizer-spec-settling {6.9 time constants are below ln(2^10) = 6.931} -body {
+    ::aquas::spec::read [spec_variant short_settling {settling_tau 7.62} {settling_tau 6.9}]
+} -returnCodes error -match glob -result {*budget.settling_tau 6.9 is below ln(2^10) = 6.931 time constants}
+
+test sizer-spec-reset {a reset longer than the settling time fails} -body {
+    ::aquas::spec::read [spec_variant long_reset {reset 10e-9} {reset 26e-9}]
+} -returnCodes error -match glob -result {*timing.reset 26e-9 s is longer than the 2.5e-08 s in which the array settles}
+
+test sizer-spec-unknown {an entry the sizer does not know fails} -body {
+    ::aquas::spec::read [spec_variant unknown_entry {^(\s*)reset 10e-9$} "\\1reset 10e-9\n\\1jitter 1e-12"]
+} -returnCodes error -match glob -result {*: unknown entry timing.jitter}
+
+# Equations
+# Node 14 fF, latch node 12 fF, Vth 0.7 V, Vtp 0.3 V, 1.5 uA a side and
+# gm_n 20 uS: integration 14e-15 * 0.7 / 1.5e-6 = 6.5333 ns, fall
+# 26e-15 * 0.3 / 1.5e-6 = 5.2 ns, tau 0.6 ns. The weight integrates to
+# 6.5333 + 0.6 (1 - exp(-8.667)) = 7.1332 ns and its square to
+# 6.5333 + 0.3 (1 - exp(-17.33)) = 6.8333 ns, so the window is
+# 7.1332^2 / 6.8333 = 7.4463 ns.
+test sizer-phases-hand {the integration window of both falling phases at one point} -body {
+    set phases [::aquas::sizer::phases 14e-15 12e-15 0.7 0.3 1.5e-6 20e-6]
+    list [near [dict get $phases integrate] 6.5333e-9 1e-4] [near [dict get $phases fall] 5.2e-9 1e-4] \
+        [near [dict get $phases window] 7.4463e-9 1e-4]
+} -result {1 1 1}
+
+# sigma^2 = 4kT gamma / (gm_id I T) = 4 * 1.380649e-23 * 358.15 * 1.7
+#     / (14 * 1.5e-6 * 7.4463e-9) at 85 C gives 0.4637 mV
+test sizer-sigma-hand {the noise over that window} -body {
+    set kt [expr {1.380649e-23 * 358.15}]
+    near [::aquas::sizer::sigma $kt 1.7 14 1.5e-6 7.4463e-9] 0.46371e-3 1e-3
+} -result 1
+
+# With no latch phase (Vtp near zero) the window is C Vth / I, and the node
+# for 0.45 mV is 4kT gamma / ((gm/ID) Vth sigma^2)
+#     = 4 * 1.380649e-23 * 358.15 * 1.7 / (14 * 0.7 * (0.45e-3)^2) = 16.94 fF.
+test sizer-required-hand {node capacitance for the target with the plain formula} -body {
+    set figures [dict create kt [expr {1.380649e-23 * 358.15}] gamma 1.7 gm_id 14 vth 0.7 vtp 1e-9 \
+        current 1.5e-6 gm_n 20e-6 latch 12e-15]
+    near [::aquas::sizer::required $figures 0.45e-3] 16.944e-15 2e-3
+} -result 1
+
+# With the latch phase of the case above the same target needs less
+test sizer-required-latch-phase {the latch phase lowers the node that the target needs} -body {
+    set figures [dict create kt [expr {1.380649e-23 * 358.15}] gamma 1.7 gm_id 14 vth 0.7 vtp 0.3 \
+        current 1.5e-6 gm_n 20e-6 latch 12e-15]
+    set node [::aquas::sizer::required $figures 0.45e-3]
+    set window [dict get [::aquas::sizer::phases $node 12e-15 0.7 0.3 1.5e-6 20e-6] window]
+    list [expr {$node < 16.944e-15}] [near [::aquas::sizer::sigma [dict get $figures kt] 1.7 14 1.5e-6 $window] 0.45e-3 1e-6]
+} -result {1 1}
+
+test sizer-noisiest-first {the case that needs more capacitance is chosen when it comes first} -body {
+    ::aquas::sizer::noisiest {ff_hot 6.5e-15 ss 5.1e-15}
+} -result ff_hot
+
+test sizer-noisiest-second {the case that needs more capacitance is chosen when it comes second} -body {
+    ::aquas::sizer::noisiest {ff_hot 5.1e-15 ss 6.5e-15}
+} -result ss
+
+# A device 0.5 um long carries 4.0253 fF a um of width at tt, so 4.43 fF is
+# 1.1005 um, which the grid rounds up to 1.11. Three times as much, 13.3 fF, is 3.30 um, wider than the 3 um
+# row, and goes to a device 1 um long.
+test sizer-load-device {added capacitance to a load device, and the longer device past the widest row} -body {
+    set case [dict get [sar10_cases] tt]
+    set small [::aquas::sizer::load_device $case 4.43e-15]
+    set large [::aquas::sizer::load_device $case 13.3e-15]
+    list [dict get $small l] [dict get $small w] [dict get $large l] [dict get $small count]
+} -result {0.5 1.11 1 1}
+
+# R = 25 mV / (id_w W) with id_w = 2.537 uA/um at ss; 7.625 time constants
+# of 16 fF in 10 ns ask for W = 7.625 * 16e-15 * 0.025 / (2.537e-6 * 1e-8)
+# = 0.120 um, so the least width stands. In 1 ns it is 1.202 um, 1.21 on the grid.
+test sizer-reset-width {the precharge pMOS for a node and a reset time} -body {
+    set case [dict get [sar10_cases] ss]
+    list [::aquas::sizer::reset_width $case 16e-15 10e-9 10] \
+        [::aquas::sizer::reset_width $case 16e-15 1e-9 10]
+} -result {0.42 1.21}
+
+test sizer-wiring-missing {a wiring table without the latch nodes fails} -body {
+    ::aquas::sizer::wiring {mid_p 7e-15 mid_n 7e-15 mid_pair 1e-15} lat
+} -returnCodes error -result {sizer: the wiring table has no 'lat_p'}
+
+test sizer-wiring-negative {a negative wiring capacitance fails} -body {
+    ::aquas::sizer::wiring {mid_p 7e-15 mid_n -7e-15 mid_pair 1e-15} mid
+} -returnCodes error -result {sizer: wiring mid_n '-7e-15' is not a number of farads at or above zero}
+
+# 7.3 fF on the worse node and 1.18 fF to its mirror, counted twice: 9.66 fF
+test sizer-wiring-pair {the capacitor between the mirror nodes counts twice} -body {
+    near [::aquas::sizer::wiring {mid_p 7.3e-15 mid_n 7.2e-15 mid_pair 1.18e-15} mid] 8.48e-15 1e-9
+} -result 1
+
+# Devices the kit lacks
+test sizer-nokit-device {a lookup of a device the kit lacks fails} -body {
+    set case [dict get [sar10_cases] tt]
+    ::aquas::sizer::get $case nokit id_w 0.35 -vgs 0.6
+} -returnCodes error -match glob -result {gmid: no table of nokit at tt in *}
+
+test sizer-nokit-sizes {sizes that name a device the kit lacks fail} -body {
+    set sizes [::aquas::sizes::read [file join $root sizes sar10.tcl]]
+    dict set sizes comparator devices tail model nokit
+    ::aquas::comparator::devices $sizes
+} -returnCodes error -result {comparator tail: device 'nokit' is not one of nfet_01v8_lvt, pfet_01v8_lvt}
+
+test sizer-nokit-kit {a specification whose limits name another kit fails before sizing} -body {
+    ::aquas::sizer::run [spec_variant nokit {^limits .*$} {limits tests/cases/budget/nokit.limits.toml}] $tables $wiring_path test
+} -returnCodes error -result {kit 'nokit' has no model library that the sizer knows (sky130)}
+
+test sizer-missing-spec {a missing specification fails} -body {
+    ::aquas::sizer::run [file join $absent sar10.tcl] $tables $wiring_path test
+} -returnCodes error -match glob -result {specification * cannot be read}
+
+test sizer-garbled-spec {a specification that is not a dict fails} -body {
+    ::aquas::sizer::run [spec_variant garbled {^budget \{$} "budget \{\{"] $tables $wiring_path test
+} -returnCodes error -match glob -result {specification * is not a Tcl dict}
+
+test sizer-missing-tables {a folder without tables fails} -body {
+    ::aquas::sizer::run $sar10 $absent $wiring_path test
+} -returnCodes error -match glob -result {gmid: no table of nfet_01v8_lvt at * in *}
+
+# Command line
+test sizer-command-size {aquas size writes the committed sizes again, with its command in the first line} -body {
+    set path [file join [temporaryDirectory] sizes_sar10.tcl]
+    set report [exec tclsh [file join $root bin aquas] size $sar10 -o $path]
+    set channel [open $path r]
+    set written [read $channel]
+    close $channel
+    set channel [open [file join $root sizes sar10.tcl] r]
+    set committed [read $channel]
+    close $channel
+    list [string equal $written $committed] [regexp -line {^ss +13\.\d\d } $report] [regexp {ENOB +9\.07 bit} $report]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] sizes_sar10.tcl]
+} -result {1 1 1}
+
+test sizer-command-missing {aquas size on a missing specification fails with its message} -body {
+    exec tclsh [file join $root bin aquas] size [file join $absent sar10.tcl] -o [file join [temporaryDirectory] absent_sizes.tcl]
+} -returnCodes error -match glob -result {aquas size: specification * cannot be read}
+
+test sizer-command-budget {aquas budget prints the table and writes the dict} -body {
+    set path [file join [temporaryDirectory] budget_sar10.tcl]
+    set table [exec tclsh [file join $root bin aquas] budget $sar10 -o $path]
+    set budget [::aquas::sizes::read $path]
+    list [regexp {margin +0\.57 bit} $table] [format %.2f [dict get $budget enob]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] budget_sar10.tcl]
+} -result {1 9.07}
+
+# The sized comparator
+test sizer-window-too-short {a decision window that no pair up to 64 um meets fails with every try} -body {
+    set spec [::aquas::spec::read $sar10]
+    dict set spec timing decision 0.5e-9
+    ::aquas::sizer::comparator $spec [sar10_cases] [::aquas::sizes::read $wiring_path]
+} -returnCodes error -match glob -result {sizer: no comparator meets 0.00045 V rms and 4.5e-10 s:
+tail ratio 0.25: no pair up to 64 um decides in time*}
+
+test sizer-committed-worst {the committed sizes meet 0.45 mV at the noisier sizing case and stay below it elsewhere} -body {
+    set devices [committed_devices]
+    set wiring [::aquas::sizes::read $wiring_path]
+    set sigmas {}
+    dict for {name case} [sar10_cases] {
+        dict set sigmas $name [dict get [::aquas::sizer::evaluate $case $devices $wiring] sigma]
+    }
+    set worst [lindex [lsort -real -decreasing -stride 2 -index 1 $sigmas] 0]
+    list $worst [near [dict get $sigmas $worst] 0.45e-3 0.01]
+} -result {ff_hot 1}
+
+test sizer-committed-window {the committed sizes decide half an LSB within 15 ns at ss} -body {
+    set case [dict get [sar10_cases] ss]
+    set figures [::aquas::sizer::evaluate $case [committed_devices] [::aquas::sizes::read $wiring_path] \
+        [expr {[dict get $case vdd] / 1024.0}]]
+    set time [dict get $figures decision time]
+    list [expr {$time <= 15e-9}] [expr {$time > 12e-9}]
+} -result {1 1}
+
+# The bench read 0.3479 mV at ss on the extracted comparator of the committed
+# sizes (signoff run in the work tree of the change that added the sizer, on
+# top of commit 755e24c). The prediction reads about 14 % above it, and a
+# factor of 2 or a node taken without its wiring falls outside 15 %.
+test sizer-against-bench {the predicted noise at ss lies within 15 % of the bench} -body {
+    set case [dict get [sar10_cases] ss]
+    set figures [::aquas::sizer::evaluate $case [committed_devices] [::aquas::sizes::read $wiring_path]]
+    near [dict get $figures sigma] 0.3479e-3 0.15
+} -result 1
+
+# The tables against a second simulation: the start-of-evaluation deck of the
+# noise prediction at tt, which simulates the whole cell.
+test sizer-against-deck {node capacitance, gm/ID, gamma and the latch drop agree with the noise deck at tt} -body {
+    set folder [file join [temporaryDirectory] sizer_deck]
+    set sizes [::aquas::sizes::read [file join $root sizes sar10.tcl]]
+    set corner [dict get [::aquas::corners::read [file join $root signoff sar10.limits.toml]] tt]
+    set deck [dict get [::aquas::noise::simulate $sizes [dict create tt $corner] [::aquas::ngspice::library] $folder 1] tt]
+    set wiring [::aquas::sizes::read $wiring_path]
+    set tables_figures [::aquas::sizer::evaluate [dict get [sar10_cases] tt] [committed_devices] $wiring]
+    set node [expr {[dict get $deck node_capacitance] + [::aquas::noise::wiring_capacitance $wiring]}]
+    list [near [dict get $tables_figures node] $node 0.05] \
+        [near [dict get $tables_figures gm_id] [expr {[dict get $deck input_gm] / [dict get $deck input_id]}] 0.05] \
+        [near [dict get $tables_figures current] [dict get $deck input_id] 0.05] \
+        [near [dict get $tables_figures vth] [dict get $deck latch_vth] 0.03]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 1 1}
+
+spec_variants_cleanup
+cleanupTests

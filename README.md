@@ -6,20 +6,25 @@ split-monotonic CDAC, writes a sizes file and builds the converter from it: netl
 xschem testbenches and a CACE datasheet. The first design is `sar10`, a 10 bit, 1 MS/s duty-cycled SAR ADC
 on SKY130 at 1.2 V for a sensor-node microcontroller.
 
-Today the gm/ID tables are swept, and the comparator is built from a sizes file through netlist,
-layout, extraction and its noise testbench. The sizer steps, the other cells and the converter are listed as open in `signoff/pending`.
+Today the gm/ID tables are swept, the error budget is worked out, and the comparator is sized from
+its own equations and built from the sizes through netlist, layout, extraction and its noise
+testbench. The other sizer steps, the other cells and the converter are listed as open in
+`signoff/pending`.
 
 ## Use
 
 | Command | Does |
 |---|---|
-| `make` | writes the netlists from `sizes/sar10.tcl` into `build/cells/`, netlists the testbenches from `xschem/` into `build/benches/`, draws the layouts into `build/gds/`, sweeps the gm/ID tables into `build/gmid/` and writes the predicted comparator noise into `build/noise/report.txt` |
+| `make` | sweeps the gm/ID tables into `build/gmid/`, sizes `specs/sar10.tcl` into `build/sizes/` with its report, writes the error budget into `build/budget/`, writes the netlists from `sizes/sar10.tcl` into `build/cells/`, netlists the testbenches from `xschem/` into `build/benches/`, draws the layouts into `build/gds/` and writes the plain-formula comparator noise into `build/noise/report.txt` |
+| `bin/aquas budget specs/sar10.tcl` | prints the error budget and writes it as a Tcl dict (`doc/budget.rst`) |
+| `bin/aquas size specs/sar10.tcl` | sizes the comparator from the specification, the tables and the wiring, writes `sizes/sar10.tcl` and prints the sizing report (`doc/comparator.rst`) |
+| `make resize` | sizes into `build/sizes/` and copies the sizes over the committed `sizes/sar10.tcl` |
 | `make gmid` | sweeps the gm/ID tables of both LVT devices at every corner into `build/gmid/` when the models, the corners or the sweep changed, and plots them (`doc/gmid.rst`) |
 | `bin/aquas lookup DEVICE CORNER QUANTITY -l L -gm_id X` | one figure from the tables, for example `bin/aquas lookup nfet_01v8_lvt ss id_w -l 0.35 -gm_id 15` |
 | `make test` | runs the Tcl unit tests, then `signoff run signoff/sar10.toml` |
 | `make check` | the Tcl unit tests alone |
 | `make views` | copies the built netlists over the committed ones in `cells/` after a change of the sizes |
-| `make wiring` | extracts the comparator layout and renews the mid-node wiring capacitance in `sizes/comparator_wiring.tcl` |
+| `make wiring` | extracts the comparator layout and renews the wiring capacitance of the mid and latch nodes in `sizes/comparator_wiring.tcl` |
 
 `make test` is the test command, and `.ci/run` runs it after installing what it needs.
 
@@ -35,30 +40,34 @@ that every failing item is still listed in `signoff/pending`, so nothing is sign
 
 ## Results
 
-Figures of the extracted comparator from `signoff run signoff/sar10.toml`, run by `.ci/run` in a clean
-clone at commit c3c659d, with the deck netlisted from the xschem testbench. The noise figure changes by
+The comparator is sized for 0.45 mV rms at the noisier of ss and of ff at 1.26 V and 85 C, and for a
+decision on half an LSB within 15 ns at ss. The prediction is the sizing report of `make sized`, and
+the bench figures are from `signoff run signoff/sar10.toml` on the extracted layout, both run in the
+work tree of the change that added the sizer, on top of commit 755e24c. The noise figure changes by
 about its standard error (1.6 %) from run to run, because `trnoise` does not repeat.
 
-| Corner | `comparator_noise.sigma_mv` | Standard error | Limit |
-|---|---|---|---|
-| tt, 1.20 V, 27 C | 0.180 mV | 1.61 % | 0.5 mV rms |
-| ss, 1.14 V, 85 C | 0.204 mV | 1.63 % | 0.5 mV rms |
-| ff, 1.26 V, -40 C | 0.145 mV | 1.60 % | 0.5 mV rms |
-| ff, 1.26 V, 85 C (project row) | 0.246 mV | | 0.5 mV rms |
+| Corner | Predicted noise | `comparator_noise.sigma_mv` | Predicted decision | `comparator_noise.decision_ns` (1 mV) | Limit |
+|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 0.347 mV | 0.306 mV | 8.35 ns | 8.4 ns | 0.5 mV rms |
+| ss, 1.14 V, 85 C | 0.396 mV | 0.348 mV | 13.35 ns | 14.2 ns | 0.5 mV rms, 15 ns |
+| ff, 1.26 V, -40 C | 0.282 mV | 0.253 mV | 5.49 ns | 5.2 ns | 0.5 mV rms |
+| ff, 1.26 V, 85 C (project row) | 0.450 mV | 0.393 mV | 3.27 ns | | 0.5 mV rms |
 
-`make noise` predicts 0.217, 0.247, 0.176 and 0.310 mV at these corners, 20 % to 30 % above the bench
-(`doc/comparator.rst`, section Predicted noise). The proof fault `half_load_caps` is not caught by this
-comparator: halving its load capacitors gives 0.236 to 0.250 mV at ss (`doc/design_review.rst`).
-
-The comparator layout is 370.6 um2 and passes drc, lvs and pex in the same run. The verdict is
-`SIGNOFF OPEN`, because the rows of the converter benches are still open.
+The prediction reads 12 % to 15 % above the bench, so the comparator sits about 13 % inside its
+allocation. The comparator layout is 299.1 um2 (370.6 um2 before it was sized), and it passes drc, lvs
+and pex in the same run. The proof fault `half_load_caps` is not caught: halving the load raises the
+noise by 5 % to 7 %, to 0.367 mV at ss, because the wiring and devices are 68 % of each integrating
+node (`doc/design_review.rst`). The error budget gives 9.07 bit against the 8.5 bit row
+(`doc/budget.rst`). The verdict is `SIGNOFF OPEN`, because the rows of the converter benches are
+still open.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `aquas/`, `bin/aquas` | the sizer and netlister |
-| `sizes/` | sizes of every cell, and the extracted wiring that the noise prediction adds |
+| `specs/` | the converter specifications that the sizer reads |
+| `sizes/` | sizes written by the sizer, and the extracted wiring that it adds to the nodes |
 | `cells/` | cell netlists written from the sizes (generated, committed) |
 | `layout/` | Magic Tcl layout generators |
 | `benches/` | Tcl post scripts of the benches and hand-written ngspice decks |
