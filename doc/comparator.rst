@@ -148,12 +148,20 @@ ff, 85 C   13.88    4.45      32 %   0.450      0.393     3.27
 
 The noise prediction reads 12 % to 15 % above the bench at every corner, so the
 design sits at 0.39 mV at its noisiest case, about 13 % inside its allocation.
+The clean-clone run of ``.ci/run`` at commit 9e3609e read 0.304, 0.343, 0.255
+and 0.390 mV, and two more runs at ss read 0.352 and 0.354 mV, so at ss the
+prediction lies 12 % to 16 % above single runs.
 The prediction of the hand-sized comparator read 4 % to 10 % above its bench
 with the same model. We have not traced the rest of the difference.
-``tests/sizer.test`` holds the prediction at ss within 15 % of the bench and
-compares the node, gm/ID, current and Vth from the tables with a simulation of
-the whole cell at the start of evaluation. The decision time reads within 6 %
-of the bench.
+``tests/sizer.test`` holds the prediction at ss within 15 % of the bench figure
+of the run in the table (0.348 mV), a bar that the CI run at 9e3609e would
+miss by half a percent. It also compares the node, gm/ID, current and Vth from
+the tables with a simulation of the whole cell at the start of evaluation. The decision time reads within 6 %
+of the bench. Note that the tables are swept at a width of 2 um, and the
+0.61 um input devices carry 13 % less current in that simulation (1.24 uA
+against 1.43 uA a side at ss). The noise formula hardly depends on the
+current, but the decision time does, so part of its agreement is two errors
+that cancel.
 
 ``make noise`` still writes ``build/noise/report.txt``. It simulates the
 start of evaluation of the sized cell and applies the plain formula, without
@@ -163,7 +171,9 @@ intrinsic gate capacitance of the loads, 3.8 fF against 4.4 fF from the tables.
 Compared with the hand-sized comparator, the node fell from 46 fF to 14 fF and
 the energy a decision from 176 fJ to 73 fJ, and the noise rose from
 0.205 to 0.348 mV at ss, within its allocation. The layout shrank from
-370.6 um2 to 299.1 um2.
+370.6 um2 to 299.1 um2. The sizer predicts no layout area, only the gate
+area of the devices, 4.3 um2. Most of the cell is taps, wells and the wiring
+channels of ``layout/comparator.tcl``.
 
 Mid-node wiring
 ---------------

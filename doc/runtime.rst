@@ -35,6 +35,8 @@ At commit c3c659d, held to two cores with ``taskset -c 0,1`` and an empty
 HOME, it took 5 minutes 52 s of wall time and 11 minutes 16 s of CPU time.
 At commit 3de3507, which adds the gm/ID sweep, the same run took 6 minutes
 36 s of wall time and 12 minutes 3 s of CPU time.
+At commit 9e3609e, which adds the sizer and sweeps ff at 85 C as well, it took
+6 minutes 19 s of wall time and 11 minutes 46 s of CPU time.
 
 Noise prediction
 ----------------

@@ -205,8 +205,10 @@ test sizer-committed-window {the committed sizes decide half an LSB within 15 ns
 
 # The bench read 0.3479 mV at ss on the extracted comparator of the committed
 # sizes (signoff run in the work tree of the change that added the sizer, on
-# top of commit 755e24c). The prediction reads about 14 % above it, and a
-# factor of 2 or a node taken without its wiring falls outside 15 %.
+# top of commit 755e24c). The prediction reads 13.7 % above it, and a
+# factor of 2 or a node taken without its wiring falls outside 15 %. Other
+# runs at ss read 0.343 to 0.354 mV, and against 0.343 the prediction is
+# 15.5 % high, so the bar holds against this recorded run only.
 test sizer-against-bench {the predicted noise at ss lies within 15 % of the bench} -body {
     set case [dict get [sar10_cases] ss]
     set figures [::aquas::sizer::evaluate $case [committed_devices] [::aquas::sizes::read $wiring_path]]

@@ -53,8 +53,9 @@ about its standard error (1.6 %) from run to run, because `trnoise` does not rep
 | ff, 1.26 V, -40 C | 0.282 mV | 0.253 mV | 5.49 ns | 5.2 ns | 0.5 mV rms |
 | ff, 1.26 V, 85 C (project row) | 0.450 mV | 0.393 mV | 3.27 ns | | 0.5 mV rms |
 
-The prediction reads 12 % to 15 % above the bench, so the comparator sits about 13 % inside its
-allocation. The comparator layout is 299.1 um2 (370.6 um2 before it was sized), and it passes drc, lvs
+The clean-clone run of `.ci/run` at commit 9e3609e read 0.304, 0.343, 0.255 and 0.390 mV and
+the same decision times. The prediction reads 12 % to 16 % above the bench, so the comparator sits
+about 13 % inside its allocation. The comparator layout is 299.1 um2 (370.6 um2 before it was sized), and it passes drc, lvs
 and pex in the same run. The proof fault `half_load_caps` is not caught: halving the load raises the
 noise by 5 % to 7 %, to 0.367 mV at ss, because the wiring and devices are 68 % of each integrating
 node (`doc/design_review.rst`). The error budget gives 9.07 bit against the 8.5 bit row
