@@ -21,22 +21,6 @@ proc ::aquas::noise::sigma {gamma gm_over_id capacitance vth temp} {
     return [expr {sqrt(4 * $kt * $gamma / ($gm_over_id * $capacitance * $vth))}]
 }
 
-# Wiring capacitance of one mid node for the differential mode. The coupling
-# between the two mid nodes counts twice, because they move in opposite senses.
-proc ::aquas::noise::wiring_capacitance {wiring} {
-    foreach key {mid_p mid_n mid_pair} {
-        if {![dict exists $wiring $key]} {
-            error "wiring: no entry '$key'"
-        }
-        set value [dict get $wiring $key]
-        if {![string is double -strict $value] || $value < 0} {
-            error "wiring: $key '$value' is not a number of farads at or above zero"
-        }
-    }
-    set ground [expr {max([dict get $wiring mid_p], [dict get $wiring mid_n])}]
-    return [expr {$ground + [dict get $wiring mid_pair]}]
-}
-
 # Prediction for one corner from the figures of its deck:
 # {node_ff added_ff share sigma_mv halved_mv gamma gm_over_id vth}
 proc ::aquas::noise::predict {figures wiring temp} {
@@ -57,7 +41,7 @@ proc ::aquas::noise::predict {figures wiring temp} {
     set gamma [expr {$onoise ** 2 / ($::aquas::noise::hold ** 2 * 4 * $kt * 2 * $input_gm)}]
     set gm_over_id [expr {$input_gm / $input_id}]
 
-    set node [expr {$node_capacitance + [wiring_capacitance $wiring]}]
+    set node [expr {$node_capacitance + [::aquas::wiring::node $wiring mid]}]
     set share [expr {$load_cgg / $node}]
     set sigma [sigma $gamma $gm_over_id $node $latch_vth $temp]
     set halved [sigma $gamma $gm_over_id [expr {$node - $load_cgg / 2}] $latch_vth $temp]
@@ -222,7 +206,7 @@ proc ::aquas::noise::run {sizes_path wiring_path limits_path folder jobs} {
     set sizes [::aquas::sizes::read $sizes_path]
     ::aquas::comparator::devices $sizes
     set wiring [::aquas::sizes::read $wiring_path]
-    wiring_capacitance $wiring
+    ::aquas::wiring::node $wiring mid
     set cases [::aquas::corners::cases [::aquas::corners::read $limits_path]]
 
     set figures [simulate $sizes $cases $library [file normalize $folder] $jobs]

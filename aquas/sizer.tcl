@@ -126,21 +126,6 @@ proc ::aquas::sizer::drop {case device width current} {
     return [solve $carried $low $high "the turn-on drop of $device at [dict get $case name]"]
 }
 
-# Wiring of a node for the differential mode. The capacitor to the mirror node
-# counts twice, because the two move in opposite senses.
-proc ::aquas::sizer::wiring {wiring pair} {
-    foreach key [list ${pair}_p ${pair}_n ${pair}_pair] {
-        if {![dict exists $wiring $key]} {
-            error "sizer: the wiring table has no '$key'"
-        }
-        set value [dict get $wiring $key]
-        if {![string is double -strict $value] || $value < 0} {
-            error "sizer: wiring $key '$value' is not a number of farads at or above zero"
-        }
-    }
-    return [expr {max([dict get $wiring ${pair}_p], [dict get $wiring ${pair}_n]) + [dict get $wiring ${pair}_pair]}]
-}
-
 # Capacitance of one load device with its gate at vdd and the rest on vss
 proc ::aquas::sizer::load_capacitance {case load} {
     set per_width [get $case nfet_01v8_lvt cgg_w [dict get $load l] -vgs [dict get $case vdd] -vds 0.025 -vsb 0]
@@ -166,7 +151,7 @@ proc ::aquas::sizer::evaluate {case devices wiring {input ""}} {
     set core [expr {[dict get $op input_cdd]
         + [dict get $latch_n w] * [get $case nfet_01v8_lvt cdd_w $length {*}$near_off -vsb $vdd]
         + [dict get $precharge w] * [get $case pfet_01v8_lvt cdd_w $length {*}$near_off -vsb 0]
-        + [wiring $wiring mid]}]
+        + [::aquas::wiring::node $wiring mid]}]
     set added [expr {[dict get $load count] * [load_capacitance $case $load]}]
     set node [expr {$core + $added}]
 
@@ -181,7 +166,7 @@ proc ::aquas::sizer::evaluate {case devices wiring {input ""}} {
         + [dict get $reset w] * [get $case pfet_01v8_lvt cdd_w $length {*}$near_off -vsb 0]
         + [dict get $digital wn] * [get $case nfet_01v8_lvt cgg_w [dict get $digital l] {*}$on]
         + [dict get $digital wp] * [get $case pfet_01v8_lvt cgg_w [dict get $digital l] -vgs 0 -vds 0.025 -vsb 0]
-        + [wiring $wiring lat]}]
+        + [::aquas::wiring::node $wiring lat]}]
 
     # The mid node falls until the latch nMOS takes over the current of its
     # half, then both nodes fall until the latch pMOS conducts.
@@ -522,7 +507,7 @@ proc ::aquas::sizer::run {spec_path tables wiring_path command} {
     set budget [::aquas::budget::compute $spec]
     set wiring [::aquas::sizes::read $wiring_path]
     foreach pair {mid lat} {
-        wiring $wiring $pair
+        ::aquas::wiring::node $wiring $pair
     }
     set cases [cases $spec $tables]
 

@@ -93,9 +93,3 @@ proc ::aquas::spec::read {path} {
     }
     return $body
 }
-
-# Time the array has to settle in one bit
-proc ::aquas::spec::settling_time {spec} {
-    set timing [dict get $spec timing]
-    return [expr {[dict get $timing bit_window] - [dict get $timing decision] - [dict get $timing logic]}]
-}

@@ -59,7 +59,7 @@ test budget-parameters-garbled {a value that does not start with a number fails 
         parameters_cap_nom.spice sw_cap_mim_ca
 } -returnCodes error -result {budget: parameters_cap_nom.spice:2: cannot read sw_cap_mim_ca '{ca_nominal+corner_factor*0.0}'}
 
-# sar10 by hand at 27 C (kT = 4.14402e-21 J), LSB = 2.4 V / 1024 = 2.34375 mV:
+# sar10 worked out apart from the module, at 27 C (kT = 4.14402e-21 J), LSB = 2.4 V / 1024 = 2.34375 mV:
 #   unit side sqrt(15) + 0.15 = 4.022983 um, 2 fF/um2 * 16.18440 um2 = 32.3688 fF
 #   array side 512 units = 16.5728 pF
 #   quantisation 1/12 = 0.0833333
@@ -94,7 +94,7 @@ test budget-sar10-hand {every figure of the sar10 budget} -body {
         [near [dict get $budget allowed_mv] 1.72349 1e-5]
 } -result {1 27 1 1 1 {quantisation kt_c comparator cdac_mismatch settling switch_distortion} 1 1 1 1 1 1 1 1 1 1 1 1 1 8.5 1 1}
 
-# sar8 by hand at 85 C (kT = 4.94479e-21 J), LSB = 3.6 V / 256 = 14.0625 mV:
+# sar8 worked out apart from the module, at 85 C (kT = 4.94479e-21 J), LSB = 3.6 V / 256 = 14.0625 mV:
 #   unit side 2 + 0.15 = 2.15 um, 2 fF/um2 * 4.6225 um2 = 9.245 fF
 #   array side 128 units = 1.18336 pF
 #   quantisation 0.0833333
@@ -150,7 +150,7 @@ test budget-total-powers {the total is the sum of the powers, not of the amplitu
 #   k = 2: b = 01, x = 1/2:  1 * (1/2)^2 + 2 * (1/2)^2 + (1/2)^2 = 1.0
 #   k = 3: b = 11, x = 3/4:  1 * (1/4)^2 + 2 * (1/4)^2 + (3/4)^2 = 0.75
 # One side 2.5 / 4 = 0.625 su^2, both 1.25 su^2: 1.25e-4 LSB^2 at su = 1 %.
-test budget-mismatch-small {the mismatch of a 3 bit array against a count by hand} -body {
+test budget-mismatch-small {the mismatch of a 3 bit array against the count written out above} -body {
     near [::aquas::budget::mismatch 3 0.01] 1.25e-4 1e-9
 } -result 1
 

@@ -42,12 +42,12 @@ test noise-predict-negative {a negative deck figure fails} -body {
 } -returnCodes error -result {noise: figure load_cgg '-29e-15' is not a positive number}
 
 test noise-wiring-missing {a wiring table without the pair coupling fails} -body {
-    ::aquas::noise::wiring_capacitance {mid_p 1e-15 mid_n 1e-15}
+    ::aquas::wiring::node {mid_p 1e-15 mid_n 1e-15} mid
 } -returnCodes error -result {wiring: no entry 'mid_pair'}
 
 test noise-wiring-larger-side {the larger mid node sets the wiring, in either order} -body {
-    list [::aquas::noise::wiring_capacitance {mid_p 3e-15 mid_n 2e-15 mid_pair 1e-15}] \
-        [::aquas::noise::wiring_capacitance {mid_p 2e-15 mid_n 3e-15 mid_pair 1e-15}]
+    list [::aquas::wiring::node {mid_p 3e-15 mid_n 2e-15 mid_pair 1e-15} mid] \
+        [::aquas::wiring::node {mid_p 2e-15 mid_n 3e-15 mid_pair 1e-15} mid]
 } -result {4e-15 4e-15}
 
 test noise-worst-first {the noisier corner is picked when it comes first} -body {

@@ -108,16 +108,16 @@ test sizer-reset-width {the precharge pMOS for a node and a reset time} -body {
 } -result {0.42 1.21}
 
 test sizer-wiring-missing {a wiring table without the latch nodes fails} -body {
-    ::aquas::sizer::wiring {mid_p 7e-15 mid_n 7e-15 mid_pair 1e-15} lat
-} -returnCodes error -result {sizer: the wiring table has no 'lat_p'}
+    ::aquas::wiring::node {mid_p 7e-15 mid_n 7e-15 mid_pair 1e-15} lat
+} -returnCodes error -result {wiring: no entry 'lat_p'}
 
 test sizer-wiring-negative {a negative wiring capacitance fails} -body {
-    ::aquas::sizer::wiring {mid_p 7e-15 mid_n -7e-15 mid_pair 1e-15} mid
-} -returnCodes error -result {sizer: wiring mid_n '-7e-15' is not a number of farads at or above zero}
+    ::aquas::wiring::node {mid_p 7e-15 mid_n -7e-15 mid_pair 1e-15} mid
+} -returnCodes error -result {wiring: mid_n '-7e-15' is not a number of farads at or above zero}
 
 # 7.3 fF on the worse node and 1.18 fF to its mirror, counted twice: 9.66 fF
 test sizer-wiring-pair {the capacitor between the mirror nodes counts twice} -body {
-    near [::aquas::sizer::wiring {mid_p 7.3e-15 mid_n 7.2e-15 mid_pair 1.18e-15} mid] 8.48e-15 1e-9
+    near [::aquas::wiring::node {mid_p 7.3e-15 mid_n 7.2e-15 mid_pair 1.18e-15} mid] 8.48e-15 1e-9
 } -result 1
 
 # Devices the kit lacks
@@ -224,7 +224,7 @@ test sizer-against-deck {node capacitance, gm/ID, gamma and the latch drop agree
     set deck [dict get [::aquas::noise::simulate $sizes [dict create tt $corner] [::aquas::ngspice::library] $folder 1] tt]
     set wiring [::aquas::sizes::read $wiring_path]
     set tables_figures [::aquas::sizer::evaluate [dict get [sar10_cases] tt] [committed_devices] $wiring]
-    set node [expr {[dict get $deck node_capacitance] + [::aquas::noise::wiring_capacitance $wiring]}]
+    set node [expr {[dict get $deck node_capacitance] + [::aquas::wiring::node $wiring mid]}]
     list [near [dict get $tables_figures node] $node 0.05] \
         [near [dict get $tables_figures gm_id] [expr {[dict get $deck input_gm] / [dict get $deck input_id]}] 0.05] \
         [near [dict get $tables_figures current] [dict get $deck input_id] 0.05] \
