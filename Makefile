@@ -7,8 +7,8 @@ SPEC = specs/sar10.tcl
 SIZES = sizes/sar10.tcl
 LIMITS = signoff/sar10.limits.toml
 JOBS ?= 2
-CELLS = comparator
-BENCHES = comparator_noise
+CELLS = comparator bootstrap_switch
+BENCHES = comparator_noise switch_tracking
 
 .PHONY: all netlists views benches layouts gmid sized resize budget noise wiring check test clean
 
@@ -66,8 +66,9 @@ build/noise/report.txt: $(SIZES) sizes/comparator_wiring.tcl signoff/sar10.limit
 
 # refresh the committed wiring capacitance after a change of the layout
 wiring: layouts
-	signoff extract signoff/sar10.toml comparator
+	signoff extract signoff/sar10.toml comparator bootstrap_switch
 	$(TCLSH) bin/aquas wiring build/extracted/comparator.spice
+	$(TCLSH) bin/aquas wiring build/extracted/bootstrap_switch.spice
 
 check:
 	$(TCLSH) tests/all.tcl

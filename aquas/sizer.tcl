@@ -502,7 +502,7 @@ proc ::aquas::sizer::report {sized predicted spec} {
 }
 
 # Size every block that the sizer knows from a specification: {sizes report}
-proc ::aquas::sizer::run {spec_path tables wiring_path command} {
+proc ::aquas::sizer::run {spec_path tables wiring_path command {switch_wiring_path sizes/switch_wiring.tcl}} {
     set spec [::aquas::spec::read $spec_path]
     set budget [::aquas::budget::compute $spec]
     set wiring [::aquas::sizes::read $wiring_path]
@@ -514,6 +514,15 @@ proc ::aquas::sizer::run {spec_path tables wiring_path command} {
     set sized [comparator $spec $cases $wiring]
     set predicted [predict $spec $cases [dict get $sized devices] $wiring]
     set text [sizes_text $command [dict get $sized devices] $predicted]
-    set report [join [list [::aquas::budget::report $budget] "" [report $sized $predicted $spec]] \n]
+
+    # the sampling switch drives one side of the array
+    ::aquas::bootstrap_switch::use_wiring [::aquas::sizes::read $switch_wiring_path]
+    set load [expr {1e-12 * [dict get $budget side_pF]}]
+    set switch [::aquas::bootstrap_switch::size $spec $cases $load]
+    set switch_predicted [::aquas::bootstrap_switch::predict $spec $cases $switch $load]
+    append text [::aquas::bootstrap_switch::sizes_text $switch $switch_predicted $load]
+
+    set report [join [list [::aquas::budget::report $budget] "" [report $sized $predicted $spec] "" \
+        [::aquas::bootstrap_switch::report $switch $switch_predicted $spec $load]] \n]
     return [list $text $report]
 }

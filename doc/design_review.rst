@@ -29,7 +29,7 @@ block, and medium where it would only make a run fail or cost time.
      - The benches are budgeted as conversions x timepoints x iterations x
        instances x the time an instance and iteration. The converter is held
        to 0.9 CPU-s a conversion, and every bench sets ``minutes``.
-     - Partly. ``benches/comparator_runtime.tcl`` on the extracted comparator
+     - Partly. ``benches/runtime.tcl`` on the extracted comparator
        gives 1.8 us an instance and iteration and 34 timepoints a decision,
        and ``doc/runtime.rst`` extrapolates it to 1.8 CPU-s a conversion for
        300 transistors. The timing of the first converter (32 conversions at
@@ -62,11 +62,16 @@ block, and medium where it would only make a run fail or cost time.
      - The gm/ID tables get a VSB axis, and the switch is sized at ss with the
        boosted gate after charge sharing and the source at the top of the
        range.
-     - Partly. The gm/ID tables have a VSB axis up to the supply
-       (``doc/gmid.rst``), and ``tests/gmid.test`` compares them with a
-       direct operating point at VSB = 0.4 V. The sizing belongs to
-       ``aquas:size:bootstrap_switch``, and the tracking bench with its
-       operating point at the worst input to ``aquas:cell:bootstrap_switch``.
+     - Yes. The gm/ID tables have a VSB axis up to the supply
+       (``doc/gmid.rst``). ``bin/aquas size`` sizes the switch with the
+       body on vss at the boosted gate after charge sharing, for a full-swing
+       step and for the tracking error of the 0.484 MHz sine at every case
+       (``doc/bootstrap_switch.rst``). ``tests/switch.test`` compares the
+       predicted on-resistance with a direct operating point at 0.1 V and
+       1.0 V, tightly enough that the bulk tied to the source fails. The
+       ``switch_tracking`` bench holds the tracking error, its HD3 and the
+       step in the project rows ``switch_error``, ``switch_hd3`` and
+       ``switch_step`` at every corner, on the extracted switch.
    * - R4
      - In standby at ff, 27 C and 1.26 V every node behind an nMOS footer
        drifts to vdd. The comparator clock rises, the comparator leaves reset,
@@ -87,9 +92,14 @@ block, and medium where it would only make a run fail or cost time.
      - The boost capacitors stay charged through power-down by devices that
        ``pd`` does not cut. The wakeup bench releases ``pd`` around each
        ``clk`` edge at +0.9 and -0.9 of full scale and reports every case.
-     - Not built yet. The switch belongs to ``aquas:cell:bootstrap_switch``
-       and the wakeup bench, with its check against a hand timeline, to
-       ``sar10:spec:first_code*``.
+     - Partly. The switch keeps its boost capacitor at vdd in hold through
+       ``ground``, ``charge`` and ``block``, which sit on the real rails, and
+       ``pd`` only holds ``clk`` low. The ``switch_tracking`` bench starts
+       from the operating point with ``clk`` low and compares the gate over
+       the input in the first tracking phase with the third (project row
+       ``switch_first_boost``, at least 0.99); the first reads 1 % to 4 %
+       higher at every corner. The wakeup bench, with its check against a
+       hand timeline, belongs to ``sar10:spec:first_code*``.
    * - R6
      - With monotonic switching below the split MSBs each decision moves one
        capacitor on one side. A bench that steps pairs reads about 0.7 of the

@@ -82,3 +82,16 @@ rules. The cell is checked with::
 few seconds while working. Note that the committed ``cells/comparator.spice`` must be
 rebuilt (``make views``) after a change of the sizes, because LVS compares the layout
 with it.
+
+Bootstrapped switch
+-------------------
+
+``layout/bootstrap_switch.tcl`` draws the switch from the same sizes with the
+same device helper, in rows with gate channels between them and the MIM bank
+on the right; its floorplan and the extracted wiring of its critical nodes are
+in ``doc/bootstrap_switch.rst``. Where two gate stubs would land on one track
+closer than a via pad and the metal1 gap, they share one metal1 pad, so a
+longer device in either row cannot bring two vias into conflict. The
+generator was checked with 315 other sizings (each device's length, width and
+fingers on its own, MIM shapes and counts, and random mixes), all clean in
+drc and lvs, outside the project's tests.

@@ -79,7 +79,7 @@ tables reads both in 47 to 72 ms, and later lookups take 0.2 ms at a VGS and
 Extracted comparator in a plain clocked run
 -------------------------------------------
 
-``tclsh benches/comparator_runtime.tcl build/extracted/comparator.spice CORNER
+``tclsh benches/runtime.tcl comparator build/extracted/comparator.spice CORNER
 200`` clocks the extracted comparator (``signoff extract signoff/sar10.toml
 comparator``) at 25 MHz for 200 decisions with 0.5 mV either side of the
 threshold, KLU and a ``tmax`` of 20 ns. The CPU time is ngspice's transient
@@ -97,6 +97,40 @@ ff      21         35.7                4.34                  5.67           1.74
 
 The extracted netlist holds 53 capacitors besides the 21 transistors, and they
 cost little. The schematic netlist gives 4.9 ms a decision at ss.
+
+Bootstrapped switch
+-------------------
+
+``tclsh benches/runtime.tcl bootstrap_switch build/extracted/bootstrap_switch.spice
+CORNER 32`` clocks the extracted switch at 1 MHz for 32 tracking phases, with
+a sine at 0.9 of full scale into the 16.57 pF of one side, KLU and a ``tmax``
+of 20 ns. It was run in the work tree of the change that added the switch, on
+top of commit 709c29c, with a make and a sign-off run beside it on the
+8-core machine, which is why the time an instance and iteration reads more
+than twice the comparator's quiet figure above.
+
+======  =========  ==================  ====================  =============  ===============
+Corner  Instances  Timepoints a        Newton iterations a   CPU ms a       CPU us an
+                   tracking phase      timepoint             phase          instance and
+                                                                            iteration
+======  =========  ==================  ====================  =============  ===============
+tt      23         85.3                3.25                  26.3           4.13
+ss      23         85.2                3.56                  32.9           4.72
+======  =========  ==================  ====================  =============  ===============
+
+The schematic has 14 transistors; the extraction has 23, because Magic
+extracts each of the ten fingers of the main device as its own device. The two
+switches of the converter thus bring 46 instances where the budget below
+counted about 20, and the sine that each tracking phase follows adds about
+85 timepoints a conversion at this ``tmax``. Both count against the 0.9 CPU-s
+a conversion of the converter.
+
+One run of the ``switch_tracking`` bench (three transients, the sine over
+65.6 us at a 1 ns step) took 74 CPU-s at ss on the extracted switch, half of
+the user time of ``signoff sim signoff/sar10.toml switch_tracking --corner
+ss``, which also runs the 85 C case of the row ``switch_droop_ff_hot``. That is
+above the 1 CPU minute that each bench other than the converter's and the
+comparator's is allowed, and the bench sets ``minutes`` to 5.
 
 What this means for the converter
 ---------------------------------

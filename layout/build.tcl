@@ -16,7 +16,7 @@ proc build_cell {root} {
     }
     file delete $cell.gds
 
-    foreach file {sizes comparator} {
+    foreach file {sizes comparator bootstrap_switch} {
         source [file join $root aquas $file.tcl]
     }
     source [file join $root layout devices.tcl]

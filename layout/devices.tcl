@@ -8,7 +8,10 @@ namespace eval ::aquas::layout {
         m1_stub      46
         via1         52
         via1_pad     64
+        m1_gap       30
         via2         56
+        via3         64
+        via3_pad     100
         track        60
         track_pitch  92
         track_gap    60
@@ -140,6 +143,15 @@ proc ::aquas::layout::via1 {x y} {
 proc ::aquas::layout::via2 {x y} {
     set half [expr {[rule via2] / 2}]
     rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Metal3 to metal4, with pads of both
+proc ::aquas::layout::via3 {x y} {
+    set half [expr {[rule via3] / 2}]
+    set pad [expr {[rule via3_pad] / 2}]
+    rect m3 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect m4 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect via3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 proc ::aquas::layout::stub {x y0 y1} {

@@ -18,3 +18,30 @@ comparator {
         ff_hot  {node_fF 13.9 added_fF 4.45 share 0.32 sigma_mV 0.45 halved_mV 0.485 decision_ns 3.27}
     }
 }
+bootstrap_switch {
+    devices {
+        switch     {model nfet_01v8_lvt w 1.99 l 0.35 fingers 10 count 1}
+        sample     {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}
+        ground     {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}
+        charge     {model pfet_01v8_lvt w 0.42 l 1 fingers 1 count 1}
+        block      {model pfet_01v8_lvt w 0.42 l 1 fingers 1 count 1}
+        connect    {model pfet_01v8_lvt w 0.42 l 0.5 fingers 1 count 1}
+        release    {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}
+        follow     {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}
+        guard      {model nfet_01v8_lvt w 3.69 l 0.35 fingers 1 count 1}
+        discharge  {model nfet_01v8_lvt w 3.69 l 0.35 fingers 1 count 1}
+        inverter_n {model nfet_01v8_lvt w 0.5 l 0.35 fingers 1 count 1}
+        inverter_p {model pfet_01v8_lvt w 1.0 l 0.35 fingers 1 count 1}
+        delay_n    {model nfet_01v8_lvt w 0.5 l 0.35 fingers 1 count 1}
+        delay_p    {model pfet_01v8_lvt w 1.0 l 0.35 fingers 1 count 1}
+    }
+    boost {model cap_mim_m3_1 w 10.62 l 10.62 count 1}
+    load_fF 1.657e+04
+    boost_fF 232
+    predicted {
+        tt      {r_low 178.8 r_mid 235.7 r_high 324.5 r_top 338.1 vgs_low 0.9844 vgs_high 0.9446 error_lsb 0.0638 hd3_dbc -74.2 step_lsb 6.71e-33 droop_lsb 0.000379 gate_top 2.142}
+        ss      {r_low 265.7 r_mid 362.5 r_high 529.9 r_top 556.8 vgs_low 0.9343 vgs_high 0.8946 error_lsb 0.142 hd3_dbc -67.2 step_lsb 3.38e-19 droop_lsb 0.00452 gate_top 2.032}
+        ff      {r_low 112.8 r_mid 144.9 r_high 192.1 r_top 199 vgs_low 1.034 vgs_high 0.994 error_lsb 0.0294 hd3_dbc -80.9 step_lsb 2.9e-57 droop_lsb 4.61e-06 gate_top 2.251}
+        ff_hot  {r_low 175.3 r_mid 219.8 r_high 281.2 r_top 289.8 vgs_low 1.018 vgs_high 0.9745 error_lsb 0.0334 hd3_dbc -79.8 step_lsb 1.05e-38 droop_lsb 0.0166 gate_top 2.232}
+    }
+}

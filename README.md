@@ -6,10 +6,10 @@ split-monotonic CDAC, writes a sizes file and builds the converter from it: netl
 xschem testbenches and a CACE datasheet. The first design is `sar10`, a 10 bit, 1 MS/s duty-cycled SAR ADC
 on SKY130 at 1.2 V for a sensor-node microcontroller.
 
-Today the gm/ID tables are swept, the error budget is worked out, and the comparator is sized from
-its own equations and built from the sizes through netlist, layout, extraction and its noise
-testbench. The other sizer steps, the other cells and the converter are listed as open in
-`signoff/pending`.
+Today the gm/ID tables are swept, the error budget is worked out, and the comparator and the
+bootstrapped sampling switch are sized from their own equations and built from the sizes through
+netlist, layout, extraction and their testbenches. The other sizer steps, the other cells and the
+converter are listed as open in `signoff/pending`.
 
 ## Use
 
@@ -17,14 +17,14 @@ testbench. The other sizer steps, the other cells and the converter are listed a
 |---|---|
 | `make` | sweeps the gm/ID tables into `build/gmid/`, sizes `specs/sar10.tcl` into `build/sizes/` with its report, writes the error budget into `build/budget/`, writes the netlists from `sizes/sar10.tcl` into `build/cells/`, netlists the testbenches from `xschem/` into `build/benches/`, draws the layouts into `build/gds/` and writes the plain-formula comparator noise into `build/noise/report.txt` |
 | `bin/aquas budget specs/sar10.tcl` | prints the error budget and writes it as a Tcl dict (`doc/budget.rst`) |
-| `bin/aquas size specs/sar10.tcl` | sizes the comparator from the specification, the tables and the wiring, writes `sizes/sar10.tcl` and prints the sizing report (`doc/comparator.rst`) |
+| `bin/aquas size specs/sar10.tcl` | sizes the comparator and the bootstrapped switch from the specification, the tables and the extracted wiring, writes `sizes/sar10.tcl` and prints the sizing report (`doc/comparator.rst`, `doc/bootstrap_switch.rst`) |
 | `make resize` | sizes into `build/sizes/` and copies the sizes over the committed `sizes/sar10.tcl` |
 | `make gmid` | sweeps the gm/ID tables of both LVT devices at every corner into `build/gmid/` when the models, the corners or the sweep changed, and plots them (`doc/gmid.rst`) |
 | `bin/aquas lookup DEVICE CORNER QUANTITY -l L -gm_id X` | one figure from the tables, for example `bin/aquas lookup nfet_01v8_lvt ss id_w -l 0.35 -gm_id 15` |
 | `make test` | runs the Tcl unit tests, then `signoff run signoff/sar10.toml` |
 | `make check` | the Tcl unit tests alone |
 | `make views` | copies the built netlists over the committed ones in `cells/` after a change of the sizes |
-| `make wiring` | extracts the comparator layout and renews the wiring capacitance of the mid and latch nodes in `sizes/comparator_wiring.tcl` |
+| `make wiring` | extracts the comparator and switch layouts and renews the wiring capacitance of the comparator's mid and latch nodes in `sizes/comparator_wiring.tcl` and of the switch's boosted node in `sizes/switch_wiring.tcl` |
 
 `make test` is the test command, and `.ci/run` runs it after installing what it needs.
 
@@ -59,8 +59,25 @@ about 13 % inside its allocation. The comparator layout is 299.1 um2 (370.6 um2 
 and pex in the same run. The proof fault `half_load_caps` is not caught: halving the load raises the
 noise by 5 % to 7 %, to 0.367 mV at ss, because the wiring and devices are 68 % of each integrating
 node (`doc/design_review.rst`). The error budget gives 9.07 bit against the 8.5 bit row
-(`doc/budget.rst`). The verdict is `SIGNOFF OPEN`, because the rows of the converter benches are
-still open.
+(`doc/budget.rst`).
+
+The bootstrapped switch is sized to drive the 16.57 pF of one side of the budget's array, for a
+tracking error of a 0.484 MHz sine at 0.9 of full scale within the 0.25 LSB rms allocation and a
+full-swing step within a quarter LSB. `switch_tracking` on the extracted switch, by `signoff sim
+signoff/sar10.toml switch_tracking --corner CORNER` in the work tree of the change that added it on
+top of commit 709c29c, read:
+
+| Corner | Predicted error | `error_lsb` | `hd3_dbc` | `step_lsb` | `droop_lsb` | `oxide_v` | Limit |
+|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 0.064 LSB | 0.149 LSB | -66.8 dBc | 1.1e-6 | 0.0004 | 1.59 V | 0.25 LSB, -62 dBc, 1.95 V |
+| ss, 1.14 V, 85 C | 0.142 LSB | 0.204 LSB | -64.1 dBc | 3.5e-6 | 0.0004 | 1.51 V | |
+| ff, 1.26 V, -40 C | 0.029 LSB | 0.121 LSB | -68.6 dBc | 1.0e-6 | 0.0004 | 1.65 V | |
+| ff, 1.26 V, 85 C | 0.033 LSB | 0.111 LSB | -69.4 dBc | 9.6e-5 | 0.0028 | 1.65 V | 0.25 LSB droop |
+
+The prediction reads 1.4 times low at ss and up to 4 times low at ff, so the main device is sized for
+0.6 of the allocation (`doc/bootstrap_switch.rst`). The first tracking phase after power-down boosts
+2 % to 3 % more than the later ones. The verdict is `SIGNOFF OPEN`, because the rows of the
+converter benches are still open.
 
 ## Layout of the repository
 
