@@ -37,6 +37,9 @@ At commit 3de3507, which adds the gm/ID sweep, the same run took 6 minutes
 36 s of wall time and 12 minutes 3 s of CPU time.
 At commit 9e3609e, which adds the sizer and sweeps ff at 85 C as well, it took
 6 minutes 19 s of wall time and 11 minutes 46 s of CPU time.
+At commit 4b133d7, which adds the bootstrapped switch and its
+``switch_tracking`` bench, it took 9 minutes 28 s of wall time and 17 minutes
+14 s of CPU time, with the Debian packages already installed.
 
 Noise prediction
 ----------------

@@ -8,7 +8,10 @@ lappend auto_path $root
 package require aquas
 source [file join $here misses.tcl]
 
-tcltest::configure -testdir $here -verbose {error} -singleproc 1
+# scratch files go under build/, so that an interrupted run leaves none in the tree
+set scratch [file join $root build tests scratch]
+file mkdir $scratch
+tcltest::configure -testdir $here -tmpdir $scratch -verbose {error} -singleproc 1
 set passed 0
 set failed 0
 proc tcltest::cleanupTestsHook {} {

@@ -82,9 +82,8 @@ test comparator-noise-no-dir {without SIGNOFF_DIR or a path the script fails} -s
 
 test comparator-noise-records-current {the committed records are what make_records.tcl writes} -setup {
     set copy [makeDirectory comparator_noise_records]
-    file copy -force [file join $records make_records.tcl] $copy
 } -body {
-    exec [info nameofexecutable] [file join $copy make_records.tcl]
+    exec [info nameofexecutable] [file join $records make_records.tcl] $copy
     set differ {}
     foreach path [lsort [glob -directory $records *.txt]] {
         set name [file tail $path]

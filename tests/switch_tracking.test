@@ -255,9 +255,8 @@ test switch-tracking-two-paths {two record paths fail} -body {
 
 test switch-tracking-records-current {the committed records are what make_records.tcl writes} -setup {
     set copy [makeDirectory switch_tracking_records]
-    file copy -force [file join $tracking_records make_records.tcl] $copy
 } -body {
-    exec [info nameofexecutable] [file join $copy make_records.tcl]
+    exec [info nameofexecutable] [file join $tracking_records make_records.tcl] $copy
     set differ {}
     foreach path [lsort [glob -directory $tracking_records *.txt]] {
         set name [file tail $path]

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
-# Writes the decision records that tests/comparator_noise.test reads: tclsh tests/cases/comparator_noise/make_records.tcl
+# Writes the decision records that tests/comparator_noise.test reads: tclsh tests/cases/comparator_noise/make_records.tcl ?FOLDER?
 set here [file dirname [file normalize [info script]]]
+# records go into the folder named as the one argument, else beside this script
+set out [expr {$argc == 1 ? [lindex $argv 0] : $here}]
 set made "# made by tclsh tests/cases/comparator_noise/make_records.tcl"
 
 # 200 decisions on a ramp of +-1.5 mV, sigma 0.5 mV, offset 0.1 mV
@@ -16,14 +18,7 @@ proc synthetic {seed} {
     return $rows
 }
 
-proc write {name header rows} {
-    global here made
-    set channel [open [file join $here $name] w]
-    puts $channel $header
-    puts $channel $made
-    puts $channel [join $rows \n]
-    close $channel
-}
+source [file join [file dirname $here] records.tcl]
 
 set rows [synthetic 7]
 write exact.txt "# comparator_noise decisions 200" $rows

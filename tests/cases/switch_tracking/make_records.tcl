@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
-# Writes the held-sample records that tests/switch_tracking.test reads: tclsh tests/cases/switch_tracking/make_records.tcl
+# Writes the held-sample records that tests/switch_tracking.test reads: tclsh tests/cases/switch_tracking/make_records.tcl ?FOLDER?
 set here [file dirname [file normalize [info script]]]
+# records go into the folder named as the one argument, else beside this script
+set out [expr {$argc == 1 ? [lindex $argv 0] : $here}]
 set made "# made by tclsh tests/cases/switch_tracking/make_records.tcl"
 set lsb 0.00234375
 set pi [expr {acos(-1)}]
@@ -35,14 +37,7 @@ proc header {samples cycles {lsb ""}} {
     return "# switch_tracking samples $samples cycles $cycles lsb $lsb"
 }
 
-proc write {name header rows} {
-    global here made
-    set channel [open [file join $here $name] w]
-    puts $channel $header
-    puts $channel $made
-    puts $channel [join $rows \n]
-    close $channel
-}
+source [file join [file dirname $here] records.tcl]
 
 # figures
 write fold.txt [header 64 31] [tone 64 31 0.5 0.3 0.01 0 0.005]
