@@ -741,16 +741,11 @@ proc ::aquas::bootstrap_switch::with_width {cases devices ratio width mim} {
 
 # Largest tracking error of a design over the cases, in LSB rms, and the case
 proc ::aquas::bootstrap_switch::worst_error {cases devices boost spec load} {
-    set worst 0.0
-    set name ""
-    dict for {key case} $cases {
-        set error [dict get [tracking $case [curve $case $devices $boost] $spec $load] error_lsb]
-        if {$name eq "" || $error > $worst} {
-            set worst $error
-            set name $key
-        }
-    }
-    return [list $worst $name]
+    set errors [dict map {key case} $cases {
+        dict get [tracking $case [curve $case $devices $boost] $spec $load] error_lsb
+    }]
+    set name [::aquas::greatest $errors]
+    return [list [dict get $errors $name] $name]
 }
 
 # Sizes of the switch for its allocation, driving `load` farads a side. For

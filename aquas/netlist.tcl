@@ -1,6 +1,6 @@
 namespace eval ::aquas::netlist {
-    # cells that the netlister writes, each with its device module
-    variable cells {comparator comparator bootstrap_switch bootstrap_switch}
+    # cells that the netlister writes, each by the procedure of its name
+    variable cells {comparator bootstrap_switch}
 }
 
 proc ::aquas::netlist::number {value} {
@@ -60,12 +60,12 @@ proc ::aquas::netlist::write {sizes_path out_dir command} {
     set sizes [::aquas::sizes::read $sizes_path]
     file mkdir $out_dir
     set paths {}
-    dict for {cell generator} $cells {
+    foreach cell $cells {
         if {![dict exists $sizes $cell]} {
             error "sizes file $sizes_path has no cell '$cell'"
         }
         set path [file join $out_dir $cell.spice]
-        set text [$generator $sizes $command]
+        set text [$cell $sizes $command]
         set channel [open $path w]
         puts -nonewline $channel $text
         close $channel

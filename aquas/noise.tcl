@@ -55,13 +55,7 @@ proc ::aquas::noise::worst {predictions} {
     if {[dict size $predictions] == 0} {
         error "noise: no prediction to choose from"
     }
-    set worst ""
-    dict for {name prediction} $predictions {
-        if {$worst eq "" || [dict get $prediction sigma_mv] > [dict get $predictions $worst sigma_mv]} {
-            set worst $name
-        }
-    }
-    return $worst
+    return [::aquas::greatest [dict map {name prediction} $predictions {dict get $prediction sigma_mv}]]
 }
 
 # Comparator subcircuit with junction areas and perimeters on every device

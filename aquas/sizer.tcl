@@ -278,13 +278,7 @@ proc ::aquas::sizer::required {figures target} {
 
 # The noisiest of the sizing cases: the one that needs the most added capacitance
 proc ::aquas::sizer::noisiest {needs} {
-    set worst ""
-    dict for {name need} $needs {
-        if {$worst eq "" || $need > [dict get $needs $worst]} {
-            set worst $name
-        }
-    }
-    return $worst
+    return [::aquas::greatest $needs]
 }
 
 # Core devices of a candidate: the pair, the tail, and the latch, reset and

@@ -24,6 +24,21 @@ proc ::aquas::file_lines {path what} {
     return $lines
 }
 
+# The key of a dict whose value is the greatest, the first of equal ones;
+# empty for an empty dict. A value that is not a number fails.
+proc ::aquas::greatest {values} {
+    set best ""
+    dict for {key value} $values {
+        if {![string is double -strict $value]} {
+            error "'$value' of $key is not a number"
+        }
+        if {$best eq "" || $value > [dict get $values $best]} {
+            set best $key
+        }
+    }
+    return $best
+}
+
 # A file that holds one Tcl dict, with comment lines starting with #
 proc ::aquas::dict_file {path what} {
     set body {}

@@ -459,6 +459,28 @@ proc ::aquas::layout::bootstrap_switch::bank {capacitor capacitors lane spine_x 
     return $sheet
 }
 
+# One band of rows from y up: a tap strip named tap_name, the row `up` placed
+# above it with its tracks below its diffusion, the channel over the gates of
+# `up`, and the row `down` hung below the channel with its tracks above its
+# diffusion. The tap, slots and track levels go into the caller's dicts named
+# taps_name, placed_name and track_name; returns the top of the band.
+proc ::aquas::layout::bootstrap_switch::band {plan placed_name track_name taps_name y tap_name up channel down} {
+    upvar 1 $placed_name placed $track_name track_y $taps_name taps
+    set clear [rule track_clear]
+    dict set taps $tap_name $y
+    set diff_y [expr {$y + [rule tap] + [sd_depth [dict get $plan $up]]}]
+    dict set placed $up [place_up [dict get $placed $up] $diff_y]
+    dict set track_y $up [level_ys [dict get $plan $up] [expr {$diff_y - $clear}] -1]
+    set y [gate_edge [dict get $placed $up]]
+
+    dict set track_y $channel [level_ys [dict get $plan $channel] [expr {$y + $clear}] 1]
+    set y [expr {$y + 2 * $clear + [dict get $plan $channel depth]}]
+    lassign [place_down [dict get $placed $down] $y] slots diff_y
+    dict set placed $down $slots
+    dict set track_y $down [level_ys [dict get $plan $down] [expr {$diff_y + $clear}] 1]
+    return [expr {$diff_y + [sd_depth [dict get $plan $down]]}]
+}
+
 proc ::aquas::layout::bootstrap_switch::draw {sizes top} {
     variable rows
     variable preference
@@ -611,38 +633,12 @@ proc ::aquas::layout::bootstrap_switch::draw {sizes top} {
         dict set plan $channel [channel_plan [channel_levels $terminals $channel_spans $order] $widths]
     }
 
-    # rows in y from the bottom
-    set clear [rule track_clear]
+    # rows in y from the bottom, in two bands
     set tap [rule tap]
     set track_y {}
     set taps {}
-
-    set y 0
-    dict set taps boost $y
-    set diff_y [expr {$y + $tap + [sd_depth [dict get $plan boost]]}]
-    dict set placed boost [place_up [dict get $placed boost] $diff_y]
-    dict set track_y boost [level_ys [dict get $plan boost] [expr {$diff_y - $clear}] -1]
-    set y [gate_edge [dict get $placed boost]]
-
-    dict set track_y lower [level_ys [dict get $plan lower] [expr {$y + $clear}] 1]
-    set y [expr {$y + 2 * $clear + [dict get $plan lower depth]}]
-    lassign [place_down [dict get $placed switch] $y] slots diff_y
-    dict set placed switch $slots
-    dict set track_y switch [level_ys [dict get $plan switch] [expr {$diff_y + $clear}] 1]
-
-    set y [expr {$diff_y + [sd_depth [dict get $plan switch]]}]
-    dict set taps middle $y
-    set diff_y [expr {$y + $tap + [sd_depth [dict get $plan clock]]}]
-    dict set placed clock [place_up [dict get $placed clock] $diff_y]
-    dict set track_y clock [level_ys [dict get $plan clock] [expr {$diff_y - $clear}] -1]
-    set y [gate_edge [dict get $placed clock]]
-
-    dict set track_y upper [level_ys [dict get $plan upper] [expr {$y + $clear}] 1]
-    set y [expr {$y + 2 * $clear + [dict get $plan upper depth]}]
-    lassign [place_down [dict get $placed supply] $y] slots diff_y
-    dict set placed supply $slots
-    dict set track_y supply [level_ys [dict get $plan supply] [expr {$diff_y + $clear}] 1]
-    set y [expr {$diff_y + [sd_depth [dict get $plan supply]]}]
+    set y [band $plan placed track_y taps 0 boost boost lower switch]
+    set y [band $plan placed track_y taps $y middle clock upper supply]
     dict set taps supply $y
 
     # transistors

@@ -88,6 +88,22 @@ test sizer-noisiest-second {the case that needs more capacitance is chosen when 
     ::aquas::sizer::noisiest {ff_hot 5.1e-15 ss 6.5e-15}
 } -result ss
 
+test greatest-equal {of equal values the first key is chosen} -body {
+    list [::aquas::greatest {tt 0.2 ss 0.2 ff 0.1}] [::aquas::greatest {ff 0.1 ss 0.2 tt 0.2}]
+} -result {tt ss}
+
+test greatest-negative {a negative greatest value is found, not passed over for zero} -body {
+    ::aquas::greatest {tt -3.0 ss -1.5 ff -2.0}
+} -result ss
+
+test greatest-empty {an empty dict has no greatest key} -body {
+    ::aquas::greatest {}
+} -result {}
+
+test greatest-garbled {a value that is not a number fails} -body {
+    ::aquas::greatest {tt 0.2 ss high}
+} -returnCodes error -match glob -result *
+
 # A device 0.5 um long carries 4.0253 fF a um of width at tt, so 4.43 fF is
 # 1.1005 um, which the grid rounds up to 1.11. Three times as much, 13.3 fF, is 3.30 um, wider than the 3 um
 # row, and goes to a device 1 um long.
