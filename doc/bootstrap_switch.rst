@@ -238,11 +238,12 @@ operating point of the committed main device at ss and 85 C, with the gate
 1 V above the source at 0.1 V and 1.0 V. The tables read about 8 % above the
 device, and the test holds them within 15 %, which the same device with its
 bulk on the source misses by 36 %. It also checks the boost against a
-capacitor divider worked out by hand, the tracking model against the gain of
-an RC low-pass, the DFT against a record of known harmonics, the worse case
-sized for in both orders, and the failures of a sizes dict without a boost
-capacitor, with a negative width, with a device or capacitor the kit lacks
-(``nokit``) and with a MIM side just outside 2 to 30 um.
+capacitor divider worked out apart from the module in the test's comment, the
+tracking model against the gain of an RC low-pass, the DFT against a record of
+known harmonics, the worse case sized for in both orders, and the failures of
+a sizes dict without a boost capacitor, with a negative width, with a device or
+capacitor the kit lacks (``nokit``) and with a MIM side just outside 2 to
+30 um.
 
 The bench
 ---------

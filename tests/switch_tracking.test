@@ -46,7 +46,7 @@ proc tracking_within {value expected fraction} {
     expr {abs($value - $expected) <= $fraction * abs($expected)}
 }
 
-# Expected figures, worked out by hand with lsb = 2.4 V / 1024 = 0.00234375 V.
+# Expected figures, worked out apart from the module with lsb = 2.4 V / 1024 = 0.00234375 V.
 # The residue after DC and the fundamental is the harmonic alone, a sine whose
 # rms over whole cycles is its amplitude over sqrt(2).
 #   fold.txt, N 64, M 31, A 0.5 V, a3 5 mV, 3M = 93 wraps to 93 - 64 = 29, under 32:
