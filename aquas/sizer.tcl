@@ -250,7 +250,7 @@ proc ::aquas::sizer::cases {spec tables} {
     set result [dict create]
     dict for {name corner} [::aquas::corners::cases [::aquas::corners::read [dict get $spec limits]]] {
         dict set result $name [dict merge $corner [dict create name $name tables $tables \
-            common_mode $common_mode digital [dict get $spec digital]]]
+            common_mode $common_mode lowest_mode [::aquas::cdac::lowest_mode $spec] digital [dict get $spec digital]]]
     }
     foreach name [concat $::aquas::sizer::noise_cases $::aquas::sizer::timing_case] {
         if {![dict exists $result $name]} {
@@ -302,31 +302,38 @@ proc ::aquas::sizer::core {side_width ratio digital} {
         load [{*}$device nfet_01v8_lvt 0.42 1 0]]
 }
 
+# A case at the lowest input common mode that the array reaches
+proc ::aquas::sizer::lowest {case} {
+    return [dict replace $case common_mode [dict get $case lowest_mode]]
+}
+
+# Decision time for an input on a node of added capacitance, with the
+# figures of the case taken afresh where the case is given
+proc ::aquas::sizer::timed {case devices wiring added input} {
+    set figures [evaluate $case $devices $wiring]
+    set node [expr {[dict get $figures core] + max(0.0, $added)}]
+    dict set figures node $node
+    dict set figures phases [phases $node {*}[lmap key {latch vth vtp current gm_n} {dict get $figures $key}]]
+    return [decision $case $figures $input]
+}
+
 # A candidate with the node capacitance that the noise asks for: the added
 # capacitance is what the noisiest case needs beyond its core, and the
-# decision time at the timing case is taken on that node.
+# decision time is taken on that node at the timing case and the lowest
+# common mode, where the last decisions of a conversion are made.
 proc ::aquas::sizer::candidate {cases devices wiring target input} {
     variable noise_cases
     variable timing_case
     set needs [dict create]
     set figures [dict create]
-    foreach name [lsort -unique [concat $noise_cases $timing_case]] {
-        set case [dict get $cases $name]
-        set bare [evaluate $case $devices $wiring]
+    foreach name $noise_cases {
+        set bare [evaluate [dict get $cases $name] $devices $wiring]
         dict set figures $name $bare
-        if {$name in $noise_cases} {
-            dict set needs $name [expr {[required $bare $target] - [dict get $bare core]}]
-        }
+        dict set needs $name [expr {[required $bare $target] - [dict get $bare core]}]
     }
     set worst [noisiest $needs]
     set added [dict get $needs $worst]
-
-    set timing [dict get $figures $timing_case]
-    set node [expr {[dict get $timing core] + max(0.0, $added)}]
-    set phases [phases $node {*}[lmap key {latch vth vtp current gm_n} {dict get $timing $key}]]
-    dict set timing node $node
-    dict set timing phases $phases
-    set time [decision [dict get $cases $timing_case] $timing $input]
+    set time [timed [lowest [dict get $cases $timing_case]] $devices $wiring $added $input]
     return [dict create added $added worst $worst needs $needs decision $time figures $figures]
 }
 
@@ -440,7 +447,12 @@ proc ::aquas::sizer::predict {spec cases devices wiring} {
     set result [dict create]
     dict for {name case} $cases {
         set half [expr {[dict get $case vdd] / 2.0 ** $bits}]
-        dict set result $name [evaluate $case $devices $wiring $half]
+        set figures [evaluate $case $devices $wiring $half]
+        set low [lowest $case]
+        dict set figures mode_v [expr {[dict get $case vdd] * [dict get $case common_mode]}]
+        dict set figures low_mode_v [expr {[dict get $low vdd] * [dict get $low common_mode]}]
+        dict set figures low_decision [dict get [evaluate $low $devices $wiring $half] decision]
+        dict set result $name $figures
     }
     return $result
 }
@@ -455,9 +467,10 @@ proc ::aquas::sizer::sizes_text {command devices predicted} {
     lappend lines "    predicted \{"
     dict for {name figures} $predicted {
         dict with figures {
-            lappend lines [format "        %-7s {node_fF %.3g added_fF %.3g share %.2f sigma_mV %.3g halved_mV %.3g decision_ns %.3g}" \
+            lappend lines [format "        %-7s {node_fF %.3g added_fF %.3g share %.2f sigma_mV %.3g halved_mV %.3g decision_ns %.3g low_mode_V %.4g low_decision_ns %.3g}" \
                 $name [expr {1e15 * $node}] [expr {1e15 * $added}] $share [expr {1e3 * $sigma}] \
-                [expr {1e3 * $halved}] [expr {1e9 * [dict get $decision time]}]]
+                [expr {1e3 * $halved}] [expr {1e9 * [dict get $decision time]}] $low_mode_v \
+                [expr {1e9 * [dict get $low_decision time]}]]
         }
     }
     lappend lines "    \}" "\}" ""
@@ -468,7 +481,7 @@ proc ::aquas::sizer::report {sized predicted spec} {
     set window [expr {1e9 * [dict get $spec timing decision]}]
     set lines [list "comparator: sized for [format %.3g [expr {1e3 * [dict get $spec budget comparator_noise]}]] mV rms\
         at [dict get $sized worst], half an LSB decided within [format %.3g [expr {$::aquas::sizer::decision_guard * $window}]] ns\
-        ([format %.3g $window] ns less the model's guard) at $::aquas::sizer::timing_case" ""]
+        ([format %.3g $window] ns less the model's guard) at $::aquas::sizer::timing_case and the lowest common mode" ""]
     lappend lines [format "%-7s %7s %7s %7s %6s %6s %6s %6s %6s %7s %9s %9s %8s %8s %7s %7s %7s" \
         case node_fF core_fF added_fF share gamma gm/ID vth_V vtp_V id_uA sigma_mV halved_mV latch_fF \
         decide_ns integ fall regen]
@@ -481,6 +494,14 @@ proc ::aquas::sizer::report {sized predicted spec} {
                 [expr {1e9 * [dict get $decision integrate]}] [expr {1e9 * [dict get $decision fall]}] \
                 [expr {1e9 * [dict get $decision regenerate]}]]
         }
+    }
+
+    # the last decisions of a conversion are made at the lowest common mode
+    lappend lines "" [format "%-7s %9s %9s %11s %7s" case mode_V low_mode_V low_decide_ns window]
+    dict for {name figures} $predicted {
+        set time [expr {1e9 * [dict get $figures low_decision time]}]
+        lappend lines [format "%-7s %9.4f %9.4f %11.2f %7s" $name \
+            [dict get $figures mode_v] [dict get $figures low_mode_v] $time [expr {$time <= $window ? "met" : "MISSED"}]]
     }
     lappend lines "" "candidates:"
     foreach line [dict get $sized tried] {

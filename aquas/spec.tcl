@@ -9,6 +9,7 @@ namespace eval ::aquas::spec {
         budget {comparator_noise positive switch_distortion positive settling_tau positive unit_area positive}
         timing {bit_window positive decision positive logic positive reset positive}
         digital {wn positive wp positive l positive}
+        cdac {split count}
     }
 }
 
@@ -23,6 +24,11 @@ proc ::aquas::spec::check {path name kind value} {
         bits {
             if {![string is integer -strict $value] || $value < 2 || $value > 16} {
                 error "$where '$value' is not a whole number of bits from 2 to 16"
+            }
+        }
+        count {
+            if {![string is integer -strict $value] || $value < 0} {
+                error "$where '$value' is not a whole number of at least 0"
             }
         }
         positive {
@@ -85,6 +91,11 @@ proc ::aquas::spec::read {path} {
     if {[dict get $timing reset] > $settling} {
         error "specification $path: timing.reset [dict get $timing reset] s is longer than the\
             [format %.3g $settling] s in which the array settles"
+    }
+    # each split capacitor must halve into whole units
+    if {[dict get $body cdac split] > $bits - 2} {
+        error "specification $path: cdac.split [dict get $body cdac split] leaves no whole unit in\
+            each half of a split capacitor of a $bits bit array, at most [expr {$bits - 2}]"
     }
     set least [expr {log(2.0 ** $bits)}]
     if {[dict get $body budget settling_tau] < $least} {

@@ -25,5 +25,9 @@ timing {
     reset 10e-9
 }
 
+# Split-monotonic switching on the three MSBs holds the common mode while the
+# steps are large. Below them one side falls, so the common mode decreases.
+cdac {split 3}
+
 # the one size of the logic cells, also the comparator's output inverters
 digital {wn 0.5 wp 1.0 l 0.35}

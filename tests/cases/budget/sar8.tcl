@@ -17,3 +17,5 @@ timing {
     reset 10e-9
 }
 digital {wn 0.5 wp 1.0 l 0.35}
+
+cdac {split 3}
