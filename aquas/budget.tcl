@@ -84,8 +84,11 @@ proc ::aquas::budget::mismatch {bits sigma} {
     return [expr {2 * $sigma ** 2 * $sum / $codes}]
 }
 
-# Error budget of a checked specification
-proc ::aquas::budget::compute {spec} {
+# Error budget of a checked specification. Without an array, kT/C and the
+# CDAC error stand at their allocations. With the sized array, a dict of
+# side_F (one side's capacitance), unit_F, error_lsb (rms) and power_uw
+# (corner -> switching power), they are that array's figures.
+proc ::aquas::budget::compute {spec {array ""}} {
     variable boltzmann
     set bits [dict get $spec resolution]
     set vdd [dict get $spec supply]
@@ -114,21 +117,24 @@ proc ::aquas::budget::compute {spec} {
     }
     set mim [mim [::aquas::corners::kit $limits]]
 
-    # unit capacitor and array
+    # kT/C of both sides and the CDAC error
     set lsb [expr {2.0 * $vdd / 2 ** $bits}]
-    set side [expr {sqrt([dict get $allocations unit_area]) + [dict get $mim dw]}]
-    set unit [expr {[dict get $mim density] * $side ** 2}]
-    set array [expr {2 ** ($bits - 1) * $unit}]
-    set unit_sigma [expr {[dict get $mim matching] / $side}]
+    set kt [expr {$boltzmann * ($temp + 273.15)}]
+    if {$array eq ""} {
+        set kt_c [expr {([dict get $allocations kt_c] / $lsb) ** 2}]
+        set cdac [expr {[dict get $allocations cdac_error] ** 2}]
+    } else {
+        set kt_c [expr {2 * $kt / [dict get $array side_F] / $lsb ** 2}]
+        set cdac [expr {[dict get $array error_lsb] ** 2}]
+    }
 
     # powers in LSB^2
-    set kt [expr {$boltzmann * ($temp + 273.15)}]
     set residual [expr {2 ** ($bits - 1) * exp(-[dict get $allocations settling_tau])}]
     set powers [dict create \
         quantisation [expr {1 / 12.0}] \
-        kt_c [expr {2 * $kt / $array / $lsb ** 2}] \
+        kt_c $kt_c \
         comparator [expr {($comparator / $lsb) ** 2}] \
-        cdac_mismatch [mismatch $bits $unit_sigma] \
+        cdac_mismatch $cdac \
         settling [expr {$residual ** 2}] \
         switch_distortion [expr {[dict get $allocations switch_distortion] ** 2}]]
 
@@ -154,10 +160,15 @@ proc ::aquas::budget::compute {spec} {
             the largest source is $largest at [format %.4f [dict get $powers $largest]] LSB^2"
     }
 
-    return [dict create lsb_v $lsb temp $temp unit_fF [expr {1e15 * $unit}] side_pF [expr {1e12 * $array}] \
-        unit_sigma $unit_sigma sources $sources total_lsb2 $total rms_lsb [expr {sqrt($total)}] \
+    set budget [dict create lsb_v $lsb temp $temp mim $mim sources $sources total_lsb2 $total rms_lsb [expr {sqrt($total)}] \
         rms_mv [expr {1e3 * sqrt($total) * $lsb}] allowed_mv $allowed signal_lsb $signal \
         sndr_db $sndr enob $enob target $target margin [expr {$enob - $target}]]
+    if {$array ne ""} {
+        dict set budget unit_fF [expr {1e15 * [dict get $array unit_F]}]
+        dict set budget side_pF [expr {1e12 * [dict get $array side_F]}]
+        dict set budget power_uw [dict get $array power_uw]
+    }
+    return $budget
 }
 
 # The budget as a text table
@@ -175,6 +186,13 @@ proc ::aquas::budget::report {budget} {
     lappend lines [format "%-18s %10.2f bit" ENOB [dict get $budget enob]]
     lappend lines [format "%-18s %10.2f bit" target [dict get $budget target]]
     lappend lines [format "%-18s %10.2f bit" margin [dict get $budget margin]]
+    if {[dict exists $budget side_pF]} {
+        lappend lines "" [format "%-18s %10.4g fF" "unit capacitor" [dict get $budget unit_fF]]
+        lappend lines [format "%-18s %10.4g pF" "array side" [dict get $budget side_pF]]
+        dict for {corner power} [dict get $budget power_uw] {
+            lappend lines [format "%-18s %10.3f uW" "CDAC power $corner" $power]
+        }
+    }
     return [join $lines \n]
 }
 

@@ -31,3 +31,747 @@ proc ::aquas::cdac::monotonic_steps {bits split} {
 proc ::aquas::cdac::lowest_mode {spec} {
     return [common_mode 0.5 {*}[monotonic_steps [dict get $spec resolution] [dict get $spec cdac split]]]
 }
+
+namespace eval ::aquas::cdac {
+    variable sides {p n}
+
+    # The unit is a square MIM capacitor. Magic's rule capm.1 of the kit
+    # gives its least width.
+    variable side_least 1.0
+    variable grid 0.01
+
+    # matching Monte Carlo
+    variable seed 1
+    variable search_low 0.05
+    variable search_high 30.0
+
+    # ramp of the ideal model, in points a code
+    variable ramp_points 8
+
+    # The sampled sine must stay inside the array's range, which the
+    # top-plate parasitics shrink, by this many LSB.
+    variable range_margin 1
+}
+
+# Bottom plates of one side in switching order, name -> units. Decision k
+# moves the capacitor of 2^(N-1-k) units; a split capacitor is two halves,
+# h starting at vdd and l at vss. The dummy unit makes the side 2^(N-1).
+proc ::aquas::cdac::plates {bits split} {
+    set plates [dict create]
+    for {set k 1} {$k < $bits} {incr k} {
+        set units [expr {2 ** ($bits - 1 - $k)}]
+        if {$k <= $split} {
+            dict set plates ${k}h [expr {$units / 2}]
+            dict set plates ${k}l [expr {$units / 2}]
+        } else {
+            dict set plates $k $units
+        }
+    }
+    dict set plates dummy 1
+    return $plates
+}
+
+# Bottom-plate states while the input is tracked, 1 for vdd. The monotonic
+# plates start high, so that the common mode falls.
+proc ::aquas::cdac::initial {plates} {
+    return [dict map {name units} $plates {
+        expr {[string match *l $name] || $name eq "dummy" ? 0 : 1}
+    }]
+}
+
+# Switching scheme: decision -> outcome -> moves {side plate direction}.
+# Outcome p is the positive top plate above the negative one, bit 1, and
+# the step takes that difference down.
+proc ::aquas::cdac::scheme {bits split} {
+    set scheme [dict create]
+    for {set k 1} {$k <= $bits} {incr k} {
+        set moves [dict create p {} n {}]
+        if {$k < $bits} {
+            foreach {high low} {p n n p} {
+                if {$k <= $split} {
+                    dict set moves $high [list [list $high ${k}h down] [list $low ${k}l up]]
+                } else {
+                    dict set moves $high [list [list $high $k down]]
+                }
+            }
+        }
+        dict set scheme $k $moves
+    }
+    return $scheme
+}
+
+# A scheme that can drive the array: every decision with both outcomes,
+# each plate moved away from its tracking state, and no plate moved twice
+# on any path through the decisions
+proc ::aquas::cdac::check_scheme {bits plates initial scheme} {
+    variable sides
+    if {[catch {dict size $scheme}]} {
+        error "cdac: the switching scheme is not a dict"
+    }
+    foreach decision [dict keys $scheme] {
+        if {![string is integer -strict $decision] || $decision < 1 || $decision > $bits} {
+            error "cdac: the switching scheme has decision '$decision', not one of 1 to $bits"
+        }
+    }
+    set moved [dict create]
+    for {set decision 1} {$decision <= $bits} {incr decision} {
+        if {![dict exists $scheme $decision]} {
+            error "cdac: the switching scheme has no decision $decision"
+        }
+        set outcomes [dict get $scheme $decision]
+        if {[catch {dict size $outcomes}] || [lsort [dict keys $outcomes]] ne {n p}} {
+            error "cdac: decision $decision of the switching scheme does not give outcomes p and n"
+        }
+        dict for {outcome moves} $outcomes {
+            set here {}
+            foreach move $moves {
+                if {[llength $move] != 3} {
+                    error "cdac: decision $decision, outcome $outcome: move '$move' is not side, plate and direction"
+                }
+                lassign $move side plate direction
+                if {$side ni $sides} {
+                    error "cdac: decision $decision, outcome $outcome: side '$side' is not p or n"
+                }
+                if {![dict exists $plates $plate]} {
+                    error "cdac: decision $decision, outcome $outcome: no plate '$plate'"
+                }
+                set from [expr {[dict get $initial $plate] ? "high" : "low"}]
+                if {$direction ni {up down} || ($direction eq "down") != ($from eq "high")} {
+                    error "cdac: decision $decision, outcome $outcome: plate $plate of side $side starts $from\
+                        and cannot move '$direction'"
+                }
+                if {"$side $plate" in $here} {
+                    error "cdac: decision $decision, outcome $outcome: plate $plate of side $side moves twice"
+                }
+                lappend here "$side $plate"
+                if {[dict exists $moved "$side $plate"] && [dict get $moved "$side $plate"] != $decision} {
+                    error "cdac: plate $plate of side $side moves at decisions [dict get $moved "$side $plate"]\
+                        and $decision"
+                }
+                dict set moved "$side $plate" $decision
+            }
+        }
+    }
+    return $scheme
+}
+
+# An ideal array: {bits vref units capacitance {p {plate F ...} n {...}}
+# parasitic {p F n F} initial scheme}, from unit weights and a unit
+proc ::aquas::cdac::model {bits split unit vref {parasitic 0.0}} {
+    set plates [plates $bits $split]
+    set initial [initial $plates]
+    set scheme [check_scheme $bits $plates $initial [scheme $bits $split]]
+    set capacitance [dict map {name units} $plates {expr {$units * $unit}}]
+    return [dict create bits $bits vref $vref units $plates capacitance [dict create p $capacitance n $capacitance] \
+        parasitic [dict create p $parasitic n $parasitic] initial $initial scheme $scheme]
+}
+
+proc ::aquas::cdac::total {model side} {
+    set sum [dict get $model parasitic $side]
+    foreach value [dict values [dict get $model capacitance $side]] {
+        set sum [expr {$sum + $value}]
+    }
+    return $sum
+}
+
+# Top-plate steps of every decision and outcome: decision -> outcome ->
+# {p dv n dv}. A plate moves once, from its tracking state, so a step does
+# not depend on the path that led to it.
+proc ::aquas::cdac::steps {model} {
+    set vref [dict get $model vref]
+    set totals [dict create p [total $model p] n [total $model n]]
+    set steps [dict create]
+    dict for {decision outcomes} [dict get $model scheme] {
+        dict for {outcome moves} $outcomes {
+            set change [dict create p 0.0 n 0.0]
+            foreach move $moves {
+                lassign $move side plate direction
+                set sign [expr {$direction eq "up" ? 1.0 : -1.0}]
+                dict set change $side [expr {[dict get $change $side]
+                    + $sign * $vref * [dict get $model capacitance $side $plate] / [dict get $totals $side]}]
+            }
+            dict set steps $decision $outcome $change
+        }
+    }
+    return $steps
+}
+
+# Code of a differential input with the top plates sampled at vcm +- vd / 2,
+# and the final top-plate voltages: {code p n}
+proc ::aquas::cdac::convert {model steps vd {vcm ""}} {
+    if {$vcm eq ""} {
+        set vcm [expr {[dict get $model vref] / 2.0}]
+    }
+    set top [dict create p [expr {$vcm + $vd / 2.0}] n [expr {$vcm - $vd / 2.0}]]
+    set code 0
+    for {set decision 1} {$decision <= [dict get $model bits]} {incr decision} {
+        set outcome [expr {[dict get $top p] > [dict get $top n] ? "p" : "n"}]
+        set code [expr {2 * $code + ($outcome eq "p")}]
+        dict for {side change} [dict get $steps $decision $outcome] {
+            dict set top $side [expr {[dict get $top $side] + $change}]
+        }
+    }
+    return [list $code [dict get $top p] [dict get $top n]]
+}
+
+# Charge that the reference delivers while the plates of one side move
+# together: each plate at vref afterwards takes C (dVbottom - dVtop).
+proc ::aquas::cdac::drawn {model side states targets} {
+    set vref [dict get $model vref]
+    set shift 0.0
+    dict for {plate target} $targets {
+        set shift [expr {$shift + ($target - [dict get $states $plate]) * $vref
+            * [dict get $model capacitance $side $plate] / [total $model $side]}]
+    }
+    set charge 0.0
+    dict for {plate state} $states {
+        set after [expr {[dict exists $targets $plate] ? [dict get $targets $plate] : $state}]
+        if {$after} {
+            set charge [expr {$charge + [dict get $model capacitance $side $plate]
+                * (($after - $state) * $vref - $shift)}]
+        }
+    }
+    return $charge
+}
+
+# Energy that the reference delivers in one conversion of an input and in
+# the return of the plates to their tracking states: {conversion reset}
+proc ::aquas::cdac::energy {model vd} {
+    set vref [dict get $model vref]
+    set vcm [expr {$vref / 2.0}]
+    set top [dict create p [expr {$vcm + $vd / 2.0}] n [expr {$vcm - $vd / 2.0}]]
+    set states [dict create p [dict get $model initial] n [dict get $model initial]]
+    set steps [steps $model]
+    set conversion 0.0
+    for {set decision 1} {$decision <= [dict get $model bits]} {incr decision} {
+        set outcome [expr {[dict get $top p] > [dict get $top n] ? "p" : "n"}]
+        set targets [dict create p {} n {}]
+        foreach move [dict get $model scheme $decision $outcome] {
+            lassign $move side plate direction
+            dict set targets $side $plate [expr {$direction eq "up"}]
+        }
+        foreach side {p n} {
+            if {![dict size [dict get $targets $side]]} continue
+            set conversion [expr {$conversion + $vref * [drawn $model $side [dict get $states $side] [dict get $targets $side]]}]
+            dict for {plate state} [dict get $targets $side] {
+                dict set states $side $plate $state
+            }
+            dict set top $side [expr {[dict get $top $side] + [dict get $steps $decision $outcome $side]}]
+        }
+    }
+    set reset 0.0
+    foreach side {p n} {
+        set reset [expr {$reset + $vref * [drawn $model $side [dict get $states $side] [dict get $model initial]]}]
+    }
+    return [list $conversion $reset]
+}
+
+# Mean energy a conversion over the middle of every code, {conversion reset}
+proc ::aquas::cdac::mean_energy {model} {
+    set codes [expr {2 ** [dict get $model bits]}]
+    set vref [dict get $model vref]
+    set conversion 0.0
+    set reset 0.0
+    for {set code 0} {$code < $codes} {incr code} {
+        lassign [energy $model [expr {$vref * (2.0 * $code + 1 - $codes) / $codes}]] one two
+        set conversion [expr {$conversion + $one}]
+        set reset [expr {$reset + $two}]
+    }
+    return [list [expr {$conversion / $codes}] [expr {$reset / $codes}]]
+}
+
+# Codes of a slow ramp over the whole differential range
+proc ::aquas::cdac::ramp {model {points ""}} {
+    variable ramp_points
+    if {$points eq ""} {
+        set points $ramp_points
+    }
+    set count [expr {$points * 2 ** [dict get $model bits]}]
+    set vref [dict get $model vref]
+    set steps [steps $model]
+    set codes {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend codes [lindex [convert $model $steps [expr {$vref * (2.0 * $i + 1 - $count) / $count}]] 0]
+    }
+    return $codes
+}
+
+# Runs of a code sequence: {missing repeated transitions}. A ramp must give
+# every code in one run, in order.
+proc ::aquas::cdac::runs {codes bits} {
+    set seen [dict create]
+    set transitions 0
+    set previous ""
+    set repeated {}
+    foreach code $codes {
+        if {$code eq $previous} continue
+        if {$previous ne ""} {
+            incr transitions
+        }
+        if {[dict exists $seen $code] && $code ni $repeated} {
+            lappend repeated $code
+        }
+        dict set seen $code 1
+        set previous $code
+    }
+    set missing {}
+    for {set code 0} {$code < 2 ** $bits} {incr code} {
+        if {![dict exists $seen $code]} {
+            lappend missing $code
+        }
+    }
+    set ordered [expr {[lsort -integer [dict keys $seen]] eq [dict keys $seen]}]
+    return [dict create missing $missing repeated [lsort -integer $repeated] transitions $transitions ordered $ordered]
+}
+
+# The ramp test: every code exactly once and in order, else an error
+proc ::aquas::cdac::ramp_test {model} {
+    set bits [dict get $model bits]
+    set codes [ramp $model]
+    set runs [runs $codes $bits]
+    set problems {}
+    foreach {key words} {missing "missing codes" repeated "codes given twice"} {
+        set list [dict get $runs $key]
+        if {[llength $list]} {
+            lappend problems "[llength $list] $words ([join [lrange $list 0 7] {, }][expr {[llength $list] > 8 ? ", ..." : ""}])"
+        }
+    }
+    if {![dict get $runs ordered]} {
+        lappend problems "codes out of order"
+    }
+    if {![llength $problems]} {
+        return [dict get $runs transitions]
+    }
+    error "cdac: ramp of [llength $codes] points: [join $problems {; }]"
+}
+
+# Input range of every code through the decision tree: the comparator
+# chooses p at decision d when vd lies above minus the steps taken so far,
+# so each code lies above the levels where it chose p and below the others.
+# Returns a list of {lower upper}, code 0 first.
+proc ::aquas::cdac::ranges {model} {
+    set bits [dict get $model bits]
+    set steps [steps $model]
+    set differences {}
+    for {set decision 1} {$decision <= $bits} {incr decision} {
+        foreach outcome {p n} {
+            set change [dict get $steps $decision $outcome]
+            lappend differences [expr {[dict get $change p] - [dict get $change n]}]
+        }
+    }
+    set infinite [expr {1e3 * [dict get $model vref]}]
+    set ranges {}
+    for {set code 0} {$code < 2 ** $bits} {incr code} {
+        set lower -$infinite
+        set upper $infinite
+        set shift 0.0
+        for {set decision 1} {$decision <= $bits} {incr decision} {
+            set bit [expr {($code >> ($bits - $decision)) & 1}]
+            set level [expr {-$shift}]
+            if {$bit} {
+                set lower [expr {max($lower, $level)}]
+            } else {
+                set upper [expr {min($upper, $level)}]
+            }
+            set shift [expr {$shift + [lindex $differences [expr {2 * $decision - 2 + !$bit}]]}]
+        }
+        lappend ranges [list $lower $upper]
+    }
+    return $ranges
+}
+
+# DNL of the inner codes and INL of the transitions, in LSB of the mean
+# step between the first and the last transition: {dnl inl worst rms}
+proc ::aquas::cdac::linearity {model} {
+    set ranges [ranges $model]
+    set codes [llength $ranges]
+    set first [lindex $ranges 0 1]
+    set last [lindex $ranges end 0]
+    set lsb [expr {($last - $first) / ($codes - 2)}]
+    if {$lsb <= 0} {
+        error "cdac: the array has no range between its first and last transition"
+    }
+    set dnl {}
+    set inl {}
+    set worst 0.0
+    set square 0.0
+    for {set code 1} {$code < $codes} {incr code} {
+        lassign [lindex $ranges $code] lower upper
+        set error [expr {($lower - $first) / $lsb - ($code - 1)}]
+        lappend inl $error
+        set square [expr {$square + $error ** 2}]
+        if {$code < $codes - 1} {
+            set value [expr {max(0.0, $upper - $lower) / $lsb - 1}]
+            lappend dnl $value
+            set worst [expr {max($worst, abs($value))}]
+        }
+    }
+    return [dict create dnl $dnl inl $inl worst $worst rms [expr {sqrt($square / ($codes - 1))}]]
+}
+
+# Standard normal draws for the plates of both sides of `count` arrays, one
+# dict side -> plate -> z an array. Tcl's own generator repeats for a seed
+# on every platform.
+proc ::aquas::cdac::draws {seed count plates} {
+    expr {srand($seed)}
+    set samples {}
+    for {set sample 0} {$sample < $count} {incr sample} {
+        set draw [dict create]
+        foreach side {p n} {
+            foreach plate [dict keys $plates] {
+                set u [expr {1.0 - rand()}]
+                dict set draw $side $plate [expr {sqrt(-2 * log($u)) * cos(2 * acos(-1) * rand())}]
+            }
+        }
+        lappend samples $draw
+    }
+    return $samples
+}
+
+# The model with each plate off by its draw. A plate of n units varies by
+# sigma / sqrt(n), the sum of n independent units of relative sigma.
+proc ::aquas::cdac::varied {model sigma draw} {
+    foreach side {p n} {
+        dict for {plate value} [dict get $model capacitance $side] {
+            set units [dict get $model units $plate]
+            dict set model capacitance $side $plate \
+                [expr {$value * (1 + $sigma / sqrt($units) * [dict get $draw $side $plate])}]
+        }
+    }
+    return $model
+}
+
+# Largest abs(DNL) over the drawn arrays and the rms INL over all of them,
+# for a unit sigma: {worst rms}
+proc ::aquas::cdac::matching {model sigma samples} {
+    set worst 0.0
+    set square 0.0
+    foreach draw $samples {
+        set figures [linearity [varied $model $sigma $draw]]
+        set worst [expr {max($worst, [dict get $figures worst])}]
+        set square [expr {$square + [dict get $figures rms] ** 2}]
+    }
+    return [list $worst [expr {sqrt($square / [llength $samples])}]]
+}
+
+# Relative sigma of a square unit of drawn side s: the kit's mismatch over
+# the square root of the area that its model counts
+proc ::aquas::cdac::unit_sigma {mim side} {
+    return [expr {[dict get $mim matching] / ($side + [dict get $mim dw])}]
+}
+
+proc ::aquas::cdac::unit_capacitance {mim side} {
+    return [expr {[dict get $mim density] * ($side + [dict get $mim dw]) ** 2}]
+}
+
+# Smallest side on the grid for which a figure of the drawn arrays stays
+# within a limit; the figure grows as the unit shrinks.
+proc ::aquas::cdac::smallest_side {figure limit what} {
+    variable grid
+    variable search_low
+    variable search_high
+    set low [expr {int(round($search_low / $grid))}]
+    set high [expr {int(round($search_high / $grid))}]
+    if {[{*}$figure [expr {$high * $grid}]] > $limit} {
+        error "cdac: no unit up to $search_high um meets $what"
+    }
+    if {[{*}$figure [expr {$low * $grid}]] <= $limit} {
+        return [expr {$low * $grid}]
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$figure [expr {$middle * $grid}]] > $limit} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {$high * $grid}]
+}
+
+# The unit from the larger of the matching floor (Monte Carlo of the
+# arrays), the kT/C allocation and the least width of the MIM rule
+proc ::aquas::cdac::unit {spec mim} {
+    variable seed
+    variable side_least
+    variable grid
+    set bits [dict get $spec resolution]
+    set split [dict get $spec cdac split]
+    set limits [dict get $spec limits]
+    set model [model $bits $split 1.0 1.0]
+    set samples [::aquas::corners::limit $limits dnl_mismatch samples]
+    set dnl_limit [::aquas::corners::limit $limits dnl_mismatch max]
+    set error_limit [dict get $spec budget cdac_error]
+    set draws [draws $seed $samples [dict get $model units]]
+
+    set worst_of [list apply {{model mim draws side} {
+        lindex [::aquas::cdac::matching $model [::aquas::cdac::unit_sigma $mim $side] $draws] 0
+    }} $model $mim $draws]
+    set rms_of [list apply {{model mim draws side} {
+        lindex [::aquas::cdac::matching $model [::aquas::cdac::unit_sigma $mim $side] $draws] 1
+    }} $model $mim $draws]
+    set floors [dict create \
+        matching [smallest_side $worst_of $dnl_limit "a DNL of $dnl_limit LSB in $samples arrays"] \
+        error [smallest_side $rms_of $error_limit "$error_limit LSB rms of CDAC error"]]
+
+    # kT/C of both sides at the typical corner
+    set temp [dict get [::aquas::corners::read $limits] tt temp]
+    set kt [expr {$::aquas::budget::boltzmann * ($temp + 273.15)}]
+    set least [expr {2 * $kt / [dict get $spec budget kt_c] ** 2 / 2 ** ($bits - 1)}]
+    dict set floors kt_c [expr {$grid * ceil((sqrt($least / [dict get $mim density]) - [dict get $mim dw]) / $grid - 1e-6)}]
+    dict set floors rule $side_least
+
+    set bound [::aquas::greatest $floors]
+    set side [dict get $floors $bound]
+    set sigma [unit_sigma $mim $side]
+    lassign [matching $model $sigma $draws] worst rms
+    set smaller [lindex [matching $model [unit_sigma $mim [expr {$side - $grid}]] $draws] 0]
+    return [dict create mim $mim side $side bound $bound floors $floors sigma $sigma \
+        capacitance [unit_capacitance $mim $side] dnl $worst error $rms dnl_smaller $smaller \
+        samples $samples seed $seed]
+}
+
+# Drivers of the bottom plates. The device that makes the plate's move in a
+# conversion settles its capacitor, in series with the rest of the side, to
+# ln(2^(N+1)) time constants within the part of the bit window left after
+# the decision and the logic, at the slow corner, with the on-resistance of
+# a rail-driven device from the tables. The other device returns the plate
+# while the input is tracked and is taken at the least width.
+proc ::aquas::cdac::drivers {spec case model} {
+    set bits [dict get $spec resolution]
+    set timing [dict get $spec timing]
+    set length [dict get $spec digital l]
+    set window [expr {[dict get $timing bit_window] - [dict get $timing decision] - [dict get $timing logic]}]
+    set tau [expr {$window / log(2.0 ** ($bits + 1))}]
+    set total [total $model p]
+    set drivers [dict create]
+    dict for {plate value} [dict get $model capacitance p] {
+        if {$plate eq "dummy"} continue
+        set load [expr {$value * ($total - $value) / $total}]
+        set moving [expr {[dict get $model initial $plate] ? "n" : "p"}]
+        set entry [dict create]
+        foreach polarity {n p} {
+            set device [dict get {n nfet_01v8_lvt p pfet_01v8_lvt} $polarity]
+            set least [dict get $::aquas::sizes::models $device wmin]
+            set width $least
+            if {$polarity eq $moving} {
+                set width [::aquas::bootstrap_switch::width_for $case $device $length [expr {$tau / $load}]]
+            }
+            dict set entry $polarity [dict create model $device w $width l $length fingers 1 count 1]
+        }
+        set unit [::aquas::bootstrap_switch::conductance $case [dict get {n nfet_01v8_lvt p pfet_01v8_lvt} $moving] \
+            $length [dict get $case vdd] 0]
+        dict set entry load_fF [expr {1e15 * $load}]
+        dict set entry tau_ns [expr {1e9 * $load / ([dict get $entry $moving w] * $unit)}]
+        dict set drivers $plate $entry
+    }
+    return [dict create drivers $drivers tau_limit_ns [expr {1e9 * $tau}] window_ns [expr {1e9 * $window}]]
+}
+
+# Input capacitance that hangs on one top plate: the comparator's input
+# devices at the common mode and the drain of the sampling switch, off
+proc ::aquas::cdac::parasitic {case comparator switch} {
+    set vdd [dict get $case vdd]
+    set vcm [expr {$vdd / 2}]
+    set input [dict get $comparator input]
+    set gate [expr {[dict get $input w] * [dict get $input count]
+        * [::aquas::gmid::lookup [dict get $case tables] nfet_01v8_lvt [dict get $case name] cgg_w \
+            -l [dict get $input l] -vgs $vcm -vds $vcm -vsb 0]}]
+    set main [dict get $switch switch]
+    set drain [expr {[::aquas::bootstrap_switch::total_width $main]
+        * [::aquas::gmid::lookup [dict get $case tables] nfet_01v8_lvt [dict get $case name] cdd_w \
+            -l [dict get $main l] -vgs 0 -vds $vcm -vsb 0]}]
+    return [expr {$gate + $drain}]
+}
+
+# Every figure of the sized array after the switch is known: the top-plate
+# parasitics against the array, the drivers, the common mode at the last
+# decision and the switching energy at every case
+proc ::aquas::cdac::finish {spec cases unit comparator switch} {
+    variable range_margin
+    variable grid
+    set bits [dict get $spec resolution]
+    set split [dict get $spec cdac split]
+    set mim [dict get $unit mim]
+    set capacitance [dict get $unit capacitance]
+    set side [expr {2 ** ($bits - 1) * $capacitance}]
+
+    # the sampled sine stays inside the range that the parasitics leave
+    set parasitic 0.0
+    dict for {name case} $cases {
+        set parasitic [expr {max($parasitic, [parasitic $case $comparator $switch])}]
+    }
+    set reach [expr {[dict get $spec signal amplitude] + $range_margin * 2.0 ** (1 - $bits)}]
+    set least [expr {$parasitic * $reach / (1 - $reach) / 2 ** ($bits - 1)}]
+    set floor [expr {$grid * ceil((sqrt($least / [dict get $mim density]) - [dict get $mim dw]) / $grid - 1e-6)}]
+    if {$floor > [dict get $unit side]} {
+        error "cdac: the top-plate parasitics of [format %.3g [expr {1e15 * $parasitic}]] fF need a unit of\
+            $floor um for the sine to stay inside the range"
+    }
+    dict set unit floors parasitic [expr {max(0.0, $floor)}]
+
+    set model [model $bits $split $capacitance 1.0 $parasitic]
+    set drivers [drivers $spec [dict get $cases ss] $model]
+    set ideal [model $bits $split 1.0 1.0]
+    lassign [mean_energy $ideal] conversion reset
+    set corners [dict create]
+    dict for {name case} $cases {
+        set vdd [dict get $case vdd]
+        set energy [expr {($conversion + $reset) * $capacitance * $vdd ** 2}]
+        set vcm [expr {$vdd / 2}]
+        dict set corners $name [dict create vcm $vcm low [common_mode $vcm {*}[monotonic_steps $bits $split]] \
+            energy_pJ [expr {1e12 * $energy}] power_uW [expr {1e6 * $energy * [dict get $spec sample_rate]}]]
+    }
+    return [dict merge $unit [dict create bits $bits split $split array $side parasitic $parasitic \
+        attenuation [expr {$side / ($side + $parasitic)}] plates [dict get $model units] \
+        initial [dict get $model initial] scheme [dict get $model scheme] \
+        energy_units [expr {$conversion + $reset}] conversion_units $conversion reset_units $reset \
+        corners $corners] $drivers]
+}
+
+proc ::aquas::cdac::sizes_text {sized} {
+    set lines [list "cdac \{" "    split [dict get $sized split]"]
+    lappend lines [format "    unit {model cap_mim_m3_1 w %s l %s}" [dict get $sized side] [dict get $sized side]]
+    lappend lines "    plates {[dict get $sized plates]}" "    initial {[dict get $sized initial]}"
+    lappend lines "    scheme \{"
+    dict for {decision outcomes} [dict get $sized scheme] {
+        lappend lines [format "        %-2s {%s}" $decision $outcomes]
+    }
+    lappend lines "    \}" "    drivers \{"
+    dict for {plate entry} [dict get $sized drivers] {
+        lappend lines [format "        %-5s {n {%s} p {%s}}" $plate [dict get $entry n] [dict get $entry p]]
+    }
+    lappend lines "    \}" "    predicted \{"
+    lappend lines [format "        unit_fF %.4g side_pF %.4g parasitic_fF %.3g dnl_lsb %.3f error_lsb %.4f energy_cu_v2 %.2f" \
+        [expr {1e15 * [dict get $sized capacitance]}] [expr {1e12 * [dict get $sized array]}] \
+        [expr {1e15 * [dict get $sized parasitic]}] [dict get $sized dnl] [dict get $sized error] [dict get $sized energy_units]]
+    dict for {name figures} [dict get $sized corners] {
+        lappend lines [format "        %-7s {low_mode_V %.4g energy_pJ %.4g power_uW %.4g}" $name \
+            [dict get $figures low] [dict get $figures energy_pJ] [dict get $figures power_uW]]
+    }
+    lappend lines "    \}" "\}" ""
+    return [join $lines \n]
+}
+
+proc ::aquas::cdac::report {sized comparator_predicted spec} {
+    set bits [dict get $sized bits]
+    set lines [list [format "cdac: %d bit, split-monotonic on %d MSBs, unit %.2f um x %.2f um (%.4g fF), set by %s" \
+        $bits [dict get $sized split] [dict get $sized side] [dict get $sized side] \
+        [expr {1e15 * [dict get $sized capacitance]}] [dict get $sized bound]] ""]
+    lappend lines [format "%-10s %8s" floor side_um]
+    dict for {name value} [dict get $sized floors] {
+        lappend lines [format "%-10s %8.2f" $name $value]
+    }
+    lappend lines "" [format "matching: %d arrays, seed %d, largest abs(DNL) %.3f LSB (%.3f LSB at %.2f um), CDAC error %.4f LSB rms" \
+        [dict get $sized samples] [dict get $sized seed] [dict get $sized dnl] [dict get $sized dnl_smaller] \
+        [expr {[dict get $sized side] - $::aquas::cdac::grid}] [dict get $sized error]]
+    lappend lines [format "array: %.4g pF a side, top-plate parasitics %.3g fF, range %.4f of full scale" \
+        [expr {1e12 * [dict get $sized array]}] [expr {1e15 * [dict get $sized parasitic]}] [dict get $sized attenuation]]
+    lappend lines [format "switching: %.2f C_u Vref^2 a conversion (%.2f converting, %.2f returning the plates)" \
+        [dict get $sized energy_units] [dict get $sized conversion_units] [dict get $sized reset_units]]
+    lassign [monotonic_steps $bits [dict get $sized split]] first last
+    lappend lines "" "common mode at the last decision, v'cm = vcm (1 - sum of 2^-i, i = $first to $last):"
+    lappend lines [format "%-7s %8s %10s %9s %11s %8s %9s %9s" case vcm_V low_mode_V drop_mV decide_ns window energy_pJ power_uW]
+    set window [expr {1e9 * [dict get $spec timing decision]}]
+    dict for {name figures} [dict get $sized corners] {
+        set time [expr {1e9 * [dict get $comparator_predicted $name low_decision time]}]
+        lappend lines [format "%-7s %8.4f %10.4f %9.1f %11.2f %8s %9.3f %9.3f" $name [dict get $figures vcm] \
+            [dict get $figures low] [expr {1e3 * ([dict get $figures vcm] - [dict get $figures low])}] $time \
+            [expr {$time <= $window ? "met" : "MISSED"}] [dict get $figures energy_pJ] [dict get $figures power_uW]]
+    }
+    lappend lines "" [format "drivers at ss: tau within %.3g ns (%.3g ns to settle ln(2^%d))" \
+        [dict get $sized tau_limit_ns] [dict get $sized window_ns] [expr {$bits + 1}]]
+    lappend lines [format "%-6s %8s %8s %8s %8s" plate load_fF wn_um wp_um tau_ns]
+    dict for {plate entry} [dict get $sized drivers] {
+        lappend lines [format "%-6s %8.1f %8.2f %8.2f %8.3f" $plate [dict get $entry load_fF] \
+            [dict get $entry n w] [dict get $entry p w] [dict get $entry tau_ns]]
+    }
+    return [join $lines \n]
+}
+
+# The cdac entry of a sizes file, checked: {bits split unit plates initial scheme}
+proc ::aquas::cdac::entry {sizes} {
+    if {![dict exists $sizes cdac]} {
+        error "sizes file has no cell 'cdac'"
+    }
+    set cell [dict get $sizes cdac]
+    foreach key {split unit plates initial scheme} {
+        if {![dict exists $cell $key]} {
+            error "cdac: missing key '$key'"
+        }
+    }
+    set unit [dict get $cell unit]
+    if {[catch {dict get $unit model} model] || $model ne "cap_mim_m3_1"} {
+        error "cdac unit: the unit is not a cap_mim_m3_1 with w and l"
+    }
+    foreach key {w l} {
+        if {![dict exists $unit $key] || ![string is double -strict [dict get $unit $key]]
+                || [dict get $unit $key] < $::aquas::cdac::side_least} {
+            error "cdac unit: $key is not a number of at least $::aquas::cdac::side_least um"
+        }
+    }
+    set plates [dict get $cell plates]
+    if {[catch {dict size $plates}] || ![dict exists $plates dummy]} {
+        error "cdac: plates is not a dict of plates with a dummy"
+    }
+    set total 0
+    dict for {plate units} $plates {
+        if {![string is integer -strict $units] || $units < 1} {
+            error "cdac: plate $plate has '$units' units, not a whole number of at least 1"
+        }
+        incr total $units
+    }
+    set bits [expr {int(round(log($total) / log(2))) + 1}]
+    if {2 ** ($bits - 1) != $total} {
+        error "cdac: the plates hold $total units a side, not a power of 2"
+    }
+    set initial [dict get $cell initial]
+    if {[catch {dict size $initial}] || [lsort [dict keys $initial]] ne [lsort [dict keys $plates]]} {
+        error "cdac: initial does not give a state for every plate"
+    }
+    check_scheme $bits $plates $initial [dict get $cell scheme]
+    return [dict create bits $bits split [dict get $cell split] unit $unit plates $plates \
+        initial $initial scheme [dict get $cell scheme]]
+}
+
+# The ideal model of the array of a sizes file, in units of C_u and Vref
+proc ::aquas::cdac::sized_model {sizes} {
+    set entry [entry $sizes]
+    set capacitance [dict get $entry plates]
+    return [dict create bits [dict get $entry bits] vref 1.0 units [dict get $entry plates] \
+        capacitance [dict create p $capacitance n $capacitance] parasitic [dict create p 0.0 n 0.0] \
+        initial [dict get $entry initial] scheme [dict get $entry scheme]]
+}
+
+# Ports of the array cell: both top plates, the bottom plates of the
+# positive side, those of the negative side, and vss for the dummies
+proc ::aquas::cdac::ports {sizes} {
+    set plates [dict keys [dict get [entry $sizes] plates]]
+    set ports {topp topn}
+    foreach side {p n} {
+        foreach plate $plates {
+            if {$plate ne "dummy"} {
+                lappend ports bot${side}_$plate
+            }
+        }
+    }
+    lappend ports vss
+    return $ports
+}
+
+# One MIM unit a unit of every plate, top plate on the side's top
+proc ::aquas::cdac::capacitors {sizes} {
+    set entry [entry $sizes]
+    set unit [dict get $entry unit]
+    set capacitors {}
+    foreach side {p n} {
+        dict for {plate units} [dict get $entry plates] {
+            set bottom [expr {$plate eq "dummy" ? "vss" : "bot${side}_$plate"}]
+            for {set i 0} {$i < $units} {incr i} {
+                lappend capacitors [dict create name C${side}${plate}_$i top top$side bottom $bottom \
+                    model cap_mim_m3_1 w [dict get $unit w] l [dict get $unit l]]
+            }
+        }
+    }
+    return $capacitors
+}

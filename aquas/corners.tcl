@@ -76,7 +76,7 @@ proc ::aquas::corners::cases {corners} {
     return $cases
 }
 
-# One bound (min or max) of a [[spec]] row of a limits file
+# One bound (min or max) or the sample count of a [[spec]] row of a limits file
 proc ::aquas::corners::limit {path row key} {
     set number 0
     set inside 0
@@ -92,7 +92,7 @@ proc ::aquas::corners::limit {path row key} {
         }
         if {!$inside} continue
         if {[regexp {^name\s*=\s*"([^"]*)"$} $text -> name]} continue
-        if {$name eq $row && [regexp {^(min|max)\s*=\s*(\S+)$} $text -> bound value]} {
+        if {$name eq $row && [regexp {^(min|max|samples)\s*=\s*(\S+)$} $text -> bound value]} {
             if {![string is double -strict $value]} {
                 error "$path:$number: cannot read $bound '$value' of row $row"
             }

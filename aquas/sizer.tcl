@@ -530,14 +530,30 @@ proc ::aquas::sizer::run {spec_path tables wiring_path command {switch_wiring_pa
     set predicted [predict $spec $cases [dict get $sized devices] $wiring]
     set text [sizes_text $command [dict get $sized devices] $predicted]
 
-    # the sampling switch drives one side of the array
+    # unit capacitor, then the sampling switch that drives one side of the array
+    set bits [dict get $spec resolution]
+    set unit [::aquas::cdac::unit $spec [dict get $budget mim]]
+    set load [expr {2 ** ($bits - 1) * [dict get $unit capacitance]}]
     ::aquas::bootstrap_switch::use_wiring [::aquas::sizes::read $switch_wiring_path]
-    set load [expr {1e-12 * [dict get $budget side_pF]}]
     set switch [::aquas::bootstrap_switch::size $spec $cases $load]
     set switch_predicted [::aquas::bootstrap_switch::predict $spec $cases $switch $load]
     append text [::aquas::bootstrap_switch::sizes_text $switch $switch_predicted $load]
 
-    set report [join [list [::aquas::budget::report $budget] "" [report $sized $predicted $spec] "" \
-        [::aquas::bootstrap_switch::report $switch $switch_predicted $spec $load]] \n]
+    set cdac [::aquas::cdac::finish $spec $cases $unit [dict get $sized devices] [dict get $switch devices]]
+    append text [::aquas::cdac::sizes_text $cdac]
+
+    # the budget again with the array's own kT/C, error and power
+    set power [dict create]
+    foreach name {tt ff} {
+        dict set power $name [dict get $cdac corners $name power_uW]
+    }
+    set array [dict create side_F $load unit_F [dict get $unit capacitance] error_lsb [dict get $cdac error] power_uw $power]
+    set sized_budget [::aquas::budget::compute $spec $array]
+
+    set report [join [list "error budget, allocations:" [::aquas::budget::report $budget] "" \
+        "error budget with the sized array:" [::aquas::budget::report $sized_budget] "" \
+        [report $sized $predicted $spec] "" \
+        [::aquas::bootstrap_switch::report $switch $switch_predicted $spec $load] "" \
+        [::aquas::cdac::report $cdac $predicted $spec]] \n]
     return [list $text $report]
 }

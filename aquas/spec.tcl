@@ -6,7 +6,7 @@ namespace eval ::aquas::spec {
         supply positive
         sample_rate positive
         signal {amplitude fraction}
-        budget {comparator_noise positive switch_distortion positive settling_tau positive unit_area positive}
+        budget {comparator_noise positive switch_distortion positive settling_tau positive kt_c positive cdac_error positive}
         timing {bit_window positive decision positive logic positive reset positive}
         digital {wn positive wp positive l positive}
         cdac {split count}

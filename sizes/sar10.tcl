@@ -20,7 +20,7 @@ comparator {
 }
 bootstrap_switch {
     devices {
-        switch     {model nfet_01v8_lvt w 1.99 l 0.35 fingers 10 count 1}
+        switch     {model nfet_01v8_lvt w 1.64 l 0.35 fingers 4 count 1}
         sample     {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}
         ground     {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}
         charge     {model pfet_01v8_lvt w 0.42 l 1 fingers 1 count 1}
@@ -28,20 +28,59 @@ bootstrap_switch {
         connect    {model pfet_01v8_lvt w 0.42 l 0.5 fingers 1 count 1}
         release    {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}
         follow     {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}
-        guard      {model nfet_01v8_lvt w 3.69 l 0.35 fingers 1 count 1}
-        discharge  {model nfet_01v8_lvt w 3.69 l 0.35 fingers 1 count 1}
+        guard      {model nfet_01v8_lvt w 2.16 l 0.35 fingers 1 count 1}
+        discharge  {model nfet_01v8_lvt w 2.16 l 0.35 fingers 1 count 1}
         inverter_n {model nfet_01v8_lvt w 0.5 l 0.35 fingers 1 count 1}
         inverter_p {model pfet_01v8_lvt w 1.0 l 0.35 fingers 1 count 1}
         delay_n    {model nfet_01v8_lvt w 0.5 l 0.35 fingers 1 count 1}
         delay_p    {model pfet_01v8_lvt w 1.0 l 0.35 fingers 1 count 1}
     }
-    boost {model cap_mim_m3_1 w 10.62 l 10.62 count 1}
-    load_fF 1.657e+04
-    boost_fF 232
+    boost {model cap_mim_m3_1 w 6.28 l 6.28 count 1}
+    load_fF 1354
+    boost_fF 82.69
     predicted {
-        tt      {r_low 178.8 r_mid 235.7 r_high 324.5 r_top 338.1 vgs_low 0.9844 vgs_high 0.9446 error_lsb 0.0638 hd3_dbc -74.2 step_lsb 6.71e-33 droop_lsb 0.000379 gate_top 2.142}
-        ss      {r_low 265.7 r_mid 362.5 r_high 529.9 r_top 556.8 vgs_low 0.9343 vgs_high 0.8946 error_lsb 0.142 hd3_dbc -67.2 step_lsb 3.38e-19 droop_lsb 0.00452 gate_top 2.032}
-        ff      {r_low 112.8 r_mid 144.9 r_high 192.1 r_top 199 vgs_low 1.034 vgs_high 0.994 error_lsb 0.0294 hd3_dbc -80.9 step_lsb 2.9e-57 droop_lsb 4.61e-06 gate_top 2.251}
-        ff_hot  {r_low 175.3 r_mid 219.8 r_high 281.2 r_top 289.8 vgs_low 1.018 vgs_high 0.9745 error_lsb 0.0334 hd3_dbc -79.8 step_lsb 1.05e-38 droop_lsb 0.0166 gate_top 2.232}
+        tt      {r_low 554.9 r_mid 816.4 r_high 1414 r_top 1532 vgs_low 0.9748 vgs_high 0.8781 error_lsb 0.0522 hd3_dbc -75.9 step_lsb 3.2e-92 droop_lsb 0.00153 gate_top 2.072}
+        ss      {r_low 828.5 r_mid 1284 r_high 2485 r_top 2742 vgs_low 0.9241 vgs_high 0.829 error_lsb 0.116 hd3_dbc -69.0 step_lsb 1.22e-50 droop_lsb 0.0182 gate_top 1.963}
+        ff      {r_low 349.1 r_mid 495.6 r_high 804.1 r_top 862.3 vgs_low 1.025 vgs_high 0.9266 error_lsb 0.0249 hd3_dbc -82.3 step_lsb 2.25e-165 droop_lsb 1.86e-05 gate_top 2.181}
+        ff_hot  {r_low 539.9 r_mid 735.4 r_high 1096 r_top 1158 vgs_low 1.01 vgs_high 0.9061 error_lsb 0.0256 hd3_dbc -82.1 step_lsb 1.2e-122 droop_lsb 0.0668 gate_top 2.16}
+    }
+}
+cdac {
+    split 3
+    unit {model cap_mim_m3_1 w 1.0 l 1.0}
+    plates {1h 128 1l 128 2h 64 2l 64 3h 32 3l 32 4 32 5 16 6 8 7 4 8 2 9 1 dummy 1}
+    initial {1h 1 1l 0 2h 1 2l 0 3h 1 3l 0 4 1 5 1 6 1 7 1 8 1 9 1 dummy 0}
+    scheme {
+        1  {p {{p 1h down} {n 1l up}} n {{n 1h down} {p 1l up}}}
+        2  {p {{p 2h down} {n 2l up}} n {{n 2h down} {p 2l up}}}
+        3  {p {{p 3h down} {n 3l up}} n {{n 3h down} {p 3l up}}}
+        4  {p {{p 4 down}} n {{n 4 down}}}
+        5  {p {{p 5 down}} n {{n 5 down}}}
+        6  {p {{p 6 down}} n {{n 6 down}}}
+        7  {p {{p 7 down}} n {{n 7 down}}}
+        8  {p {{p 8 down}} n {{n 8 down}}}
+        9  {p {{p 9 down}} n {{n 9 down}}}
+        10 {p {} n {}}
+    }
+    drivers {
+        1h    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
+        1l    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.78 l 0.35 fingers 1 count 1}}
+        2h    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
+        2l    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.46 l 0.35 fingers 1 count 1}}
+        3h    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
+        3l    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
+        4     {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
+        5     {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
+        6     {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
+        7     {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
+        8     {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
+        9     {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
+    }
+    predicted {
+        unit_fF 2.645 side_pF 1.354 parasitic_fF 10.7 dnl_lsb 0.231 error_lsb 0.0562 energy_cu_v2 423.06
+        tt      {low_mode_V 0.5262 energy_pJ 1.611 power_uW 1.611}
+        ss      {low_mode_V 0.4999 energy_pJ 1.454 power_uW 1.454}
+        ff      {low_mode_V 0.5525 energy_pJ 1.777 power_uW 1.777}
+        ff_hot  {low_mode_V 0.5525 energy_pJ 1.777 power_uW 1.777}
     }
 }

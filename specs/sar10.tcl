@@ -12,7 +12,8 @@ budget {
     comparator_noise 0.45e-3
     switch_distortion 0.25
     settling_tau 7.62
-    unit_area 15
+    kt_c 80e-6
+    cdac_error 0.15
 }
 
 # The conversion runs in the low half of the clock. Within one bit the

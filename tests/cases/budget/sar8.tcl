@@ -8,7 +8,8 @@ budget {
     comparator_noise 1.5e-3
     switch_distortion 0.15
     settling_tau 7.0
-    unit_area 4
+    kt_c 200e-6
+    cdac_error 0.1
 }
 timing {
     bit_window 45e-9
