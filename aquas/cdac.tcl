@@ -768,7 +768,7 @@ proc ::aquas::cdac::capacitors {sizes} {
         dict for {plate units} [dict get $entry plates] {
             set bottom [expr {$plate eq "dummy" ? "vss" : "bot${side}_$plate"}]
             for {set i 0} {$i < $units} {incr i} {
-                lappend capacitors [dict create name C${side}${plate}_$i top top$side bottom $bottom \
+                lappend capacitors [dict create name x${side}${plate}_$i top top$side bottom $bottom \
                     model cap_mim_m3_1 w [dict get $unit w] l [dict get $unit l]]
             }
         }
