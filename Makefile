@@ -8,20 +8,21 @@ SIZES = sizes/sar10.tcl
 LIMITS = signoff/sar10.limits.toml
 JOBS ?= 2
 CELLS = comparator bootstrap_switch
+NETLISTS = $(CELLS) cdac
 BENCHES = comparator_noise switch_tracking
 
-.PHONY: all netlists views benches layouts gmid sized resize budget noise wiring check test clean
+.PHONY: all netlists views benches layouts gmid sized resize budget noise wiring ramp check test clean
 
 all: gmid sized budget netlists benches layouts noise
 
-netlists: $(CELLS:%=build/cells/%.spice)
+netlists: $(NETLISTS:%=build/cells/%.spice)
 
 build/cells/%.spice: $(SIZES) bin/aquas $(wildcard aquas/*.tcl)
 	$(TCLSH) bin/aquas netlist $(SIZES) -o build/cells
 
 # refresh the committed netlists after a change of the sizes or the netlister
 views: netlists
-	cp $(CELLS:%=build/cells/%.spice) cells/
+	cp $(NETLISTS:%=build/cells/%.spice) cells/
 
 benches: $(BENCHES:%=build/benches/%.spice)
 
@@ -69,6 +70,10 @@ wiring: layouts
 	signoff extract signoff/sar10.toml comparator bootstrap_switch
 	$(TCLSH) bin/aquas wiring build/extracted/comparator.spice
 	$(TCLSH) bin/aquas wiring build/extracted/bootstrap_switch.spice
+
+# every code of the committed array's ideal model once over a slow ramp
+ramp:
+	$(TCLSH) bin/aquas ramp $(SIZES)
 
 check:
 	$(TCLSH) tests/all.tcl

@@ -531,41 +531,66 @@ proc ::aquas::cdac::unit {spec mim} {
         samples $samples seed $seed]
 }
 
+# Time for a driver with its gate at full drive to take a load from one
+# rail to within a residual of the other: C dV / I(V) from the tables'
+# current, and below the first VDS of the tables the device as a resistor.
+# The tables end at 1 V, and above it the device is taken at 1 V, where it
+# is in saturation.
+proc ::aquas::cdac::settling {case device length width load residual} {
+    set vdd [dict get $case vdd]
+    set first [lindex $::aquas::gmid::vds_axis 0]
+    set last [lindex $::aquas::gmid::vds_axis end]
+    set count 64
+    set time 0.0
+    set previous ""
+    for {set i 0} {$i <= $count} {incr i} {
+        set v [expr {$vdd - ($vdd - $first) * $i / double($count)}]
+        set current [expr {$width * [::aquas::gmid::lookup [dict get $case tables] $device [dict get $case name] \
+            id_w -l $length -vgs $vdd -vds [expr {min($v, $last)}] -vsb 0]}]
+        if {$current <= 0} {
+            error "cdac: $device carries no current at [format %.3g $v] V at [dict get $case name]"
+        }
+        if {$previous ne ""} {
+            set time [expr {$time + $load * ($vdd - $first) / $count * (1 / $current + 1 / $previous) / 2}]
+        }
+        set previous $current
+    }
+    return [expr {$time + $load * $first / $previous * log($first / $residual)}]
+}
+
 # Drivers of the bottom plates. The device that makes the plate's move in a
-# conversion settles its capacitor, in series with the rest of the side, to
-# ln(2^(N+1)) time constants within the part of the bit window left after
-# the decision and the logic, at the slow corner, with the on-resistance of
-# a rail-driven device from the tables. The other device returns the plate
-# while the input is tracked and is taken at the least width.
+# conversion takes its capacitor, in series with the rest of the side, to
+# within 2^-(N+1) of the supply, ln(2^(N+1)) time constants, in the part of
+# the bit window left after the decision and the logic, at the slow corner.
+# The other device returns the plate while the input is tracked and is
+# taken at the least width.
 proc ::aquas::cdac::drivers {spec case model} {
+    variable grid
     set bits [dict get $spec resolution]
     set timing [dict get $spec timing]
     set length [dict get $spec digital l]
     set window [expr {[dict get $timing bit_window] - [dict get $timing decision] - [dict get $timing logic]}]
-    set tau [expr {$window / log(2.0 ** ($bits + 1))}]
+    set residual [expr {[dict get $case vdd] * 2.0 ** -($bits + 1)}]
     set total [total $model p]
     set drivers [dict create]
     dict for {plate value} [dict get $model capacitance p] {
         if {$plate eq "dummy"} continue
         set load [expr {$value * ($total - $value) / $total}]
         set moving [expr {[dict get $model initial $plate] ? "n" : "p"}]
-        set entry [dict create]
+        set entry [dict create load_fF [expr {1e15 * $load}]]
         foreach polarity {n p} {
             set device [dict get {n nfet_01v8_lvt p pfet_01v8_lvt} $polarity]
-            set least [dict get $::aquas::sizes::models $device wmin]
-            set width $least
+            set width [dict get $::aquas::sizes::models $device wmin]
             if {$polarity eq $moving} {
-                set width [::aquas::bootstrap_switch::width_for $case $device $length [expr {$tau / $load}]]
+                set needed [expr {[settling $case $device $length 1.0 $load $residual] / $window}]
+                set width [expr {max($width, $grid * ceil($needed / $grid - 1e-6))}]
+                dict set entry settle_ns [expr {1e9 * [settling $case $device $length $width $load $residual]}]
             }
             dict set entry $polarity [dict create model $device w $width l $length fingers 1 count 1]
         }
-        set unit [::aquas::bootstrap_switch::conductance $case [dict get {n nfet_01v8_lvt p pfet_01v8_lvt} $moving] \
-            $length [dict get $case vdd] 0]
-        dict set entry load_fF [expr {1e15 * $load}]
-        dict set entry tau_ns [expr {1e9 * $load / ([dict get $entry $moving w] * $unit)}]
         dict set drivers $plate $entry
     }
-    return [dict create drivers $drivers tau_limit_ns [expr {1e9 * $tau}] window_ns [expr {1e9 * $window}]]
+    return [dict create drivers $drivers window_ns [expr {1e9 * $window}]]
 }
 
 # Input capacitance that hangs on one top plate: the comparator's input
@@ -679,12 +704,12 @@ proc ::aquas::cdac::report {sized comparator_predicted spec} {
             [dict get $figures low] [expr {1e3 * ([dict get $figures vcm] - [dict get $figures low])}] $time \
             [expr {$time <= $window ? "met" : "MISSED"}] [dict get $figures energy_pJ] [dict get $figures power_uW]]
     }
-    lappend lines "" [format "drivers at ss: tau within %.3g ns (%.3g ns to settle ln(2^%d))" \
-        [dict get $sized tau_limit_ns] [dict get $sized window_ns] [expr {$bits + 1}]]
-    lappend lines [format "%-6s %8s %8s %8s %8s" plate load_fF wn_um wp_um tau_ns]
+    lappend lines "" [format "drivers at ss: each plate to 2^-%d of the supply within %.3g ns" \
+        [expr {$bits + 1}] [dict get $sized window_ns]]
+    lappend lines [format "%-6s %8s %8s %8s %9s" plate load_fF wn_um wp_um settle_ns]
     dict for {plate entry} [dict get $sized drivers] {
-        lappend lines [format "%-6s %8.1f %8.2f %8.2f %8.3f" $plate [dict get $entry load_fF] \
-            [dict get $entry n w] [dict get $entry p w] [dict get $entry tau_ns]]
+        lappend lines [format "%-6s %8.1f %8.2f %8.2f %9.2f" $plate [dict get $entry load_fF] \
+            [dict get $entry n w] [dict get $entry p w] [dict get $entry settle_ns]]
     }
     return [join $lines \n]
 }

@@ -64,9 +64,9 @@ cdac {
     }
     drivers {
         1h    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
-        1l    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.78 l 0.35 fingers 1 count 1}}
+        1l    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.89 l 0.35 fingers 1 count 1}}
         2h    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
-        2l    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.46 l 0.35 fingers 1 count 1}}
+        2l    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.52 l 0.35 fingers 1 count 1}}
         3h    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
         3l    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
         4     {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
