@@ -183,14 +183,19 @@ test sizer-command-missing {aquas size on a missing specification fails with its
     exec tclsh [file join $root bin aquas] size [file join $absent sar10.tcl] -o [file join [temporaryDirectory] absent_sizes.tcl]
 } -returnCodes error -match glob -result {aquas size: specification * cannot be read}
 
+# The allocations of sar10 sum to 1/12 + (0.080 / 2.34375)^2 + 0.192^2 + 0.15^2
+# + (512 exp(-7.62))^2 + 0.25^2 = 0.269442 LSB^2 against a signal of
+# 0.9 * 512 / sqrt(2) = 325.8348 LSB: SNDR 55.95529 dB, ENOB 9.00254, 0.50254
+# above the 8.5 bit of row enob.
 test sizer-command-budget {aquas budget prints the table and writes the dict} -body {
     set path [file join [temporaryDirectory] budget_sar10.tcl]
     set table [exec tclsh [file join $root bin aquas] budget $sar10 -o $path]
     set budget [::aquas::sizes::read $path]
-    list [regexp {margin +0\.57 bit} $table] [format %.2f [dict get $budget enob]]
+    list [regexp {margin +0\.50 bit} $table] [format %.2f [dict get $budget enob]] \
+        [regexp {kt_c +0\.001165 } $table] [regexp {unit capacitor} $table]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] budget_sar10.tcl]
-} -result {1 9.07}
+} -result {1 9.00 1 0}
 
 # The sized comparator
 test sizer-window-too-short {a decision window that no pair up to 64 um meets fails with every try} -body {
