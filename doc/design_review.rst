@@ -108,9 +108,13 @@ block, and medium where it would only make a run fail or cost time.
      - ``cdac_weights`` steps every bottom plate of each side on its own and
        computes the code transitions through the decision tree of the
        switching scheme.
-     - Not built yet. The bench and a weight file with opposite errors on
-       the two sides, which must read -0.2 LSB at the transition that uses
-       w_n5, belong to ``sar10:spec:dnl*``.
+     - Partly. The ideal model of the array in ``aquas/cdac.tcl`` computes
+       every code's range through the decision tree of the switching scheme,
+       and ``tests/cdac.test`` holds it to a hand calculation with opposite
+       errors on the two sides. With w_p5 = 32.2 and w_n5 = 31.8 units it
+       gives -0.175 LSB, because each side is scaled to its own total, and
+       -0.2 LSB when the dummies hold both sides at 512 units. The bench
+       itself belongs to ``sar10:spec:dnl*``.
    * - R7
      - At ff and 27 C the virtual ground behind the footer charges through
        nanoamps for several microseconds, so a mean current taken after 2 us
@@ -127,7 +131,10 @@ block, and medium where it would only make a run fail or cost time.
      - low
      - The plan's power estimate was raised to about 26 uW at tt and 40 uW at
        ff, still inside 60 uW.
-     - Not built yet. The power figure of the ``dynamic`` bench at every
+     - Partly. The array's own model (``doc/cdac.rst``) gives 423 rather
+       than 480 unit-capacitor Vref^2 a conversion, returning the plates
+       included, so 1.6 uW at tt and 1.8 uW at ff with the 2.645 fF unit of
+       ``bin/aquas size``. The power figure of the ``dynamic`` bench at every
        corner belongs to ``sar10:spec:power*``.
 
 Proof fault and noise statistics

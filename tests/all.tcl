@@ -36,8 +36,12 @@ proc tcltest::test {name args} {
     uplevel 1 [dict get $options -setup]
     set code [catch {uplevel 1 [dict get $options -body]} value]
     uplevel 1 [dict get $options -cleanup]
-    set good [expr {$code in {0 2} && [tcltest::CompareStrings $value [dict get $options -result] [dict get $options -match]]}]
-    if {$code == 1 && 1 in [dict get $options -returnCodes]} {
+    set names {ok 0 error 1 return 2 break 3 continue 4}
+    set codes [lmap word [dict get $options -returnCodes] {
+        expr {[dict exists $names $word] ? [dict get $names $word] : $word}
+    }]
+    set good [expr {$code in [lsearch -all -inline -not $codes 1] && [tcltest::CompareStrings $value [dict get $options -result] [dict get $options -match]]}]
+    if {$code == 1 && 1 in $codes} {
         set good [tcltest::CompareStrings $value [dict get $options -result] [dict get $options -match]]
     }
     set state [expr {$good ? "passes now, take it off the list" : "fails as listed"}]

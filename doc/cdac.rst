@@ -1,0 +1,239 @@
+Capacitor array
+===============
+
+Each input of ``sar10`` is sampled onto the top plates of one half of a binary
+array of MIM capacitors. Top-plate sampling lets the first decision be made
+before any plate moves, so a 10 bit conversion needs an array of 2^9 units a
+side. Decision k moves the capacitor of 2^(9-k) units, and the tenth decision
+moves nothing. The three MSB capacitors are each split into two halves, one
+starting at vdd (``h``) and one at vss (``l``), and switch split-monotonic:
+the higher side lowers its ``h`` half while the lower side raises its ``l``
+half, so the common mode holds while the steps are large. Below them the
+switching is monotonic: only the higher side moves, its capacitor falls from
+vdd to vss, and the common mode decreases (SAR ADC in 22 nm FDSOI, sections
+2.4.3 and 3.3). The supply is the reference.
+
+``bin/aquas size specs/sar10.tcl`` sizes the array after the comparator and
+before the sampling switch, which it loads. ``bin/aquas netlist`` writes
+``cells/cdac.spice`` from the sizes, one ``cap_mim_m3_1`` instance for every
+unit. The layout and the ``cdac_weights`` bench are not built yet
+(``aquas:cell:cdac`` and ``sar10:spec:dnl*`` in ``signoff/pending``).
+
+Ports
+-----
+
+==================  =========  ====================================================
+Port                Direction  Description
+==================  =========  ====================================================
+``topp``, ``topn``  inout      top plates of the positive and negative side, to the
+                               sampling switch and the comparator
+``botp_1h`` ...     in         bottom plates of the positive side: ``1h``, ``1l``,
+                               ``2h``, ``2l``, ``3h``, ``3l``, then ``4`` to ``9``
+``botn_1h`` ...     in         the same plates of the negative side
+``vss``             supply     bottom plate of the dummy unit of each side
+==================  =========  ====================================================
+
+=========  ======  ========  ===================================
+Plate      Units   Starts    Moves at decision
+=========  ======  ========  ===================================
+``1h``     128     vdd       1, down on the higher side
+``1l``     128     vss       1, up on the lower side
+``2h``     64      vdd       2, down on the higher side
+``2l``     64      vss       2, up on the lower side
+``3h``     32      vdd       3, down on the higher side
+``3l``     32      vss       3, up on the lower side
+``4``      32      vdd       4, down on the higher side
+``5``      16      vdd       5, down on the higher side
+``6``      8       vdd       6, down on the higher side
+``7``      4       vdd       7, down on the higher side
+``8``      2       vdd       8, down on the higher side
+``9``      1       vdd       9, down on the higher side
+dummy      1       vss       never
+=========  ======  ========  ===================================
+
+The sizes file holds this switching scheme as data: for every decision and
+both outcomes, the plates that move, their side and their direction. The
+sizer checks it before it is used. Every decision must give both outcomes, a
+plate may move only away from its tracking state, and no plate may move twice
+on any path through the decisions, which keeps every step independent of the
+path that led to it.
+
+Ideal model and ramp test
+-------------------------
+
+``aquas/cdac.tcl`` holds an ideal model of the array driven by that table:
+charge conservation on each top plate with its own total capacitance and
+top-plate parasitics, and an ideal comparator. ``bin/aquas ramp
+sizes/sar10.tcl`` (``make ramp``) converts a slow ramp over the whole
+differential range, eight points a code, and fails unless every one of the
+1024 codes comes exactly once and in order. On the committed sizes it gives
+1023 transitions. The fault ``swapped_weights`` swaps the 16 and 8 unit
+capacitors of decisions 5 and 6 in the sizer's output, and the ramp then
+misses 480 codes.
+
+The same model gives the input range of every code through the decision tree,
+each code lying above the levels where the comparator chose the positive side
+and below the others. Its DNL and INL are what the Monte Carlo below reads.
+
+Common mode
+-----------
+
+With a common-mode decrease, each monotonic step lowers the common mode by
+vcm 2^-k, so at the last decision it is
+
+``v'cm = vcm (1 - sum from i = k+1 to N-1 of 2^-i)``
+
+which is Eq. (3.1) of SAR ADC in 22 nm FDSOI, section 3.3. The thesis sums to
+its eleventh bit at 11 bit and gets 328.3 mV from 375 mV, a decrease of
+46.7 mV, which ``tests/cdac.test`` reproduces. In ``sar10`` the tenth decision
+moves no plate, so the sum runs from 4 to 9. The ideal model lands on the
+same figure for every input.
+
+Parasitics on the top plate make each step smaller and the decrease with it,
+so the equation gives the lowest common mode that the comparator sees. The
+sizer times the comparator at ss at that common mode, and the sizing report
+lists its decision time there at every case. In ``bin/aquas size
+specs/sar10.tcl`` (``make sized``), in the work tree of this change on top of
+commit 34b0125:
+
+=========  ========  ============  =========  ====================
+Case       vcm       Lowest v'cm   Decrease   Decision, half LSB
+=========  ========  ============  =========  ====================
+tt         0.600 V   0.5262 V      73.8 mV    9.20 ns
+ss         0.570 V   0.4999 V      70.1 mV    13.64 ns
+ff         0.630 V   0.5525 V      77.5 mV    6.89 ns
+ff, 85 C   0.630 V   0.5525 V      77.5 mV    2.48 ns
+=========  ========  ============  =========  ====================
+
+The comparator sized before this change, at the mid-supply common mode, took
+33.4 ns at ss for half an LSB at 0.4999 V in its own noise deck on the
+extracted layout, against the 15 ns of its part of the bit window. The
+comparator is therefore sized at that common mode now.
+
+Unit capacitor
+--------------
+
+The unit is a square MIM capacitor. The kit's model gives it 2 fF/um^2 over
+its drawn sides with 0.15 um added to each, and a mismatch of 0.47 % over the
+square root of that area (``sw_mm_cmim``), drawn anew for every instance. The
+unit is the largest of four floors:
+
+==========  ==============================================================
+Floor       Rule
+==========  ==============================================================
+matching    the smallest side for which the largest abs(DNL) of every code
+            stays within 0.5 LSB (the ``dnl_mismatch`` row) in 16 arrays
+            drawn by the Monte Carlo, seed 1, the row's sample count
+error       the smallest side for which the rms INL of those arrays stays
+            within the 0.15 LSB of ``budget.cdac_error``
+kT/C        2kT/C_side at 27 C within the 80 uV of ``budget.kt_c``
+rule        1.0 um, the least width of rule capm.1 of the kit
+==========  ==============================================================
+
+The Monte Carlo draws one normal figure for each plate of each side of every
+array, and a plate of n units varies by the unit sigma over the square root
+of n. Tcl's generator repeats for a seed on every platform. Because the draws
+stay the same while the side changes, the figures fall steadily as the unit
+grows. Its rms error agrees with the closed-form mismatch of
+``::aquas::budget::mismatch`` to 2 % on a monotonic array of 200 samples.
+
+In the same sizing run:
+
+==========================  ===========================================
+Figure                      Value
+==========================  ===========================================
+floors                      matching 0.39 um, error 0.29 um, kT/C
+                            0.98 um, rule 1.00 um
+unit                        1.00 um x 1.00 um drawn, 2.645 fF
+array, one side             512 units, 1.354 pF
+array, both sides           1024 units, 2.709 pF
+largest abs(DNL), 16 arrays 0.231 LSB (0.233 LSB at 0.99 um)
+CDAC error                  0.056 LSB rms
+kT/C of both sides          78.2 uV rms at 27 C
+top-plate parasitics        10.7 fF a side, 0.992 of full scale left
+==========================  ===========================================
+
+The MIM rule sets the unit, so matching and kT/C both sit inside their
+allocations. The expected DNL of the ``dnl_mismatch`` row is about half its
+limit, and the CDAC error is a third of its allocation. A smaller unit would
+need a MIM narrower than the rule allows. The error budget in the sizing
+report is printed a second time with the array's own kT/C, CDAC error and
+switching power (``doc/budget.rst``).
+
+Switching energy
+----------------
+
+The model counts the charge that the reference delivers: when the plates of
+one side move together, every plate at vdd afterwards takes C (dVbottom -
+dVtop). A conversion ends with the plates returned to their tracking states,
+which is paid too. In units of C_u Vref^2 a conversion:
+
+================================  ===========  =========  ========
+Array of 10 bit                   Converting   Returning  Total
+================================  ===========  =========  ========
+monotonic                         254.50       1.00       255.50
+split-monotonic on 3 MSBs         171.38       251.69     423.06
+split-monotonic on every bit      170.17       255.50     425.67
+================================  ===========  =========  ========
+
+For monotonic switching the model gives 255 x 511 / 512 while converting,
+which ``tests/cdac.test`` checks against a hand sum. Split-monotonic steps cost
+less while converting but leave both halves away from their tracking states,
+and returning them costs about as much again. SAR ADC in 22 nm FDSOI, section
+2.4.3, states that split-monotonic switching needs about twice the energy of
+monotonic switching, from behavioural simulations of another work. The model
+gives 1.67 times for every bit split, 17 % below that figure, so the test of
+the issue that asks for 10 % is kept as a listed miss. The plan's estimate of
+480 C_u Vref^2 for ``sar10``, the monotonic figure with the three MSBs
+doubled, is 12 % above the model's 423.
+
+The returning energy depends on when the plates return. The model returns
+them with the top plates left floating, as when the logic clears the bit
+slices before the switch closes. Returned with the top plates already held at
+the input, the ``sar10`` array would take 287 instead of 251.69 C_u Vref^2.
+The order is the logic's, and the ``dynamic`` bench measures the power.
+
+With the 2.645 fF unit this is 1.61 pJ a conversion at tt (1.2 V), 1.45 pJ at
+ss and 1.78 pJ at ff (1.26 V), so 1.6 uW and 1.8 uW at 1 MS/s at tt and ff.
+
+Bottom-plate drivers
+--------------------
+
+Each plate is driven by an inverter at L = 0.35 um. The device that makes the
+plate's move in a conversion (the nMOS of an ``h`` or monotonic plate, the
+pMOS of an ``l`` plate) must take the plate's capacitor, in series with the
+rest of its side and the top-plate parasitics, to within 2^-11 of the supply,
+ln(2^11) time constants, in the 25 ns left of the 45 ns bit window after the
+decision and the logic, at ss. The sizer integrates C dV / I from the tables'
+current at full gate drive and treats the device as its on-resistance below
+the tables' first VDS, the same resistance that the switch's step uses. The
+other device returns the plate while the input is tracked and is drawn at the
+least width. Only ``1l`` and ``2l`` need more than the least width:
+
+=======  ========  ========  ========  ==========
+Plate    Load      nMOS      pMOS      Settling
+=======  ========  ========  ========  ==========
+``1h``   254.6 fF  0.42 um   0.42 um   19.56 ns
+``1l``   254.6 fF  0.42 um   0.89 um   24.94 ns
+``2l``   148.3 fF  0.42 um   0.52 um   24.86 ns
+=======  ========  ========  ========  ==========
+
+``tests/cdac_driver.test`` runs the drivers in ngspice at ss on ideal
+capacitors. A 2 um nMOS, the width of the tables, settles in 19.25 ns against
+19.56 ns from the model. The pMOS of ``1l`` takes 25.43 ns, 2 % over the
+model and the window, and the 0.42 um nMOS of ``1h`` takes 24.75 ns against
+19.56 ns, because the kit's model bin below 1 um carries less current than
+the 2 um tables say. Both are listed misses. The top-plate error left by the
+late pMOS is about 0.07 LSB against the 0.25 LSB settling allocation. The
+drivers get their own cell and bench with ``aquas:cell:dac_drivers``.
+
+Known weaknesses
+----------------
+
+- The 1024 MIM instances are one instance a unit, as the kit's mismatch model
+  needs. Each is a linear capacitor in ngspice, but they add to every
+  transient of the converter.
+- The bottom-plate wiring and the MIM's bottom plate to substrate are not in
+  the drivers' loads until the array is laid out.
+- The switching energy disagrees with the figure of SAR ADC in 22 nm FDSOI,
+  section 2.4.3, as described above.
