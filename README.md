@@ -8,8 +8,10 @@ on SKY130 at 1.2 V for a sensor-node microcontroller.
 
 Today the gm/ID tables are swept, the error budget is worked out, and the comparator and the
 bootstrapped sampling switch are sized from their own equations and built from the sizes through
-netlist, layout, extraction and their testbenches. The other sizer steps, the other cells and the
-converter are listed as open in `signoff/pending`.
+netlist, layout, extraction and their testbenches. The capacitor array is sized (unit capacitor,
+switching scheme, bottom-plate drivers) and its netlist is written from the sizes, while its layout
+and weights bench are still to come. The other cells and the converter are listed as open in
+`signoff/pending`.
 
 ## Use
 
@@ -17,7 +19,8 @@ converter are listed as open in `signoff/pending`.
 |---|---|
 | `make` | sweeps the gm/ID tables into `build/gmid/`, sizes `specs/sar10.tcl` into `build/sizes/` with its report, writes the error budget into `build/budget/`, writes the netlists from `sizes/sar10.tcl` into `build/cells/`, netlists the testbenches from `xschem/` into `build/benches/`, draws the layouts into `build/gds/` and writes the plain-formula comparator noise into `build/noise/report.txt` |
 | `bin/aquas budget specs/sar10.tcl` | prints the error budget and writes it as a Tcl dict (`doc/budget.rst`) |
-| `bin/aquas size specs/sar10.tcl` | sizes the comparator and the bootstrapped switch from the specification, the tables and the extracted wiring, writes `sizes/sar10.tcl` and prints the sizing report (`doc/comparator.rst`, `doc/bootstrap_switch.rst`) |
+| `bin/aquas size specs/sar10.tcl` | sizes the comparator, the capacitor array and the bootstrapped switch from the specification, the tables and the extracted wiring, writes `sizes/sar10.tcl` and prints the sizing report (`doc/comparator.rst`, `doc/cdac.rst`, `doc/bootstrap_switch.rst`) |
+| `bin/aquas ramp sizes/sar10.tcl`, `make ramp` | converts a slow ramp with the ideal model of the sized array and its switching scheme, and fails unless every code comes once and in order (`doc/cdac.rst`) |
 | `make resize` | sizes into `build/sizes/` and copies the sizes over the committed `sizes/sar10.tcl` |
 | `make gmid` | sweeps the gm/ID tables of both LVT devices at every corner into `build/gmid/` when the models, the corners or the sweep changed, and plots them (`doc/gmid.rst`) |
 | `bin/aquas lookup DEVICE CORNER QUANTITY -l L -gm_id X` | one figure from the tables, for example `bin/aquas lookup nfet_01v8_lvt ss id_w -l 0.35 -gm_id 15` |
