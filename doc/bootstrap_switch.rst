@@ -74,7 +74,7 @@ Devices
 ==========  =============  ===========  ======  ============================
 Position    Device         W (um)       L (um)  Drain, gate, source, bulk
 ==========  =============  ===========  ======  ============================
-switch      nfet_01v8_lvt  10 x 1.99    0.35    out, gate, in, vss
+switch      nfet_01v8_lvt  4 x 1.64     0.35    out, gate, in, vss
 sample      nfet_01v8_lvt  0.42         0.35    bot, gate, in, vss
 ground      nfet_01v8_lvt  0.42         0.35    bot, clkb, vss, vss
 charge      pfet_01v8_lvt  0.42         1       top, gate, feed, top
@@ -82,12 +82,12 @@ block       pfet_01v8_lvt  0.42         1       feed, clk, vdd, top
 connect     pfet_01v8_lvt  0.42         0.5     gate, pgate, top, top
 release     pfet_01v8_lvt  0.42         0.35    pgate, clk, vdd, vdd
 follow      nfet_01v8_lvt  0.42         0.35    pgate, clkd, bot, vss
-guard       nfet_01v8_lvt  3.69         0.35    gate, vdd, shunt, vss
-discharge   nfet_01v8_lvt  3.69         0.35    shunt, clkb, vss, vss
+guard       nfet_01v8_lvt  1.75         0.35    gate, vdd, shunt, vss
+discharge   nfet_01v8_lvt  1.75         0.35    shunt, clkb, vss, vss
 inverter    n and p LVT    0.5 / 1      0.35    clkb from clk
 delay       n and p LVT    0.5 / 1      0.35    clkd from clkb
-boost       cap_mim_m3_1   10.62 x      --      top, bot (232 fF)
-                           10.62
+boost       cap_mim_m3_1   5.95 x       --      top, bot (74.4 fF)
+                           5.95
 ==========  =============  ===========  ======  ============================
 
 ``connect`` is drawn at 0.5 um because it is off with the whole supply across
@@ -99,11 +99,13 @@ Sizing
 
 ``bin/aquas size specs/sar10.tcl`` sizes the switch after the comparator, for
 the switch-distortion allocation of the error budget (0.25 LSB rms,
-``doc/budget.rst``) while driving one side of the array. Until the CDAC is
-sized, that is the budget's array of 512 units of the specification's
-``unit_area``, 16.57 pF. Every device figure comes from the gm/ID tables
-(``doc/gmid.rst``) at tt, ss, ff and ff at 85 C, and the worst case sets each
-size.
+``doc/budget.rst``) while driving one side of the array. The CDAC step of the
+sizer sizes that array first: 512 units a side of a 1.0 x 1.0 um MIM unit of
+2.645 fF, 1.354 pF, which is the load written as ``load_fF`` in the sizes.
+Until the array was sized, the switch drove the budget's placeholder array of
+16.57 pF a side, with a main device of 10 x 1.99 um and a boost capacitor of
+232 fF. Every device figure comes from the gm/ID tables (``doc/gmid.rst``) at
+tt, ss, ff and ff at 85 C, and the worst case sets each size.
 
 The main device is drawn at L = 0.35 um in fingers of at most 2 um, the width
 at which the tables are swept. The kit's ngspice setting bins a multi-finger
@@ -175,58 +177,99 @@ the gate, and capacitance to nodes that ride with the input (``bot``, ``in``,
 ``out``, ``pgate``), which acts as part of the boost. The sizer adds both. A
 new layout changes the wiring and the wiring changes the sizes, so after a
 change we run ``make resize views layouts wiring`` until the sizes repeat.
-With the present generator that took five rounds, and the last rounds swap
-between two sizes one grid step apart (fingers of 1.98 and 1.99 um, a
-capacitor of 10.60 and 10.62 um). The committed wiring is the extraction of
-the 1.98 um layout, from which the sizer gives the committed 1.99 um sizes.
 
-On the extracted switch the boost still reads about 0.045 V below the
-prediction, evenly over the input, and the schematic of the same sizes reads
-0.02 V below it. We have not found where that charge goes. The turn-on is
-slow on the extracted cell (the gate is 0.5 V over the input 10 ns after
-``clk`` rises), and the first tracking phase after power-down boosts 2 % to
-3 % higher than the later ones, so a loss at turn-on is the likely place. The
-tracking error grows about with the square of the on-resistance, so at ss the
-bench read 0.356 LSB rms on the design sized for the full 0.25 LSB, where the
+For the sized array the loop started from the sizes that the sizer gave with
+the wiring of the placeholder array's layout (4 x 1.64 um, a capacitor of
+6.28 um). The extraction of that layout gave 4 x 1.67 um and 6.01 um, the
+extraction of the next gave 4 x 1.64 um and 5.95 um, and the one after gave
+the same devices again. One more round wrote the sizes file unchanged, so the
+loop converged without swapping between two sizes, and the committed wiring
+is the extraction of the committed layout. The smaller main device and
+capacitor shortened the boosted node's wiring, though less than they shrank
+its devices:
+
+================================  ==================  ===============
+Boosted node                      Placeholder array   Sized array
+================================  ==================  ===============
+Main device                       10 x 1.99 um        4 x 1.64 um
+Gate wiring to fixed nodes        4.21 fF             2.26 fF
+``top`` wiring to fixed nodes     4.32 fF             3.87 fF
+Wiring to nodes that ride         14.54 fF            6.01 fF
+Main and sample channels          40.4 fF             13.9 fF
+Helper devices on the gate        4.9 fF              3.0 fF
+Helper devices on ``top``         0.6 fF              0.6 fF
+Boost capacitor                   232 fF              74.4 fF
+================================  ==================  ===============
+
+The wiring is that of ``sizes/switch_wiring.tcl`` as committed before and
+after this change, the one before from the placeholder array's layout with
+fingers of 1.98 um. The device capacitance is from the tables at ss, with the
+channels at the common mode. The wiring to fixed nodes grew from 19 % to 35 %
+of the device capacitance of the node.
+
+On the extracted switch the boost reads below the prediction. In the third
+tracking phase of the step run, with the input at vdd, the gate stands 0.065 V
+to 0.165 V below the predicted gate over input at vdd (table below), where the
+placeholder array's switch stood 0.06 V to 0.14 V below it. For that switch
+the loss was about 0.045 V evenly over the input, and its schematic read
+0.02 V below the prediction. We have not found where that charge goes. The
+first tracking phase after power-down boosts 2.5 % to 3.5 % higher than the
+later ones, so a loss at turn-on is the likely place. The tracking error grows
+about with the square of the on-resistance, so at ss the bench read 0.356 LSB
+rms on the placeholder array's design sized for the full 0.25 LSB, where the
 sizer predicted 0.236. The main device is therefore sized for 0.6 of the
-allocation (``error_guard``), from that measured ratio.
+allocation (``error_guard``), from that measured ratio of 1.5.
+
+On the sized array the bench reads 1.7 times the prediction at ss, above the
+ratio the guard was set from. The switch still holds its allocation because
+the sizer's secant on the main width, which aims at 0.95 of the guarded
+0.15 LSB rms, overshoots and ends at 0.117 LSB rms, 0.78 of it. A main device
+of about 5.6 um would predict 0.15 LSB rms and, at the ratio of 1.7, read about
+0.26 LSB rms on the bench, over the allocation. The guard is unchanged.
 
 Predicted and measured
 ----------------------
 
 The prediction is the sizing report of ``make sized``. The bench figures are
-from ``signoff sim signoff/sar10.toml switch_tracking --corner CORNER`` on the
-extracted layout of the committed sizes, in the work tree of this change on
-top of commit 709c29c. The bench has no noise source, so the figures repeat.
+from ``signoff sim signoff/sar10.toml switch_tracking --corner CORNER -j 2``
+at tt, ss and ff, and with ``--corner ff --at temp=85`` for ff at 85 C, on the
+extracted layout of the committed sizes driving 1.354 pF a side, in the work
+tree of this change on top of commit db8fa64. The bench has no noise source,
+so the figures repeat.
 
 =========  =========  =========  ========  ========  ========  =========
 Case       Predicted  Bench      Predicted Bench     Predicted Bench
            error      error      HD3       HD3       Vgs at    Vgs at
            LSB rms    LSB rms    dBc       dBc       vdd (V)   vdd (V)
 =========  =========  =========  ========  ========  ========  =========
-tt         0.064      0.149      -74.2     -66.8     0.942     0.846
-ss         0.142      0.204      -67.2     -64.1     0.892     0.834
-ff         0.029      0.121      -80.9     -68.6     0.991     0.850
-ff, 85 C   0.033      0.111      -79.8     -69.4     0.972     0.831
+tt         0.052      0.173      -75.9     -65.5     0.869     0.756
+ss         0.117      0.201      -68.9     -64.2     0.821     0.756
+ff         0.025      0.181      -82.4     -65.2     0.917     0.753
+ff, 85 C   0.026      0.154      -82.0     -66.6     0.894     0.729
 =========  =========  =========  ========  ========  ========  =========
 
-The bench's Vgs is that of the third tracking phase of the step run. Every
-row of the bench holds at every corner:
+The predicted Vgs is ``gate_top`` of the sizes less vdd, and the bench's is
+that of the third tracking phase of the step run. Every row of the bench holds
+at every case:
 
 ======================  ==========  ==========================================
-Row                     Limit       Bench (tt, ss, ff; ff at 85 C)
+Row                     Limit       Bench (tt, ss, ff, ff at 85 C)
 ======================  ==========  ==========================================
-``switch_error``        0.25 LSB    0.149, 0.204, 0.121 LSB rms
-``switch_hd3``          -62 dBc     -66.8, -64.1, -68.6 dBc
-``switch_step``         0.25 LSB    1.1e-6, 3.5e-6, 1.0e-6 LSB
-``switch_droop``        0.25 LSB    0.0004, 0.0004, 0.0004; 0.0028 LSB
-``switch_first_boost``  0.99        1.025, 1.023, 1.031
-``switch_oxide``        1.95 V      1.59, 1.51, 1.65 V
+``switch_error``        0.25 LSB    0.173, 0.201, 0.181, 0.154 LSB rms
+``switch_hd3``          -62 dBc     -65.5, -64.2, -65.2, -66.6 dBc
+``switch_step``         0.25 LSB    5.3e-6, 7.4e-6, 7.5e-6, 3.6e-4 LSB
+``switch_droop``        0.25 LSB    0.0009, 0.0036, 0.0008, 0.0106 LSB
+``switch_first_boost``  0.99        1.028, 1.025, 1.035, 1.032
+``switch_oxide``        1.95 V      1.49, 1.42, 1.54, 1.53 V
 ======================  ==========  ==========================================
 
-The prediction reads low at every case, by 1.4 times at ss, where the switch
-is sized, and by up to 4 times at ff, where the error is small. Beside the
-boost, the sizer leaves out the charge that the channel returns to ``out`` at
+``switch_droop_ff_hot`` is the droop at ff and 85 C, 0.0106 LSB. The
+prediction reads low at every case, by 1.7 times at ss, where the switch is
+sized, and by up to 7 times at ff, where the error is small. The error of the
+placeholder array's switch read 0.149, 0.204, 0.121 and 0.111 LSB rms, so the
+sized array's smaller load hardly moved the bench at ss and raised it at tt
+and ff, where most of the error is not the on-resistance. Beside the boost,
+the sizer leaves out the charge that the channel returns to ``out`` at
 turn-off and the clock that couples through the overlaps. In plain ngspice
 runs of an earlier design (a 6.42 um main device, schematic, ff), an ideal
 gate drive read 0.014 LSB rms and the whole switch 0.131 LSB rms, so at ff
@@ -234,22 +277,22 @@ most of the error comes from the gate drive's own dynamics, which the model
 does not hold.
 
 ``tests/switch.test`` compares the predicted on-resistance with a direct
-operating point of the committed main device at ss and 85 C, with the gate
-1 V above the source at 0.1 V and 1.0 V. The tables read about 8 % above the
-device, and the test holds them within 15 %, which the same device with its
-bulk on the source misses by 36 %. It also checks the boost against a
-capacitor divider worked out apart from the module in the test's comment, the
-tracking model against the gain of an RC low-pass, the DFT against a record of
-known harmonics, the worse case sized for in both orders, and the failures of
-a sizes dict without a boost capacitor, with a negative width, with a device or
-capacitor the kit lacks (``nokit``) and with a MIM side just outside 2 to
-30 um.
+operating point of the committed main device at ss and 85 C, with the gate 1 V
+above the source at 0.1 V and 1.0 V. The tables read 5 % above the device at
+0.1 V and 7 % at 1.0 V, and the test holds them within 15 %, which the same
+device with its bulk on the source misses by 36 %. It also checks the boost
+against a capacitor divider worked out apart from the module in the test's
+comment, the tracking model against the gain of an RC low-pass, the DFT against
+a record of known harmonics, the worse case sized for in both orders, and the
+failures of a sizes dict without a boost capacitor, with a negative width, with
+a device or capacitor the kit lacks (``nokit``) and with a MIM side just
+outside 2 to 30 um.
 
 The bench
 ---------
 
 ``switch_tracking`` (``xschem/switch_tracking.sch``) drives two switches of the
-extracted cell into 16.57 pF each, the sampling capacitance that the sizer
+extracted cell into 1.354 pF each, the sampling capacitance that the sizer
 sized for, which ``tests/switch.test`` holds equal to the sizes. Bench
 switches preset the capacitors and return them to the common mode during
 hold, as the array does after a conversion. It makes three runs:
@@ -290,29 +333,34 @@ plates are joined by a metal4 comb fed from the ``top`` tap strip. ``in`` and
 ``out`` run on metal2 straps over the main device, and ``clk``, ``in`` and
 ``out`` are labelled on metal2, ``vdd`` and ``vss`` on metal1.
 
-The cell is 594 um2 with the committed sizes and passes drc, lvs and pex. The
-extracted wiring of the critical nodes, with the largest couplings:
+The cell is 341.35 um2 with the committed sizes (594 um2 for the placeholder
+array's switch) and passes drc, lvs and pex, by ``signoff run
+signoff/sar10.toml --only drc,lvs,pex`` in the work tree of this change on top
+of commit db8fa64. The extracted wiring of the critical nodes, with the
+largest couplings:
 
 ======  ========  ===================================================  =========
 Net     Wiring    Largest couplings (fF)                               Devices
         fF                                                             fF
 ======  ========  ===================================================  =========
-gate    6.4       vss 3.26, in 0.71, out 0.71, shunt 0.45, top 0.44    45
-top     17.6      bot 12.59, vss 3.34, gate 0.44, feed 0.43, clk 0.30  232 (MIM)
-out     4.6       in 3.52, gate 0.71, vss 0.30                         16570
+gate    3.6       vss 1.63, top 0.44, in 0.33, out 0.24, pgate 0.24    16.9
+top     9.4       bot 4.86, vss 2.90, gate 0.44, feed 0.43, clk 0.29   74.4 (MIM)
+out     1.5       in 1.16, gate 0.24, vss 0.12                         1354
 ======  ========  ===================================================  =========
 
 The devices on the gate are the channels of the main and sample devices at
-the common mode (40.4 fF) and the drains of ``guard`` and ``connect`` and the
-gate of ``charge`` (4.9 fF), from the tables at ss. ``out`` has no coupling to
-``clk`` or ``clkb`` above 0.01 fF, and the gate 0.03 fF to ``clk``. The first
-layout of the switch, for a 5.97 um main device, carried 3.5 fF on the gate
-and 1.3 fF on ``out``; both grew with the main device.
+the common mode (13.9 fF) and the drains of ``guard`` and ``connect`` and the
+gate of ``charge`` (3.0 fF), from the tables at ss. ``out`` has no coupling to
+``clk`` or ``clkb`` above 0.01 fF, and the gate 0.03 fF to ``clk``. The
+placeholder array's layout, for a 19.9 um main device, carried 6.4 fF on the
+gate and 4.6 fF on ``out``, and the first layout, for 5.97 um, 3.5 fF and
+1.3 fF. Both grow with the main device.
 
 Simulation cost
 ---------------
 
-The extracted switch holds 23 transistor instances, because Magic extracts
-each finger of the main device as its own device. ``tclsh benches/runtime.tcl
-bootstrap_switch build/extracted/bootstrap_switch.spice CORNER 32`` clocks it
+The extracted switch holds 17 transistor instances, because Magic extracts
+each of the four fingers of the main device as its own device. ``tclsh
+benches/runtime.tcl bootstrap_switch build/extracted/bootstrap_switch.spice
+CORNER 32`` clocks it
 at 1 MHz with the sine into the sampling capacitance; see ``doc/runtime.rst``.

@@ -106,34 +106,40 @@ Bootstrapped switch
 
 ``tclsh benches/runtime.tcl bootstrap_switch build/extracted/bootstrap_switch.spice
 CORNER 32`` clocks the extracted switch at 1 MHz for 32 tracking phases, with
-a sine at 0.9 of full scale into the 16.57 pF of one side, KLU and a ``tmax``
-of 20 ns. It was run in the work tree of the change that added the switch, on
-top of commit 709c29c, with a make and a sign-off run beside it on the
-8-core machine, which is why the time an instance and iteration reads more
-than twice the comparator's quiet figure above.
+a sine at 0.9 of full scale into the sampling capacitance of one side, KLU and
+a ``tmax`` of 20 ns. The switch now drives the sized array, 1.354 pF a side,
+with a main device of 4 x 1.64 um. The figures below were measured in the work
+tree of the change that sized it for that array, on top of commit db8fa64,
+with the tt and ss runs side by side and other jobs on the 8-core machine.
 
 ======  =========  ==================  ====================  =============  ===============
 Corner  Instances  Timepoints a        Newton iterations a   CPU ms a       CPU us an
                    tracking phase      timepoint             phase          instance and
                                                                             iteration
 ======  =========  ==================  ====================  =============  ===============
-tt      23         85.3                3.25                  26.3           4.13
-ss      23         85.2                3.56                  32.9           4.72
+tt      17         82.5                3.44                  9.19           1.90
+ss      17         82.7                3.44                  8.71           1.80
 ======  =========  ==================  ====================  =============  ===============
 
-The schematic has 14 transistors; the extraction has 23, because Magic
-extracts each of the ten fingers of the main device as its own device. The two
-switches of the converter thus bring 46 instances where the budget below
+The schematic has 14 transistors, and the extraction has 17, because Magic
+extracts each of the four fingers of the main device as its own device. The
+two switches of the converter thus bring 34 instances where the budget below
 counted about 20, and the sine that each tracking phase follows adds about
-85 timepoints a conversion at this ``tmax``. Both count against the 0.9 CPU-s
-a conversion of the converter.
+83 timepoints a conversion at this ``tmax``. Both count against the 0.9 CPU-s
+a conversion of the converter. The switch sized for the budget's placeholder
+array of 16.57 pF had ten fingers, 23 instances, and took 26.3 and 32.9 CPU ms
+a phase at tt and ss (on top of commit 709c29c, with a make and a sign-off run
+beside it).
 
 One run of the ``switch_tracking`` bench (three transients, the sine over
-65.6 us at a 1 ns step) took 74 CPU-s at ss on the extracted switch, half of
+65.6 us at a 1 ns step) took 25 CPU-s at ss on the extracted switch, half of
 the user time of ``signoff sim signoff/sar10.toml switch_tracking --corner
-ss``, which also runs the 85 C case of the row ``switch_droop_ff_hot``. That is
-above the 1 CPU minute that each bench other than the converter's and the
-comparator's is allowed, and the bench sets ``minutes`` to 5.
+ss -j 2``, which also runs the 85 C case of the row ``switch_droop_ff_hot``.
+The four commands of tt, ss, ff and ff at 85 C ran side by side and took
+about 26 s of wall time each. The switch of the placeholder array took
+74 CPU-s a run. The bench is now within the 1 CPU minute that each bench other
+than the converter's and the comparator's is allowed, and it still sets
+``minutes`` to 5.
 
 What this means for the converter
 ---------------------------------

@@ -28,21 +28,21 @@ bootstrap_switch {
         connect    {model pfet_01v8_lvt w 0.42 l 0.5 fingers 1 count 1}
         release    {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}
         follow     {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}
-        guard      {model nfet_01v8_lvt w 2.16 l 0.35 fingers 1 count 1}
-        discharge  {model nfet_01v8_lvt w 2.16 l 0.35 fingers 1 count 1}
+        guard      {model nfet_01v8_lvt w 1.75 l 0.35 fingers 1 count 1}
+        discharge  {model nfet_01v8_lvt w 1.75 l 0.35 fingers 1 count 1}
         inverter_n {model nfet_01v8_lvt w 0.5 l 0.35 fingers 1 count 1}
         inverter_p {model pfet_01v8_lvt w 1.0 l 0.35 fingers 1 count 1}
         delay_n    {model nfet_01v8_lvt w 0.5 l 0.35 fingers 1 count 1}
         delay_p    {model pfet_01v8_lvt w 1.0 l 0.35 fingers 1 count 1}
     }
-    boost {model cap_mim_m3_1 w 6.28 l 6.28 count 1}
+    boost {model cap_mim_m3_1 w 5.95 l 5.95 count 1}
     load_fF 1354
-    boost_fF 82.69
+    boost_fF 74.42
     predicted {
-        tt      {r_low 554.9 r_mid 816.4 r_high 1414 r_top 1532 vgs_low 0.9748 vgs_high 0.8781 error_lsb 0.0522 hd3_dbc -75.9 step_lsb 3.2e-92 droop_lsb 0.00153 gate_top 2.072}
-        ss      {r_low 828.5 r_mid 1284 r_high 2485 r_top 2742 vgs_low 0.9241 vgs_high 0.829 error_lsb 0.116 hd3_dbc -69.0 step_lsb 1.22e-50 droop_lsb 0.0182 gate_top 1.963}
-        ff      {r_low 349.1 r_mid 495.6 r_high 804.1 r_top 862.3 vgs_low 1.025 vgs_high 0.9266 error_lsb 0.0249 hd3_dbc -82.3 step_lsb 2.25e-165 droop_lsb 1.86e-05 gate_top 2.181}
-        ff_hot  {r_low 539.9 r_mid 735.4 r_high 1096 r_top 1158 vgs_low 1.01 vgs_high 0.9061 error_lsb 0.0256 hd3_dbc -82.1 step_lsb 1.2e-122 droop_lsb 0.0668 gate_top 2.16}
+        tt      {r_low 573.9 r_mid 842.8 r_high 1448 r_top 1566 vgs_low 0.9613 vgs_high 0.8744 error_lsb 0.0522 hd3_dbc -75.9 step_lsb 3.71e-90 droop_lsb 0.00153 gate_top 2.069}
+        ss      {r_low 858.8 r_mid 1330 r_high 2554 r_top 2810 vgs_low 0.9115 vgs_high 0.8256 error_lsb 0.117 hd3_dbc -68.9 step_lsb 2.22e-49 droop_lsb 0.0182 gate_top 1.961}
+        ff      {r_low 360.6 r_mid 511 r_high 823.1 r_top 881.3 vgs_low 1.011 vgs_high 0.9225 error_lsb 0.0248 hd3_dbc -82.4 step_lsb 9.26e-162 droop_lsb 1.86e-05 gate_top 2.177}
+        ff_hot  {r_low 557.2 r_mid 758.2 r_high 1126 r_top 1189 vgs_low 0.9939 vgs_high 0.8997 error_lsb 0.0258 hd3_dbc -82.0 step_lsb 2.24e-119 droop_lsb 0.0668 gate_top 2.154}
     }
 }
 cdac {

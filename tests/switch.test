@@ -101,10 +101,12 @@ test switch-ron-high {the predicted on-resistance at 1.0 V lies within 15 % of t
     near [predicted_ron 1.0] [dict get $figures vss r_1.0] 0.15
 } -result 1
 
-# The tables read about 8 % above the deck, which the main device's fingers
-# of the tables' width keep small. With the bulk on the source the body
-# effect is gone: at 1.0 V the device reads 30 % less, which the 15 % above
-# does not accept.
+# The tables read 5 % above the deck at 0.1 V and 7 % at 1.0 V, which the
+# main device's fingers near the tables' width keep small. With the bulk on
+# the source the body effect is gone: at 1.0 V the device reads 31 % less,
+# which the 15 % above does not accept. These figures are from this deck on
+# the 4 x 1.64 um main device, 663 and 920 ohm with the bulk on vss, 638 ohm
+# on the source, against 699 and 989 ohm from the tables.
 test switch-ron-body-on-source {a bulk tied to the source reads outside the 15 % at 1.0 V} -body {
     lassign [direct_ron] width figures
     list [near [predicted_ron 1.0] [dict get $figures source r_1.0] 0.15] \

@@ -12,7 +12,7 @@ return them to the common mode, as the array does after a conversion} 100 -300 0
 T {The stress sources reach nodes inside the switches,
 so they are written out in STRESS.} 400 -40 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} -940 -380 0 0 {name=SETUP only_toplevel=true value=".options klu
-.param csample=16.57p fin=\{31/64*1e6\}
+.param csample=1.354p fin=\{31/64*1e6\}
 .param sine_amp=0 level=0 step_at=1 step_size=0
 .param rst_from=0 rst_to=0 rst_delay=0 rst_width=1u rst_period=1u
 .param startp_v=\{vdd/2\} startn_v=\{vdd/2\}"}

@@ -64,23 +64,29 @@ noise by 5 % to 7 %, to 0.367 mV at ss, because the wiring and devices are 68 % 
 node (`doc/design_review.rst`). The error budget gives 9.07 bit against the 8.5 bit row
 (`doc/budget.rst`).
 
-The bootstrapped switch is sized to drive the 16.57 pF of one side of the budget's array, for a
-tracking error of a 0.484 MHz sine at 0.9 of full scale within the 0.25 LSB rms allocation and a
-full-swing step within a quarter LSB. `switch_tracking` on the extracted switch, by `signoff sim
-signoff/sar10.toml switch_tracking --corner CORNER` in the work tree of the change that added it on
-top of commit 709c29c, read:
+The bootstrapped switch is sized to drive one side of the sized array, 512 units of 2.645 fF (a
+1.0 x 1.0 um MIM unit), 1.354 pF, for a tracking error of a 0.484 MHz sine at 0.9 of full scale within
+0.6 of the 0.25 LSB rms allocation and a full-swing step within a quarter LSB. Its main device is
+4 x 1.64 um at L 0.35 um and its boost capacitor 74.4 fF, and the loop of extraction and sizing settled
+on these sizes in three rounds. The prediction is the sizing report of `make sized`, and the bench
+figures are from `signoff sim signoff/sar10.toml switch_tracking --corner CORNER -j 2` on the extracted
+switch (`--corner ff --at temp=85` for ff at 85 C), both in the work tree of the change that sized the
+switch for the array, on top of commit db8fa64:
 
 | Corner | Predicted error | `error_lsb` | `hd3_dbc` | `step_lsb` | `droop_lsb` | `oxide_v` | Limit |
 |---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | 0.064 LSB | 0.149 LSB | -66.8 dBc | 1.1e-6 | 0.0004 | 1.59 V | 0.25 LSB, -62 dBc, 1.95 V |
-| ss, 1.14 V, 85 C | 0.142 LSB | 0.204 LSB | -64.1 dBc | 3.5e-6 | 0.0004 | 1.51 V | |
-| ff, 1.26 V, -40 C | 0.029 LSB | 0.121 LSB | -68.6 dBc | 1.0e-6 | 0.0004 | 1.65 V | |
-| ff, 1.26 V, 85 C | 0.033 LSB | 0.111 LSB | -69.4 dBc | 9.6e-5 | 0.0028 | 1.65 V | 0.25 LSB droop |
+| tt, 1.20 V, 27 C | 0.052 LSB | 0.173 LSB | -65.5 dBc | 5.3e-6 | 0.0009 | 1.49 V | 0.25 LSB, -62 dBc, 1.95 V |
+| ss, 1.14 V, 85 C | 0.117 LSB | 0.201 LSB | -64.2 dBc | 7.4e-6 | 0.0036 | 1.42 V | |
+| ff, 1.26 V, -40 C | 0.025 LSB | 0.181 LSB | -65.2 dBc | 7.5e-6 | 0.0008 | 1.54 V | |
+| ff, 1.26 V, 85 C | 0.026 LSB | 0.154 LSB | -66.6 dBc | 3.6e-4 | 0.0106 | 1.53 V | 0.25 LSB droop |
 
-The prediction reads 1.4 times low at ss and up to 4 times low at ff, so the main device is sized for
-0.6 of the allocation (`doc/bootstrap_switch.rst`). The first tracking phase after power-down boosts
-2 % to 3 % more than the later ones. The verdict is `SIGNOFF OPEN`, because the rows of the
-converter benches are still open.
+The prediction reads 1.7 times low at ss and up to 7 times low at ff. The guard of 0.6 was set from
+a ratio of 1.5 on the switch of the budget's placeholder array of 16.57 pF, so the switch holds its
+allocation at ss only because the sizer's search ended at 0.78 of the guarded target
+(`doc/bootstrap_switch.rst`). The first tracking phase after power-down boosts 2.5 % to 3.5 % more
+than the later ones. The switch layout is 341.35 um2 (594 um2 for the placeholder array) and passes
+drc, lvs and pex in `signoff run signoff/sar10.toml --only drc,lvs,pex`, in the same work tree. No
+whole `signoff run` was made for this change.
 
 ## Layout of the repository
 
