@@ -13,9 +13,9 @@ lassign $argv cell netlist corner_name events
 if {$events eq ""} {
     set events 200
 }
-if {$cell ni {comparator bootstrap_switch} || $netlist eq "" || $corner_name eq ""
+if {$cell ni {comparator bootstrap_switch cdac} || $netlist eq "" || $corner_name eq ""
         || ![string is integer -strict $events] || $events < 2} {
-    puts stderr "usage: runtime.tcl comparator|bootstrap_switch NETLIST CORNER \[EVENTS\]"
+    puts stderr "usage: runtime.tcl comparator|bootstrap_switch|cdac NETLIST CORNER \[EVENTS\]"
     exit 2
 }
 if {![file readable $netlist]} {
@@ -52,6 +52,20 @@ switch -- $cell {
             "X1 clk in out vdd 0 bootstrap_switch" \
             "Cs out 0 ${load}f" \
             "save v(out)"]
+    }
+    cdac {
+        # One conversion a microsecond: every bottom plate of both sides
+        # moves once, 20 ns apart, and all return at 500 ns. Each top plate
+        # hangs on the common mode through 1 Gohm for its DC path.
+        set period 1e-6
+        set ports [::aquas::cdac::ports [::aquas::sizes::read [file join $root sizes sar10.tcl]]]
+        set lines [list "Vcm cm 0 $vcm" "Rtopp topp cm 1g" "Rtopn topn cm 1g" "X1 $ports cdac" "save v(topp) v(topn)"]
+        set k 0
+        foreach port $ports {
+            if {![string match bot* $port]} continue
+            incr k
+            lappend lines "V$port $port 0 pulse($vdd 0 [expr {20 * $k}]n 1n 1n [expr {500 - 20 * $k}]n 1u)"
+        }
     }
 }
 set stop [expr {$events * $period}]
@@ -100,9 +114,10 @@ foreach {label key} {
     }
     set figure($key) $value
 }
-set instances [regexp -all -line -nocase {^\s*x\S*\s.*sky130_fd_pr__[np]fet_01v8_lvt} [exec cat $netlist]]
+set device [expr {$cell eq "cdac" ? "cap_mim_m3_1" : "\[np\]fet_01v8_lvt"}]
+set instances [regexp -all -line -nocase "^\\s*x\\S*\\s.*sky130_fd_pr__$device" [exec cat $netlist]]
 if {$instances == 0} {
-    fail "no transistor found in $netlist"
+    fail "no [expr {$cell eq "cdac" ? "MIM unit" : "transistor"}] found in $netlist"
 }
 puts "instances = $instances"
 puts "events = $events"

@@ -141,6 +141,34 @@ about 26 s of wall time each. The switch of the placeholder array took
 than the converter's and the comparator's is allowed, and it still sets
 ``minutes`` to 5.
 
+Capacitor array
+---------------
+
+``tclsh benches/runtime.tcl cdac cells/cdac.spice CORNER 20`` moves every
+bottom plate of both sides once a microsecond, 20 ns apart, with ideal
+sources, and returns them all at 500 ns. The array is 1024 MIM units, one
+instance a unit. Measured in the work tree of the change that sized the array,
+on top of commit 34b0125, with other jobs on the 8-core machine:
+
+======  =========  ==================  ====================  =============  ===============
+Corner  Units      Timepoints a        Newton iterations a   CPU ms a       CPU us a unit
+                   conversion          timepoint             conversion     and iteration
+======  =========  ==================  ====================  =============  ===============
+tt      1024       324.7               2.00                  28.4           0.043
+ss      1024       324.7               2.00                  36.8           0.055
+======  =========  ==================  ====================  =============  ===============
+
+The array costs about 50 us an iteration, as much as 25 to 30 transistors. In
+the converter, at 4.1 iterations a timepoint and 760 timepoints a conversion,
+that is about 0.15 CPU-s of the 0.9 CPU-s a conversion. The instance count
+stays, because the kit draws the mismatch of each MIM instance on its own and
+``dnl_mismatch`` needs it. Loading the 1024 instances adds about 1.6 s to the
+4 to 5 s that each run spends on the model library.
+
+``bin/aquas size specs/sar10.tcl`` now takes about 28 s, of which about 8 s is
+the matching Monte Carlo of the array (16 arrays, 34 bisection steps over two
+floors and the figures of the chosen unit).
+
 What this means for the converter
 ---------------------------------
 
