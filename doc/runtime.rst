@@ -162,12 +162,11 @@ The array costs about 50 us an iteration, as much as 25 to 30 transistors. In
 the converter, at 4.1 iterations a timepoint and 760 timepoints a conversion,
 that is about 0.15 CPU-s of the 0.9 CPU-s a conversion. The instance count
 stays, because the kit draws the mismatch of each MIM instance on its own and
-``dnl_mismatch`` needs it. Loading the 1024 instances adds about 1.6 s to the
-4 to 5 s that each run spends on the model library.
+``dnl_mismatch`` needs it.
 
-``bin/aquas size specs/sar10.tcl`` now takes about 28 s, of which about 8 s is
-the matching Monte Carlo of the array (16 arrays, 34 bisection steps over two
-floors and the figures of the chosen unit).
+``bin/aquas size specs/sar10.tcl`` now takes about 28 s in the same work tree,
+of which 7.6 s is the matching Monte Carlo of the array, about 30 evaluations
+of the 16 arrays in the bisections of two floors and at the chosen unit.
 
 What this means for the converter
 ---------------------------------
