@@ -14,7 +14,7 @@ Ports
 Port       Direction  Description
 =========  =========  ==========================================================
 ``clk``    in         low resets, high evaluates
-``inp``    in         positive input, common mode near vdd/2
+``inp``    in         positive input, common mode vdd/2 to 0.877 vdd/2
 ``inn``    in         negative input
 ``outp``   out        rises when ``inp`` is above ``inn`` at the decision
 ``outn``   out        rises when ``inn`` is above ``inp``
@@ -52,14 +52,14 @@ Devices
 =============  =============  ======  ======  =====  =================================
 Position       Device         W (um)  L (um)  Count  Nets (per side)
 =============  =============  ======  ======  =====  =================================
-tail           nfet_01v8_lvt  0.42    0.35    1      tail, clk, vss
-input          nfet_01v8_lvt  0.61    0.35    2      mid_p, inp, tail
+tail           nfet_01v8_lvt  1.41    0.35    1      tail, clk, vss
+input          nfet_01v8_lvt  1.41    0.35    2      mid_p, inp, tail
 latch_n        nfet_01v8_lvt  0.42    0.35    1      lat_p, lat_n, mid_p
 latch_p        pfet_01v8_lvt  0.42    0.35    1      lat_p, lat_n, vdd
 reset          pfet_01v8_lvt  0.42    0.35    1      lat_p, clk, vdd
 precharge      pfet_01v8_lvt  0.42    0.35    1      mid_p, clk, vdd
 inverter       n and p LVT    0.5/1   0.35    1      outp, lat_p
-load           nfet_01v8_lvt  1.11    0.5     1      gate on mid_p, rest on vss
+load           nfet_01v8_lvt  0.42    0.5     1      gate on mid_p, rest on vss
 =============  =============  ======  ======  =====  =================================
 
 Count is per side for the paired positions. Every device is its own instance.
@@ -71,7 +71,8 @@ Sizing
 The comparator is sized for the 0.45 mV allocation of the error budget
 (``doc/budget.rst``) at the noisier of ss and of ff at 1.26 V and 85 C, and
 for a decision on half an LSB within the 15 ns that ``specs/sar10.tcl`` gives
-it in each bit. Every device figure comes from the gm/ID tables
+it in each bit, at ss and at the lowest input common mode of a conversion.
+Every device figure comes from the gm/ID tables
 (``doc/gmid.rst``), and the wiring of the mid and latch nodes from
 ``sizes/comparator_wiring.tcl``, which ``make wiring`` renews from the
 extracted layout.
@@ -89,8 +90,8 @@ Evaluation has two falling phases before regeneration:
 #. The mid node falls until the latch nMOS above it carries the current of
    its half. We take that drop as Vth, found in the tables with the latch
    nMOS's gate at vdd, its source on the falling node and its bulk at vss. It
-   is 0.69 V at ss, higher than a threshold, because the current is the whole
-   side's.
+   is 0.75 V at ss and mid supply, higher than a threshold, because the
+   current is the whole side's.
 #. Mid and latch nodes then fall together until the latch pMOS conducts, at
    a drop Vtp where it carries 0.1 uA times W/L. The input still integrates
    onto the latch nodes, while the nMOS pair already regenerates with
@@ -100,131 +101,223 @@ The noise of the pair over an integration window T is
 ``sigma^2 = 4kT gamma / (gm T)``. With T = C Vth / I it becomes the usual
 ``4kT gamma / ((gm/ID) C Vth)``. The sizer adds the second phase with the
 weight ``exp(-t / tau)`` and takes T as (integral of the weight)^2 / (integral
-of its square), which lowers the prediction by 6 % to 7 % for this
+of its square), which lowers the prediction by 8 % to 9 % for this
 comparator and by 3 % to 4 % for the hand-sized one. The decision time is
 the two phases and a regeneration from ``(gm/ID) (Vth + Vtp)`` times the input
 to half the supply, with ``C_latch / (gm_n + gm_p)``.
 
+The array switches split-monotonic on its three MSBs (``cdac.split`` in
+``specs/sar10.tcl``), which holds the common mode, and monotonic below them,
+where each step lowers one side only. After the steps of bits 4 to 9 the input
+common mode is ``vcm (1 - sum of 2^-i for i = 4 to 9)``, 0.877 of vdd/2, so
+the last decision is made at 0.4999 V at ss instead of 0.57 V. There the pair
+carries 1.30 uA a side against 3.65 uA at mid supply, and the decision takes
+about 2.6 times as long, so the window binds at that common mode. The sizer
+times every candidate at ss and the lowest common mode, and it reports the
+decision there at every case.
+
 The sizer then searches the tail width over the width of one side of the pair,
 from 0.25 to 2. For each ratio it finds the narrowest pair that decides half
-an LSB at ss in 13.5 ns, nine tenths of the 15 ns, because the decision time
-read within 8 % of the bench on the hand-sized and the first sized comparator.
-The node is whatever the noisier case needs for 0.45 mV. Of the candidates the
-one with the least energy a decision, ``2 (C_mid + C_latch) vdd^2`` at tt,
-wins. A small tail wins, because it leaves the pair at a higher gm/ID and so
-needs the least node. The latch, reset and precharge devices stay at the least
-width: with them regeneration takes 1.3 ns of the 13.4 ns at ss, and restoring a
-node to 2^-11 of the supply in the 10 ns reset needs about 0.1 um. The added
-capacitance goes into one load device a side. Split in two, each device would
-sit at the least width, where its capacitance follows the width limit and not
-the equation.
+an LSB at ss and the lowest common mode in 13.5 ns, nine tenths of the 15 ns,
+because the decision time read within 8 % of the bench on the hand-sized and
+the first sized comparator. The node is whatever the noisier case needs for
+0.45 mV. Of the candidates the one with the least energy a decision,
+``2 (C_mid + C_latch) vdd^2`` at tt, wins. Every ratio needs a pair of 2.78 to
+2.93 um a side, and up to a ratio of 0.5 the noise asks for less added
+capacitance than the least load device gives, so those candidates carry the
+same load and lie within 0.2 fJ of each other. A tail of half the pair wins
+at 69.2 fJ. The latch, reset and precharge devices stay at the least width:
+with them regeneration takes 1.35 ns of the 13.5 ns at ss and the lowest
+common mode, and restoring a node to 2^-11 of the supply in the 10 ns reset
+needs about 0.1 um. The added capacitance goes into one load device a side.
+Split in two, each device would sit at the least width, where its capacitance
+follows the width limit and not the equation. Here even one device sits at
+the least width, 0.42 um at a length of 0.5 um, which gives 1.70 fF at ff and
+85 C against the 1.53 fF needed, so the predicted noise there is 0.447 mV.
 
 ``make sized`` writes the sizes and the sizing report to ``build/sizes/``, and
 ``make resize`` copies the sizes over ``sizes/sar10.tcl``. The sizer runs in
 about 4 CPU-s. A new layout changes the wiring, and the wiring changes the
 sizes, so after a change of the layout generator we run ``make resize views
 layouts wiring`` until the sizes stay the same. With the present generator
-that took two rounds.
+that took two rounds. The sizes timed at the lowest common mode also took two
+rounds: the first extraction moved the tail from 1.0 to 1.41 um and each input
+device from 1.43 to 1.41 um, and the second left the sizes unchanged.
 
 Predicted and measured
 ----------------------
 
-The prediction is the sizing report of ``make sized``, and the bench figures
-are from ``signoff run signoff/sar10.toml`` on the extracted layout, both in the
-work tree of the change that added the sizer, on top of commit 755e24c. The
-bench measures the decision time at 1 mV, slightly below half an LSB
-(1.11 mV at ss). It does not report a decision time for ff at 85 C.
+The prediction is the sizing report of ``make sized``. The bench figures are
+from ``signoff sim signoff/sar10.toml comparator_noise --corner C`` for tt, ss
+and ff, and with ``--corner ff --at temp=85`` for ff at 85 C, on the extracted
+layout, in the work tree of the change that timed the comparator at the lowest
+common mode, on top of commit 8547d3b. The noise at ss and at ff and 85 C is
+the mean of three runs, 0.3458, 0.3418 and 0.3436 mV at ss and 0.4079, 0.4016
+and 0.4015 mV at ff and 85 C, each with a standard error of 1.6 %.
 
-=========  =======  ========  =====  =========  ========  =========  ========
-Case       Node fF  Added fF  Share  Predicted  Bench     Predicted  Bench
-                                     noise mV   noise mV  decision   decision
-                                                          ns         ns
-=========  =======  ========  =====  =========  ========  =========  ========
-tt         13.86    4.43      32 %   0.347      0.306     8.35       8.4
-ss         13.91    4.35      31 %   0.396      0.348     13.35      14.2
-ff         13.80    4.50      33 %   0.282      0.253     5.49       5.2
-ff, 85 C   13.88    4.45      32 %   0.450      0.393     3.27
-=========  =======  ========  =====  =========  ========  =========  ========
+=========  =======  ========  =====  =========  ========
+Case       Node fF  Added fF  Share  Predicted  Bench
+                                     noise mV   noise mV
+=========  =======  ========  =====  =========  ========
+tt         12.48    1.69      14 %   0.345      0.300
+ss         12.66    1.66      13 %   0.393      0.344
+ff         12.28    1.72      14 %   0.282      0.248
+ff, 85 C   12.40    1.70      14 %   0.447      0.404
+=========  =======  ========  =====  =========  ========
 
-The noise prediction reads 12 % to 15 % above the bench at every corner, so the
-design sits at 0.39 mV at its noisiest case, about 13 % inside its allocation.
-The clean-clone run of ``.ci/run`` at commit 9e3609e read 0.304, 0.343, 0.255
-and 0.390 mV, and two more runs at ss read 0.352 and 0.354 mV, so at ss the
-prediction lies 12 % to 16 % above single runs.
+The noise prediction reads 11 % to 15 % above the bench, so the design sits
+at 0.40 mV at its noisiest case, about 10 % inside its allocation. Each
+command also runs the 85 C case of its corner. Those of the three ss commands
+read 0.3442, 0.3545 and 0.3497 mV, and that of the ff command read 0.3907 mV.
+``signoff run signoff/sar10.toml`` in the same work tree read 0.3095, 0.3581,
+0.2491 and 0.4008 mV. Single runs at ss thus lie between 0.342 and 0.358 mV,
+and the prediction 10 % to 15 % above them. ``tests/sizer.test`` holds the
+prediction at ss within 15 % of the mean of the three runs (0.3437 mV), a bar
+that the lowest single run would miss by 0.1 %.
+
+The bench times the decision in noiseless transients, which read the same in
+every run. ``decision_ns`` is at 1 mV and mid supply, slightly below half an
+LSB (1.11 mV at ss). ``decision_low_ns`` is at half an LSB, ``vdd/1024``, at
+the lowest common mode, and it is held to the 15 ns window by the project row
+``comparator_decision_low_cm``. The predictions are for half an LSB.
+
+=========  =============  =========  ========  =========  ============
+Case       Common mode V  Predicted  Bench     Predicted  Bench
+           mid, lowest    mid ns     mid ns    lowest ns  lowest ns
+=========  =============  =========  ========  =========  ============
+tt         0.600, 0.526   3.25       3.8       9.09       10.0
+ss         0.570, 0.500   5.29       6.0       13.53      14.56
+ff         0.630, 0.553   2.11       2.5       6.83       7.5
+ff, 85 C   0.630, 0.553   1.37       2.0       2.32       3.4
+=========  =============  =========  ========  =========  ============
+
+At the lowest common mode the prediction reads 7 % to 9 % below the bench at
+tt, ss and ff, within the guard of 10 %, and 32 % below at ff and 85 C, where
+the bench still decides in 3.4 ns. At ss the bench leaves 0.44 ns of the
+15 ns. The comparator of commit 34b0125 read 21.0, 33.4, 14.64 and 7.2 ns
+there by the same commands, in a copy of the work tree with the sizes and
+wiring of that commit and ``make views layouts benches``, so the row
+``comparator_decision_low_cm`` fails it at tt and ss.
+
+Note that the extracted comparator has an offset. ``offset_mv``, the input at
+which both decisions are equally likely, read -0.49 to -0.70 mV in every run
+above, and -0.02 and +0.01 mV on the schematic (``signoff sim
+signoff/sar10.toml comparator_noise --corner ss --schematic``). The comparator
+of commit 34b0125 read -0.37 to -0.44 mV. The layout favours ``outp``, so with the
+offset of mid supply the positive half LSB of the bench lies about 1.5 half
+LSBs from the threshold.
+The same deck with the input reversed, ``-vdd/1024`` at the lowest common mode
+and ``outn`` timed, was run by hand with ngspice in the run folders of the
+commands above and read 10.64, 15.8, 8.0 and 3.64 ns. At ss that is 0.8 ns
+beyond the window, which ``comparator_decision_low_cm`` does not see. The
+cause of the offset in the layout has not been traced.
+
 The prediction of the hand-sized comparator read 4 % to 10 % above its bench
-with the same model. We have not traced the rest of the difference.
-``tests/sizer.test`` holds the prediction at ss within 15 % of the bench figure
-of the run in the table (0.348 mV), a bar that the CI run at 9e3609e would
-miss by half a percent. It also compares the node, gm/ID, current and Vth from
-the tables with a simulation of the whole cell at the start of evaluation. The decision time reads within 6 %
-of the bench. Note that the tables are swept at a width of 2 um, and the
-0.61 um input devices carry 13 % less current in that simulation (1.24 uA
-against 1.43 uA a side at ss). The noise formula hardly depends on the
-current, but the decision time does, so part of its agreement is two errors
-that cancel.
+with the same noise model. We have not traced the rest of the difference.
+``tests/sizer.test`` also compares the node, gm/ID, current and Vth from the
+tables with a simulation of the whole cell at the start of evaluation. Note
+that the tables are swept at a width of 2 um. At tt and the same bias a
+1.41 um input device carries 7.6 % less current a um, because the kit's
+models are binned by width, so that simulation gives 5.61 uA a side against
+6.07 uA from the tables. The comparison holds the current within 5 % and is
+listed as a known miss in ``tests/misses.tcl``. The noise formula hardly
+depends on the current, but the decision time does, which is part of why it
+reads low.
 
 ``make noise`` still writes ``build/noise/report.txt``. It simulates the
 start of evaluation of the sized cell and applies the plain formula, without
-the latch phase, so it reads 23 % to 28 % above the bench. It counts only the
-intrinsic gate capacitance of the loads, 3.8 fF against 4.4 fF from the tables.
+the latch phase, so it reads 23 % to 27 % above the bench. It counts only the
+intrinsic gate capacitance of the loads, 1.33 fF against 1.69 fF from the
+tables at tt.
 
-Compared with the hand-sized comparator, the node fell from 46 fF to 14 fF and
-the energy a decision from 176 fJ to 73 fJ, and the noise rose from
-0.205 to 0.348 mV at ss, within its allocation. The layout shrank from
-370.6 um2 to 299.1 um2. The sizer predicts no layout area, only the gate
-area of the devices, 4.3 um2. Most of the cell is taps, wells and the wiring
-channels of ``layout/comparator.tcl``.
+Compared with the hand-sized comparator, the node fell from 46 fF to 12.7 fF
+and the energy a decision from 176 fJ to 69 fJ, and the noise rose from 0.205
+to 0.344 mV at ss, within its allocation. The layout is 301.0 um2, as ``signoff
+run signoff/sar10.toml`` measured it in the same work tree, against 370.6 um2
+for the hand-sized comparator and 299.1 um2 at commit 34b0125. The
+sizer predicts no layout area, only the gate area of the devices, 5.1 um2.
+Most of the cell is taps, wells and the wiring channels of
+``layout/comparator.tcl``.
 
-Mid-node wiring
----------------
+Wiring of the mid and latch nodes
+---------------------------------
 
-Most of the node is now wiring, so the layout keeps the mid-node routing short.
-The precharge row moved next to the latch nMOS row, which shortened the mid
-spines by a row (``doc/layout.rst``).
+Most of the integrating node is wiring, so the layout keeps the mid-node
+routing short. The precharge row moved next to the latch nMOS row, which
+shortened the mid spines by a row (``doc/layout.rst``).
 
 ==============================  ===========  ===========  ===========
-Extracted wiring (fF)           ``mid_p``    ``mid_n``    between them
+Extracted mid wiring (fF)       ``mid_p``    ``mid_n``    between them
 ==============================  ===========  ===========  ===========
 hand-sized, commit 755e24c      10.19        10.18        1.22
 sized, old row order            8.21         8.08         1.18
-sized, committed layout         7.00         6.91         1.18
+sized, commit 34b0125           7.00         6.91         1.18
+timed at lowest common mode     7.38         7.36         1.19
 ==============================  ===========  ===========  ===========
 
-The largest parts of ``mid_p`` in the committed layout are 2.2 fF to vss,
-1.2 fF to ``lat_p``, 1.2 fF to ``mid_n``, 0.95 fF to ``clk`` and 0.8 fF to
-``tail``. The input pair is a common centroid (``A B T B A``), so the tracks
-of ``mid_p`` and ``mid_n`` overlap in the channel below it and run side by
-side, which is where most of the capacitor between them sits. The core of the
-node (devices and wiring) is 9.4 fF, of which 8.2 fF is wiring.
+The sizer counts the wiring of a node as that of the larger side plus the
+capacitor to its mirror once more, since the two move in opposite senses.
+The table below sets that wiring, from ``sizes/comparator_wiring.tcl``,
+against the device capacitance on the node from the tables at ss, at commit
+34b0125 and after the comparator was timed at the lowest common mode. On the mid node the devices are the drains of the input
+pair, the sources of the latch nMOS and the drains of the precharge pMOS, and
+the loads are given apart. On the latch node they are both latch drains, the
+other side's latch gates, the reset drain and the inverter gates.
+
+=========  ========  ========  ========  ========  ========  ========
+Node       Before (fF)                   After (fF)
+---------  ----------------------------  ----------------------------
+\          Wiring    Devices   Loads     Wiring    Devices   Loads
+=========  ========  ========  ========  ========  ========  ========
+mid        8.18      1.38      4.35      8.56      2.44      1.66
+latch      6.86      4.79                6.86      4.79
+=========  ========  ========  ========  ========  ========  ========
+
+The wider pair and tail add 1.1 fF of device and 0.4 fF of wiring to each mid
+node, and the loads fall from 1.11 to 0.42 um. The wiring is now 68 % of the
+mid node and 59 % of the latch node. The latch devices did not change, and
+neither did the extracted latch wiring, 5.82 fF on ``lat_p``, 5.93 fF on
+``lat_n`` and 0.93 fF between them. The largest parts of ``mid_p`` are
+2.1 fF to vss, 1.2 fF to ``mid_n``, 1.2 fF to ``lat_p``, 1.0 fF to ``tail``
+and 0.9 fF to ``clk``. The input pair is a common centroid (``A B T B A``), so
+the tracks of ``mid_p`` and ``mid_n`` overlap in the channel below it and run
+side by side, which is where most of the capacitor between them sits.
 
 Proof fault
 -----------
 
 The fault ``half_load_caps`` halves the added capacitance in the sizer's
-load-capacitor equation, so the load devices shrink from 1.11 um to 0.55 um
-while every other size stays. It was run in a copy of the work tree with the
-patch applied and ``make resize views layouts benches``, by ``signoff sim
+load-capacitor equation. It was run in a copy of the work tree with the patch
+applied and ``make resize views layouts benches``, by ``signoff sim
 signoff/sar10.toml comparator_noise --corner C`` for tt, ss and ff, each of
 which also runs its case at 85 C.
+
+The added capacitance of this design is already below what the least load
+device gives, so halving it leaves the load at 0.42 um. The candidates of the
+sizer then all carry that load, their energies tie at 69.2 fJ within the
+rounding of the report, and the last, a tail of twice the pair (5.57 um),
+wins. The fault therefore builds a comparator with a wider tail and the same
+load, not a halved load.
 
 =========  ===========  ===========  ==========  ==========
 Case       Design,      Halved,      Halved,     Limit
            bench mV     predicted    bench mV    mV
 =========  ===========  ===========  ==========  ==========
-tt         0.306        0.374        0.322       0.5
-ss         0.348        0.426        0.367       0.5
-ff         0.253        0.305        0.270       0.5
-ff, 85 C   0.393        0.485        0.417       0.5
+tt         0.300        0.363        0.311       0.5
+ss         0.344        0.411        0.340       0.5
+ff         0.248        0.300        0.252       0.5
+ff, 85 C   0.404        0.483        0.416       0.5
 =========  ===========  ===========  ==========  ==========
 
-Halving the loads raises the noise by 5 % to 7 %, and the fault is not caught
-at any corner. The core of 9.4 fF is 68 % of the node, so half the loads take
-the node only from 13.9 fF to 11.7 fF. To fail 0.5 mV at ss from 0.35 mV the
-node would have to shrink by a factor of 2.1, which halving can never do, and
-even at ff and 85 C the added capacitors would have to be 76 % of the node. The
-comparator is sized to its allocation, so it is not made noisier for the fault
-to be caught. The fault stays planted only at a release, and its pending row
-keeps these figures.
+The predicted figures are those of the faulted sizing report, whose halved
+column halves the added capacitance in the equation while the built load
+stays at the least width. The bench moves by -1 % to +4 %, within about two
+standard errors of the difference of two runs, and the fault is not caught at
+any corner. The added capacitors are
+14 % of the node, so even a real halving could raise the noise by only about
+3 %. The comparator is sized to its allocation, so it is not made noisier for
+the fault to be caught. The fault stays planted only at a release, and its
+pending row keeps these figures.
 
 Layout
 ------

@@ -21,7 +21,7 @@ warning, such as an open net or a missing symbol.
 Operation
 ---------
 
-The deck runs four analyses in one ngspice session:
+The deck runs five analyses in one ngspice session:
 
 1. ``op`` and ``.noise`` at the start of evaluation. The clock sits at its dc
    value vdd, both inputs at vdd/2, and two noiseless 10 ohm resistors hold
@@ -35,9 +35,16 @@ The deck runs four analyses in one ngspice session:
    of the later runs is a multiple of a quantum of one twelfth of it, which is
    also the ``trnoise`` sample step. A cycle is 20 quanta of evaluation, 20 of
    reset and one of edges.
-3. A pilot of 600 decisions on a ramp over four guessed sigmas either side of
+3. A second noiseless transient gives the decision time at half an LSB,
+   ``vdd/2^bits``, at the lowest input common mode of a conversion,
+   ``vdd/2 (1 - (2^-split - 2^-(bits-1)))``. That is where the last decision
+   is made, after the monotonic steps below the split MSBs have lowered the
+   common mode (the comparator note, section Sizing). The parameter
+   ``lowest`` moves the common mode there and puts the input on the level
+   source for this run only, and the noise runs go back to vdd/2.
+4. A pilot of 600 decisions on a ramp over four guessed sigmas either side of
    zero. The guess is the density integrated over half the decision time.
-4. The main run of 6200 decisions at two levels, 1.57 sigma of the pilot
+5. The main run of 6200 decisions at two levels, 1.57 sigma of the pilot
    either side of its offset. A probit learns most about sigma there.
 
 The ``trnoise`` amplitude is ``density * sqrt(1 / (2 * quantum))``, so that its
@@ -63,16 +70,21 @@ is how ``tests/comparator_noise.test`` feeds it the records in
 Figures
 -------
 
-=================  =============================================  ========
-Figure             Meaning                                        Unit
-=================  =============================================  ========
-``density_nv``     white input-referred density from ``.noise``   nV/rtHz
-``sigma_mv``       probit rms, the spec row ``comparator_noise``  mV
-``offset_mv``      input at which both decisions are equally      mV
-                   likely
-``sigma_se_pct``   standard error of ``sigma_mv``                 %
-``decisions``      decisions in the fit                           count
-=================  =============================================  ========
+===================  ==============================================  ========
+Figure               Meaning                                         Unit
+===================  ==============================================  ========
+``density_nv``       white input-referred density from ``.noise``    nV/rtHz
+``sigma_mv``         probit rms, the spec row ``comparator_noise``   mV
+``offset_mv``        input at which both decisions are equally       mV
+                     likely
+``sigma_se_pct``     standard error of ``sigma_mv``                  %
+``decisions``        decisions in the fit                            count
+``decision_ns``      decision time at 1 mV and mid supply, the       ns
+                     spec row ``comparator_decision``
+``decision_low_ns``  decision time at half an LSB and the lowest     ns
+                     common mode, the spec row
+                     ``comparator_decision_low_cm``
+===================  ==============================================  ========
 
 ``trnoise`` does not repeat from run to run, so two runs differ by about the
 standard error. With 6800 decisions it is about 1.6 %, and the project row

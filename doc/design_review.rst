@@ -50,10 +50,15 @@ block, and medium where it would only make a run fail or cost time.
        reports the share, the noise of the design and of the halved design at
        every corner, and ``tests/sizer.test`` holds its prediction at ss
        within 15 % of the bench. The fault ``half_load_caps`` now halves the
-       load in the sizer's equation. On the sized comparator it reads
+       load in the sizer's equation. On the sized comparator it read
        0.367 mV at ss and 0.417 mV at ff and 85 C, against 0.348 and
-       0.393 mV for the design, so it is still not caught, see below. It
-       stays open as ``aquas:fault:half_load_caps``.
+       0.393 mV for the design, see below. On the comparator timed at the
+       lowest common mode the added capacitance is below what the least load
+       device gives, so the faulted sizer keeps the load and picks a wider
+       tail. It reads 0.340 mV at ss and 0.416 mV at ff and 85 C, against
+       0.344 and 0.404 mV for the design (comparator note, section Proof
+       fault), and is still not caught. It stays open as
+       ``aquas:fault:half_load_caps``.
    * - R3
      - At ss and 1.14 V, with the source of the sampling switch near 1.08 V,
        body effect nearly doubles its on-resistance. The tracking error then
@@ -304,3 +309,31 @@ stand in the pending rows of those parts.
        that corner and the kT/C noise, as power, to the noise and distortion
        before it computes SNDR and ENOB. The rule is in the pending row
        ``sar10:spec:enob*``.
+
+Decision at the lowest common mode
+----------------------------------
+
+Below the three split MSBs the array switches monotonically, and each step
+lowers one side only. The input common mode of the comparator then falls to
+``vcm (1 - sum of 2^-i for i = 4 to 9)``, 0.877 of vdd/2, at the last
+decision, 0.4999 V at ss. The comparator of commit 34b0125 was sized and
+checked at mid supply only. At that common mode it decides half an LSB in
+21.0 ns at tt and 33.4 ns at ss, against its 15 ns window. These figures are
+from ``signoff sim signoff/sar10.toml comparator_noise --corner C`` with the
+present bench, in a copy of the work tree of the change that timed the
+comparator there, with the sizes and wiring of commit 34b0125 and ``make views
+layouts benches``.
+
+The sizer now times every candidate at ss and the lowest common mode, which
+it works out from ``cdac.split`` and the resolution of ``specs/sar10.tcl``.
+The ``comparator_noise`` bench measures ``decision_low_ns``, half an LSB at
+that common mode, at every corner, and the project row
+``comparator_decision_low_cm`` holds it within 15 ns. The resized comparator
+reads 10.0, 14.56, 7.5 and 3.4 ns at tt, ss, ff and ff at 85 C, in the work
+tree of that change on top of commit 8547d3b.
+
+The row covers the positive half LSB only. The extracted comparator has an
+offset of -0.49 to -0.70 mV that favours that sign, and with the input
+reversed the same deck read 10.64, 15.8, 8.0 and 3.64 ns when run by hand
+with ngspice. At ss that is 0.8 ns beyond the window, and no row covers it
+yet (comparator note, section Predicted and measured).

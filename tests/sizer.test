@@ -165,6 +165,10 @@ test sizer-missing-tables {a folder without tables fails} -body {
 } -returnCodes error -match glob -result {gmid: no table of nfet_01v8_lvt at * in *}
 
 # Command line
+# bin/aquas size specs/sar10.tcl on the committed wiring reported a node of
+# 12.66 fF at ss, and at the lowest common mode of 0.4999 V a decision in
+# 13.53 ns (work tree of the change that timed the comparator there, on top
+# of commit 8547d3b).
 test sizer-command-size {aquas size writes the committed sizes again, with its command in the first line} -body {
     set path [file join [temporaryDirectory] sizes_sar10.tcl]
     set report [exec tclsh [file join $root bin aquas] size $sar10 -o $path]
@@ -174,10 +178,11 @@ test sizer-command-size {aquas size writes the committed sizes again, with its c
     set channel [open [file join $root sizes sar10.tcl] r]
     set committed [read $channel]
     close $channel
-    list [string equal $written $committed] [regexp -line {^ss +13\.\d\d } $report] [regexp {ENOB +9\.07 bit} $report]
+    list [string equal $written $committed] [regexp -line {^ss +12\.\d\d } $report] \
+        [regexp -line {^ss +0\.5700 +0\.4999 +13\.\d\d +met$} $report] [regexp {ENOB +9\.07 bit} $report]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] sizes_sar10.tcl]
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 test sizer-command-missing {aquas size on a missing specification fails with its message} -body {
     exec tclsh [file join $root bin aquas] size [file join $absent sar10.tcl] -o [file join [temporaryDirectory] absent_sizes.tcl]
@@ -216,24 +221,27 @@ test sizer-committed-worst {the committed sizes meet 0.45 mV at the noisier sizi
     list $worst [near [dict get $sigmas $worst] 0.45e-3 0.01]
 } -result {ff_hot 1}
 
-test sizer-committed-window {the committed sizes decide half an LSB within 15 ns at ss} -body {
-    set case [dict get [sar10_cases] ss]
+test sizer-committed-window {the committed sizes decide half an LSB within 15 ns at ss and the lowest common mode} -body {
+    set case [::aquas::sizer::lowest [dict get [sar10_cases] ss]]
     set figures [::aquas::sizer::evaluate $case [committed_devices] [::aquas::sizes::read $wiring_path] \
         [expr {[dict get $case vdd] / 1024.0}]]
     set time [dict get $figures decision time]
     list [expr {$time <= 15e-9}] [expr {$time > 12e-9}]
 } -result {1 1}
 
-# The bench read 0.3479 mV at ss on the extracted comparator of the committed
-# sizes (signoff run in the work tree of the change that added the sizer, on
-# top of commit 755e24c). The prediction reads 13.7 % above it, and a
-# factor of 2 or a node taken without its wiring falls outside 15 %. Other
-# runs at ss read 0.343 to 0.354 mV, and against 0.343 the prediction is
-# 15.5 % high, so the bar holds against this recorded run only.
+# Three runs of signoff sim signoff/sar10.toml comparator_noise --corner ss
+# on the extracted comparator of the committed sizes read 0.3458, 0.3418 and
+# 0.3436 mV, 0.3437 mV on the mean (work tree of the change that timed the
+# comparator at the lowest common mode, on top of commit 8547d3b). The
+# prediction reads 14.4 % above the mean, and a factor of 2 or a node taken
+# without its wiring falls outside 15 %. Single runs, with the repeat at 85 C
+# that each command also ran and signoff run signoff/sar10.toml, read 0.342
+# to 0.358 mV, and against 0.342 mV the prediction is 15.1 % high, so the bar
+# holds against the mean only.
 test sizer-against-bench {the predicted noise at ss lies within 15 % of the bench} -body {
     set case [dict get [sar10_cases] ss]
     set figures [::aquas::sizer::evaluate $case [committed_devices] [::aquas::sizes::read $wiring_path]]
-    near [dict get $figures sigma] 0.3479e-3 0.15
+    near [dict get $figures sigma] 0.3437e-3 0.15
 } -result 1
 
 # The tables against a second simulation: the start-of-evaluation deck of the

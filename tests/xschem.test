@@ -30,6 +30,15 @@ test xschem-bench {the noise testbench netlists with no message and holds the ho
         [regexp {xschem:} $output]
 } -result {0 1 1 0}
 
+test xschem-bench-resolution {the noise testbench takes its bits and split from the specification} -body {
+    set channel [open [file join $root xschem comparator_noise.sch]]
+    set schematic [read $channel]
+    close $channel
+    set spec [::aquas::spec::read [file join $root specs sar10.tcl]]
+    list [regexp -line {^\.param bits=(\d+) split=(\d+) } $schematic -> bits split] \
+        [expr {$bits == [dict get $spec resolution]}] [expr {$split == [dict get $spec cdac split]}]
+} -result {1 1 1}
+
 test xschem-open-net {a resistor with one end open fails and leaves no netlist} -body {
     lassign [batch_netlist [file join $xschem_cases open_net.sch]] code written output
     list $code $written [string match {*open net*} $output]

@@ -15,8 +15,9 @@ at vdd, as they are when evaluation begins. Without them the DC solution is
 the balanced latch, whose conducting latch and inverter devices read several
 times the density of the integrating input pair. The transients open them.
 The resistors reach nodes inside xdut, so they are written out in HOLD.} 460 -40 0 0 0.25 0.25 {}
-T {The control section finds the density with .noise and the decision time,
-then runs the pilot ramp and the main run, which write decisions.txt
+T {The control section finds the density with .noise and the decision times
+at mid supply and at the lowest common mode of the array, then runs the
+pilot ramp and the main run, which write decisions.txt
 for benches/comparator_noise.tcl.} 180 -490 0 0 0.25 0.25 {}
 N -840 -340 -840 -310 {lab=vdd}
 N -840 -250 -840 -230 {lab=0}
@@ -48,13 +49,14 @@ N 200 90 200 110 {lab=0}
 N 300 0 360 0 {lab=outp}
 N 300 40 360 40 {lab=outn}
 C {devices/code_shown.sym} -880 -520 0 0 {name=SETUP only_toplevel=true value=".options klu
+.param bits=10 split=3 lowest=0
 .param quantum=1n cycle_quanta=120 eval_quanta=60 start_quanta=60
 .param noise_rms=0 ramp_low=1m ramp_high=1m ramp_stop=1u
-.param level_mid=0 level_half=0 level_quanta=90"}
+.param level_mid=\{lowest*vdd/2**bits\} level_half=0 level_quanta=90"}
 C {devices/vsource.sym} -840 -280 0 0 {name=vdd value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} -840 -340 0 0 {name=p1 lab=vdd}
 C {devices/gnd.sym} -840 -230 0 0 {name=l1 lab=0}
-C {devices/vsource.sym} -680 -280 0 0 {name=vcm value=\{vdd/2\} savecurrent=false}
+C {devices/vsource.sym} -680 -280 0 0 {name=vcm value=\{vdd/2*(1-lowest*(2**(-split)-2**(-(bits-1))))\} savecurrent=false}
 C {devices/lab_pin.sym} -680 -340 0 0 {name=p2 lab=cm}
 C {devices/gnd.sym} -680 -230 0 0 {name=l2 lab=0}
 C {devices/vsource.sym} -520 -280 0 0 {name=vclk value="dc \{vdd\} pulse(0 \{vdd\} \{(start_quanta+0.25)*quantum\} \{quantum/2\} \{quantum/2\}
@@ -132,6 +134,27 @@ end
 set decision_time = \\"$&decision_time\\"
 let decision_ns = decision_time * 1e9
 echo \\"decision_ns = $&decision_ns\\"
+
+* half an LSB at the lowest common mode, the last decision
+* The level source carries vdd/2^bits while lowest is 1, because an
+* alterparam to an expression of vdd fails in the sign-off deck. Only this
+* transient runs at the lowest common mode, and the noise runs go back to
+* mid supply.
+alterparam lowest = 1
+alterparam ramp_low = 0
+alterparam ramp_high = 0
+reset
+tran 200p 250n 0 200p
+let rise_at = 180.5 * 1n
+let settled = (time gt rise_at) * (v(outp) gt $half)
+let decision_low = vecmin(time + 1 - settled) - rise_at
+if decision_low > 50n
+  echo \\"comparator_noise: no decision within 50 ns at the lowest common mode\\"
+  quit 1
+end
+let decision_low_ns = decision_low * 1e9
+echo \\"decision_low_ns = $&decision_low_ns\\"
+alterparam lowest = 0
 
 * timing from the decision time
 * The noise grid is a twelfth of the decision time, about a seventh of the

@@ -44,24 +44,33 @@ that every failing item is still listed in `signoff/pending`, so nothing is sign
 ## Results
 
 The comparator is sized for 0.45 mV rms at the noisier of ss and of ff at 1.26 V and 85 C, and for a
-decision on half an LSB within 15 ns at ss. The prediction is the sizing report of `make sized`, and
-the bench figures are from `signoff run signoff/sar10.toml` on the extracted layout, both run in the
-work tree of the change that added the sizer, on top of commit 755e24c. The noise figure changes by
-about its standard error (1.6 %) from run to run, because `trnoise` does not repeat.
+decision on half an LSB within 15 ns at ss and at the lowest input common mode of a conversion,
+0.877 of vdd/2, where the monotonic steps of the array leave the last decision. The prediction is the
+sizing report of `make sized`. The bench figures are from `signoff sim signoff/sar10.toml
+comparator_noise --corner CORNER`, and `--corner ff --at temp=85` for ff at 85 C, on the extracted
+layout in the work tree of the change that timed the comparator at the lowest common mode, on top of
+commit 8547d3b. The noise at ss and at ff and 85 C is the mean of three runs. The noise figure
+changes by about its standard error (1.6 %) from run to run, because `trnoise` does not repeat.
 
-| Corner | Predicted noise | `comparator_noise.sigma_mv` | Predicted decision | `comparator_noise.decision_ns` (1 mV) | Limit |
-|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | 0.347 mV | 0.306 mV | 8.35 ns | 8.4 ns | 0.5 mV rms |
-| ss, 1.14 V, 85 C | 0.396 mV | 0.348 mV | 13.35 ns | 14.2 ns | 0.5 mV rms, 15 ns |
-| ff, 1.26 V, -40 C | 0.282 mV | 0.253 mV | 5.49 ns | 5.2 ns | 0.5 mV rms |
-| ff, 1.26 V, 85 C (project row) | 0.450 mV | 0.393 mV | 3.27 ns | | 0.5 mV rms |
+| Corner | Predicted noise | `sigma_mv` | Predicted decision, mid supply and lowest common mode | `decision_ns` (1 mV, mid supply) | `decision_low_ns` (half an LSB, lowest common mode) | Limit |
+|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 0.345 mV | 0.300 mV | 3.25 ns, 9.09 ns | 3.8 ns | 10.0 ns | 0.5 mV rms, 15 ns |
+| ss, 1.14 V, 85 C | 0.393 mV | 0.344 mV | 5.29 ns, 13.53 ns | 6.0 ns | 14.56 ns | 0.5 mV rms, 15 ns |
+| ff, 1.26 V, -40 C | 0.282 mV | 0.248 mV | 2.11 ns, 6.83 ns | 2.5 ns | 7.5 ns | 0.5 mV rms, 15 ns |
+| ff, 1.26 V, 85 C (project row) | 0.447 mV | 0.404 mV | 1.37 ns, 2.32 ns | 2.0 ns | 3.4 ns | 0.5 mV rms, 15 ns |
 
-The clean-clone run of `.ci/run` at commit 9e3609e read 0.304, 0.343, 0.255 and 0.390 mV and
-the same decision times. The prediction reads 12 % to 16 % above the bench, so the comparator sits
-about 13 % inside its allocation. The comparator layout is 299.1 um2 (370.6 um2 before it was sized), and it passes drc, lvs
-and pex in the same run. The proof fault `half_load_caps` is not caught: halving the load raises the
-noise by 5 % to 7 %, to 0.367 mV at ss, because the wiring and devices are 68 % of each integrating
-node (`doc/design_review.rst`). The error budget gives 9.07 bit against the 8.5 bit row
+`signoff run signoff/sar10.toml` in the same work tree read 0.310, 0.358, 0.249 and 0.401 mV and the
+same decision times. The noise prediction reads 11 % to 15 % above the bench, so the comparator sits
+about 10 % inside its allocation. At the lowest common mode the decision prediction reads 7 % to 9 %
+below the bench at tt, ss and ff, and at ss the bench leaves 0.44 ns of the window. The extracted
+comparator has an offset of -0.5 to -0.7 mV that favours the positive input of the bench. With the
+input reversed the same deck read 15.8 ns at ss, 0.8 ns beyond the window, which the row
+`comparator_decision_low_cm` does not see (comparator note, section Predicted and measured). The
+comparator layout is 301.0 um2 (299.1 um2 before it was timed at the lowest common mode, 370.6 um2
+before it was sized), and it passes drc, lvs and pex in the same run. The proof fault `half_load_caps`
+is not caught. The added capacitance is already below what the least load device gives, so the
+faulted sizer keeps the load, picks a wider tail, and the noise moves by -1 % to +4 %, to 0.340 mV at
+ss (comparator note, section Proof fault). The error budget gives 9.07 bit against the 8.5 bit row
 (`doc/budget.rst`).
 
 The bootstrapped switch is sized to drive one side of the sized array, 512 units of 2.645 fF (a
