@@ -77,7 +77,7 @@ cdac {
         9     {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
     }
     predicted {
-        unit_fF 2.645 side_pF 1.354 parasitic_fF 10.7 dnl_lsb 0.231 error_lsb 0.0562 energy_cu_v2 423.06
+        unit_fF 2.645 side_pF 1.354 parasitic_fF 10.6 dnl_lsb 0.231 error_lsb 0.0562 energy_cu_v2 423.06
         tt      {low_mode_V 0.5262 energy_pJ 1.611 power_uW 1.611}
         ss      {low_mode_V 0.4999 energy_pJ 1.454 power_uW 1.454}
         ff      {low_mode_V 0.5525 energy_pJ 1.777 power_uW 1.777}
