@@ -28,9 +28,11 @@ namespace eval ::aquas::sizer {
     variable noise_cases {ss ff_hot}
     variable timing_case ss
 
-    # The decision-time model read within 8 % of the bench either way on the
-    # first two designs, so the pair is sized for nine tenths of the window.
-    variable decision_guard 0.9
+    # The decision-time model read within 8 % of the bench either way at mid
+    # supply, and 11 % below it at the lowest common mode at ss (13.5 ns
+    # against 15.2 ns half an LSB from the threshold), so the pair is sized
+    # for 0.85 of the window.
+    variable decision_guard 0.85
 }
 
 # Quantity of a device from the gm/ID tables at one case

@@ -135,26 +135,65 @@ set decision_time = \\"$&decision_time\\"
 let decision_ns = decision_time * 1e9
 echo \\"decision_ns = $&decision_ns\\"
 
-* half an LSB at the lowest common mode, the last decision
-* The level source carries vdd/2^bits while lowest is 1, because an
-* alterparam to an expression of vdd fails in the sign-off deck. Only this
-* transient runs at the lowest common mode, and the noise runs go back to
-* mid supply.
+* half an LSB either side of the threshold at the lowest common mode
+* The level source carries half an LSB, vdd/2^bits, while lowest is 1,
+* because an alterparam to an expression of vdd fails in the sign-off deck.
+* A shift on the ramp source moves the input, which is the shift plus half
+* an LSB. Twelve halvings of 8 mV find the threshold to 2 uV; an input that
+* has not decided by 235 ns counts as below it. Every run opens a new plot,
+* so the search keeps its bounds in variables.
 alterparam lowest = 1
-alterparam ramp_low = 0
-alterparam ramp_high = 0
-reset
-tran 200p 250n 0 200p
-let rise_at = 180.5 * 1n
-let settled = (time gt rise_at) * (v(outp) gt $half)
-let decision_low = vecmin(time + 1 - settled) - rise_at
-if decision_low > 50n
-  echo \\"comparator_noise: no decision within 50 ns at the lowest common mode\\"
-  quit 1
+set lower = -4e-3
+set upper = 4e-3
+repeat 12
+  let input_shift = ($lower + $upper) / 2
+  set input_shift = \\"$&input_shift\\"
+  alterparam ramp_low = $input_shift
+  alterparam ramp_high = $input_shift
+  reset
+  tran 200p 250n 0 200p
+  meas tran decided_at find v(outp) at=235n
+  if decided_at gt $half
+    set upper = \\"$input_shift\\"
+  else
+    set lower = \\"$input_shift\\"
+  end
 end
-let decision_low_ns = decision_low * 1e9
+let lsb_half = v(level)[0] - v(ramp)[0]
+set lsb_half = \\"$&lsb_half\\"
+let threshold = ($lower + $upper) / 2
+set threshold = \\"$&threshold\\"
+let offset_low_mv = ($threshold + $lsb_half) * 1e3
+echo \\"offset_low_mv = $&offset_low_mv\\"
+
+* above the threshold outp rises, below it outn
+set decision_low = 0
+set below = 0
+repeat 2
+  let input_shift = $threshold + $lsb_half * (1 - 2 * $below)
+  set input_shift = \\"$&input_shift\\"
+  alterparam ramp_low = $input_shift
+  alterparam ramp_high = $input_shift
+  reset
+  tran 200p 250n 0 200p
+  let rise_at = 180.5 * 1n
+  let winner = v(outp) * (1 - $below) + v(outn) * $below
+  let settled = (time gt rise_at) * (winner gt $half)
+  let time_low = vecmin(time + 1 - settled) - rise_at
+  if time_low > 50n
+    echo \\"comparator_noise: no decision within 50 ns half an LSB from the threshold at the lowest common mode\\"
+    quit 1
+  end
+  if time_low > $decision_low
+    set decision_low = \\"$&time_low\\"
+  end
+  set below = 1
+end
+let decision_low_ns = $decision_low * 1e9
 echo \\"decision_low_ns = $&decision_low_ns\\"
 alterparam lowest = 0
+alterparam ramp_low = 1m
+alterparam ramp_high = 1m
 
 * timing from the decision time
 * The noise grid is a twelfth of the decision time, about a seventh of the
