@@ -72,11 +72,11 @@ test noise-negative-load {sizes with a negative load width fail} -body {
     ::aquas::noise::deck [dict set negative comparator load w -2.0] nokit.lib {process tt vdd 1.2 temp 27}
 } -returnCodes error -result {comparator load: w '-2.0' is not a positive number}
 
-# an input device of the committed sizes, 1.41 um wide: ad = 1.41 * 0.29 = 0.4089 um2,
-# pd = 2 * (1.41 + 0.29) = 3.4 um
+# an input device of the committed sizes, 1.47 um wide: ad = 1.47 * 0.29 = 0.4263 um2,
+# pd = 2 * (1.47 + 0.29) = 3.52 um
 test noise-deck-junctions {the prediction deck gives every device its junctions} -body {
     set deck [::aquas::noise::deck $sizes nokit.lib {process tt vdd 1.2 temp 27}]
-    list [regexp -line {^xinput_p1 .* w=1.41 l=0.35 nf=1 ad=0.4089 as=0.4089 pd=3.4 ps=3.4$} $deck] \
+    list [regexp -line {^xinput_p1 .* w=1.47 l=0.35 nf=1 ad=0.4263 as=0.4263 pd=3.52 ps=3.52$} $deck] \
         [expr {[regexp -all -line {^x\S+ .* ad=} $deck] == [llength [::aquas::comparator::devices $sizes]]}]
 } -result {1 1}
 
@@ -132,14 +132,15 @@ test noise-simulate-no-library {a model library that does not exist fails the ru
     file delete -force $folder
 } -returnCodes error -match glob -result {noise: *}
 
-# The bench read 0.2997 mV at tt on the extracted comparator (signoff sim
-# signoff/sar10.toml comparator_noise --corner tt, in the work tree of the
-# change that timed the comparator at the lowest common mode, on top of commit
-# 8547d3b). The deck's plain formula leaves out the latch phase and reads
-# about 26 % above it. A factor of 2 either way falls outside 35 %. The deck
-# counts only the intrinsic gate capacitance of the loads, 11 % of the node
-# against the sizer's 14 %, so a share swapped with the core's 89 %, or a node
-# without its loads, falls outside.
+# The bench read 0.3028, 0.3009 and 0.3054 mV at tt on the extracted
+# comparator, 0.3030 mV on the mean (signoff sim signoff/sar10.toml
+# comparator_noise, in the work tree of the change that sized the array, with
+# the decision guard at 0.85, on top of commit 34b0125). The deck's plain
+# formula leaves out the latch phase and reads 0.379 mV, 25 % above it. A
+# factor of 2 either way falls outside 35 %. The deck counts only the
+# intrinsic gate capacitance of the loads, 10.6 % of the node against the
+# sizer's 13 %, so a share swapped with the core's 89 %, or a node without
+# its loads, falls outside.
 test noise-against-bench {the prediction at tt lies within 35 % of the bench} -body {
     set folder [file join [temporaryDirectory] noise_tt]
     set wiring_table [::aquas::sizes::read [file join $root sizes comparator_wiring.tcl]]
@@ -147,7 +148,7 @@ test noise-against-bench {the prediction at tt lies within 35 % of the bench} -b
     set figures [::aquas::noise::simulate $sizes [dict create tt $corner] [::aquas::ngspice::library] $folder 1]
     set prediction [::aquas::noise::predict [dict get $figures tt] $wiring_table 27]
     set share [dict get $prediction share]
-    list [near [dict get $prediction sigma_mv] 0.2997 0.35] [expr {$share > 0.08 && $share < 0.16}]
+    list [near [dict get $prediction sigma_mv] 0.3030 0.35] [expr {$share > 0.08 && $share < 0.16}]
 } -cleanup {
     file delete -force $folder
 } -result {1 1}

@@ -179,7 +179,7 @@ test sizer-command-size {aquas size writes the committed sizes again, with its c
     set committed [read $channel]
     close $channel
     list [string equal $written $committed] [regexp -line {^ss +12\.\d\d } $report] \
-        [regexp -line {^ss +0\.5700 +0\.4999 +13\.\d\d +met$} $report] [regexp {ENOB +9\.07 bit} $report]
+        [regexp -line {^ss +0\.5700 +0\.4999 +12\.\d\d +met$} $report] [regexp {ENOB +9\.06 bit} $report]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] sizes_sar10.tcl]
 } -result {1 1 1 1}
@@ -207,7 +207,7 @@ test sizer-window-too-short {a decision window that no pair up to 64 um meets fa
     set spec [::aquas::spec::read $sar10]
     dict set spec timing decision 0.5e-9
     ::aquas::sizer::comparator $spec [sar10_cases] [::aquas::sizes::read $wiring_path]
-} -returnCodes error -match glob -result {sizer: no comparator meets 0.00045 V rms and 4.5e-10 s:
+} -returnCodes error -match glob -result {sizer: no comparator meets 0.00045 V rms and 4.25e-10 s:
 tail ratio 0.25: no pair up to 64 um decides in time*}
 
 test sizer-committed-worst {the committed sizes meet 0.45 mV at the noisier sizing case and stay below it elsewhere} -body {
@@ -229,19 +229,17 @@ test sizer-committed-window {the committed sizes decide half an LSB within 15 ns
     list [expr {$time <= 15e-9}] [expr {$time > 12e-9}]
 } -result {1 1}
 
-# Three runs of signoff sim signoff/sar10.toml comparator_noise --corner ss
-# on the extracted comparator of the committed sizes read 0.3458, 0.3418 and
-# 0.3436 mV, 0.3437 mV on the mean (work tree of the change that timed the
-# comparator at the lowest common mode, on top of commit 8547d3b). The
-# prediction reads 14.4 % above the mean, and a factor of 2 or a node taken
-# without its wiring falls outside 15 %. Single runs, with the repeat at 85 C
-# that each command also ran and signoff run signoff/sar10.toml, read 0.342
-# to 0.358 mV, and against 0.342 mV the prediction is 15.1 % high, so the bar
-# holds against the mean only.
+# Three runs of signoff sim signoff/sar10.toml comparator_noise on the
+# extracted comparator of the committed sizes read 0.3549, 0.3581 and
+# 0.3463 mV at ss, 0.3531 mV on the mean (work tree of the change that sized
+# the array, with the decision guard at 0.85, on top of commit 34b0125). The
+# prediction, 0.392 mV, reads 11.0 % above the mean, and a factor of 2 or a
+# node taken without its wiring falls outside 15 %. Against the lowest single
+# run it is 13.2 % high.
 test sizer-against-bench {the predicted noise at ss lies within 15 % of the bench} -body {
     set case [dict get [sar10_cases] ss]
     set figures [::aquas::sizer::evaluate $case [committed_devices] [::aquas::sizes::read $wiring_path]]
-    near [dict get $figures sigma] 0.3437e-3 0.15
+    near [dict get $figures sigma] 0.3531e-3 0.15
 } -result 1
 
 # The tables against a second simulation: the start-of-evaluation deck of the

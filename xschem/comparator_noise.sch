@@ -152,7 +152,7 @@ repeat 12
   alterparam ramp_high = $input_shift
   reset
   tran 200p 250n 0 200p
-  meas tran decided_at find v(outp) at=235n
+  let decided_at = vecmax(v(outp) * (time gt 181n) * (time lt 235n))
   if decided_at gt $half
     set upper = \\"$input_shift\\"
   else
