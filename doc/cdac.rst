@@ -92,23 +92,26 @@ same figure for every input.
 Parasitics on the top plate make each step smaller and the decrease with it,
 so the equation gives the lowest common mode that the comparator sees. The
 sizer times the comparator at ss at that common mode, and the sizing report
-lists its decision time there at every case. In ``bin/aquas size
-specs/sar10.tcl`` (``make sized``), in the work tree of this change on top of
-commit 34b0125:
+lists its decision time there at every case. The prediction is from ``bin/aquas
+size specs/sar10.tcl`` (``make sized``), and ``decision_low_ns`` from
+``signoff run signoff/sar10.toml`` on the extracted comparator, both in the
+work tree of this change on top of commit 34b0125. The bench finds the
+comparator's threshold at that common mode and times half an LSB either side
+of it, the slower of the two.
 
-=========  ========  ============  =========  ====================
-Case       vcm       Lowest v'cm   Decrease   Decision, half LSB
-=========  ========  ============  =========  ====================
-tt         0.600 V   0.5262 V      73.8 mV    9.20 ns
-ss         0.570 V   0.4999 V      70.1 mV    13.64 ns
-ff         0.630 V   0.5525 V      77.5 mV    6.89 ns
-ff, 85 C   0.630 V   0.5525 V      77.5 mV    2.48 ns
-=========  ========  ============  =========  ====================
+=========  ========  ============  =========  =========  ================
+Case       vcm       Lowest v'cm   Decrease   Predicted  ``decision_low``
+=========  ========  ============  =========  =========  ================
+tt         0.600 V   0.5262 V      73.8 mV    8.54 ns    9.64 ns
+ss         0.570 V   0.4999 V      70.1 mV    12.76 ns   14.2 ns
+ff         0.630 V   0.5525 V      77.5 mV    6.43 ns    7.2 ns
+ff, 85 C   0.630 V   0.5525 V      77.5 mV    2.09 ns    3.2 ns
+=========  ========  ============  =========  =========  ================
 
 The comparator sized before this change, at the mid-supply common mode, took
 33.4 ns at ss for half an LSB at 0.4999 V in its own noise deck on the
-extracted layout, against the 15 ns of its part of the bit window. The
-comparator is therefore sized at that common mode now.
+extracted layout, against the 15 ns of its part of the bit window, so it is
+now timed at that common mode (``doc/comparator.rst``).
 
 Unit capacitor
 --------------
@@ -150,7 +153,7 @@ array, both sides           1024 units, 2.709 pF
 largest abs(DNL), 16 arrays 0.231 LSB (0.233 LSB at 0.99 um)
 CDAC error                  0.056 LSB rms
 kT/C of both sides          78.2 uV rms at 27 C
-top-plate parasitics        10.7 fF a side, 0.992 of full scale left
+top-plate parasitics        10.8 fF a side, 0.992 of full scale left
 ==========================  ===========================================
 
 The MIM rule sets the unit, so matching and kT/C both sit inside their

@@ -52,8 +52,8 @@ Devices
 =============  =============  ======  ======  =====  =================================
 Position       Device         W (um)  L (um)  Count  Nets (per side)
 =============  =============  ======  ======  =====  =================================
-tail           nfet_01v8_lvt  1.41    0.35    1      tail, clk, vss
-input          nfet_01v8_lvt  1.41    0.35    2      mid_p, inp, tail
+tail           nfet_01v8_lvt  2.05    0.35    1      tail, clk, vss
+input          nfet_01v8_lvt  1.47    0.35    2      mid_p, inp, tail
 latch_n        nfet_01v8_lvt  0.42    0.35    1      lat_p, lat_n, mid_p
 latch_p        pfet_01v8_lvt  0.42    0.35    1      lat_p, lat_n, vdd
 reset          pfet_01v8_lvt  0.42    0.35    1      lat_p, clk, vdd
@@ -111,29 +111,28 @@ The array switches split-monotonic on its three MSBs (``cdac.split`` in
 where each step lowers one side only. After the steps of bits 4 to 9 the input
 common mode is ``vcm (1 - sum of 2^-i for i = 4 to 9)``, 0.877 of vdd/2, so
 the last decision is made at 0.4999 V at ss instead of 0.57 V. There the pair
-carries 1.30 uA a side against 3.65 uA at mid supply, and the decision takes
-about 2.6 times as long, so the window binds at that common mode. The sizer
+carries far less current, and the predicted decision at ss takes 12.76 ns
+against 4.78 ns at mid supply, so the window binds at that common mode. The sizer
 times every candidate at ss and the lowest common mode, and it reports the
 decision there at every case.
 
 The sizer then searches the tail width over the width of one side of the pair,
 from 0.25 to 2. For each ratio it finds the narrowest pair that decides half
-an LSB at ss and the lowest common mode in 13.5 ns, nine tenths of the 15 ns,
-because the decision time read within 8 % of the bench on the hand-sized and
-the first sized comparator. The node is whatever the noisier case needs for
+an LSB at ss and the lowest common mode in 12.75 ns, 0.85 of the 15 ns,
+because the decision time read within 8 % of the bench at mid supply and 11 %
+below it at the lowest common mode. The node is whatever the noisier case needs for
 0.45 mV. Of the candidates the one with the least energy a decision,
-``2 (C_mid + C_latch) vdd^2`` at tt, wins. Every ratio needs a pair of 2.78 to
-2.93 um a side, and up to a ratio of 0.5 the noise asks for less added
+``2 (C_mid + C_latch) vdd^2`` at tt, wins. Every ratio needs a pair of 2.93 to
+3.08 um a side, and up to a ratio of 0.7 the noise asks for less added
 capacitance than the least load device gives, so those candidates carry the
-same load and lie within 0.2 fJ of each other. A tail of half the pair wins
-at 69.2 fJ. The latch, reset and precharge devices stay at the least width:
-with them regeneration takes 1.35 ns of the 13.5 ns at ss and the lowest
-common mode, and restoring a node to 2^-11 of the supply in the 10 ns reset
+same load and lie within 0.3 fJ of each other. A tail of 0.7 of the pair wins
+at 69.6 fJ. The latch, reset and precharge devices stay at the least width:
+with them regeneration takes 0.66 ns of the 4.78 ns at ss and mid supply, and restoring a node to 2^-11 of the supply in the 10 ns reset
 needs about 0.1 um. The added capacitance goes into one load device a side.
 Split in two, each device would sit at the least width, where its capacitance
 follows the width limit and not the equation. Here even one device sits at
 the least width, 0.42 um at a length of 0.5 um, which gives 1.70 fF at ff and
-85 C against the 1.53 fF needed, so the predicted noise there is 0.447 mV.
+85 C against what the noise needs, so the predicted noise there is 0.449 mV.
 
 ``make sized`` writes the sizes and the sizing report to ``build/sizes/``, and
 ``make resize`` copies the sizes over ``sizes/sar10.tcl``. The sizer runs in
@@ -142,100 +141,103 @@ sizes, so after a change of the layout generator we run ``make resize views
 layouts wiring`` until the sizes stay the same. With the present generator
 that took two rounds. The sizes timed at the lowest common mode also took two
 rounds: the first extraction moved the tail from 1.0 to 1.41 um and each input
-device from 1.43 to 1.41 um, and the second left the sizes unchanged.
+device from 1.43 to 1.41 um, and the second left the sizes unchanged. With
+the guard at 0.85 the first extraction moved the tail from 1.49 to 2.05 um
+and each input device from 1.49 to 1.47 um, and the second again left the
+sizes unchanged.
 
 Predicted and measured
 ----------------------
 
 The prediction is the sizing report of ``make sized``. The bench figures are
-from ``signoff sim signoff/sar10.toml comparator_noise --corner C`` for tt, ss
-and ff, and with ``--corner ff --at temp=85`` for ff at 85 C, on the extracted
-layout, in the work tree of the change that timed the comparator at the lowest
-common mode, on top of commit 8547d3b. The noise at ss and at ff and 85 C is
-the mean of three runs, 0.3458, 0.3418 and 0.3436 mV at ss and 0.4079, 0.4016
-and 0.4015 mV at ff and 85 C, each with a standard error of 1.6 %.
+from three runs of ``signoff sim signoff/sar10.toml comparator_noise -j 4``,
+which runs tt, ss, ff and ff at 85 C, on the extracted layout, in the work
+tree of the change that sized the array, on top of commit 34b0125. The noise
+is the mean of the three runs, each with a standard error of 1.6 %: 0.3028,
+0.3009 and 0.3054 mV at tt, 0.3549, 0.3581 and 0.3463 mV at ss, 0.2521,
+0.2541 and 0.2477 mV at ff, and 0.4126, 0.4106 and 0.4149 mV at ff and 85 C.
 
 =========  =======  ========  =====  =========  ========
 Case       Node fF  Added fF  Share  Predicted  Bench
                                      noise mV   noise mV
 =========  =======  ========  =====  =========  ========
-tt         12.48    1.69      14 %   0.345      0.300
-ss         12.66    1.66      13 %   0.393      0.344
-ff         12.28    1.72      14 %   0.282      0.248
-ff, 85 C   12.40    1.70      14 %   0.447      0.404
+tt         12.62    1.69      13 %   0.344      0.303
+ss         12.82    1.66      13 %   0.392      0.353
+ff         12.42    1.72      14 %   0.282      0.251
+ff, 85 C   12.55    1.70      14 %   0.449      0.413
 =========  =======  ========  =====  =========  ========
 
-The noise prediction reads 11 % to 15 % above the bench, so the design sits
-at 0.40 mV at its noisiest case, about 10 % inside its allocation. Each
-command also runs the 85 C case of its corner. Those of the three ss commands
-read 0.3442, 0.3545 and 0.3497 mV, and that of the ff command read 0.3907 mV.
-``signoff run signoff/sar10.toml`` in the same work tree read 0.3095, 0.3581,
-0.2491 and 0.4008 mV. Single runs at ss thus lie between 0.342 and 0.358 mV,
-and the prediction 10 % to 15 % above them. ``tests/sizer.test`` holds the
-prediction at ss within 15 % of the mean of the three runs (0.3437 mV), a bar
-that the lowest single run would miss by 0.1 %.
+The noise prediction reads 9 % to 14 % above the bench, so the design sits at
+0.41 mV at its noisiest case, about 8 % inside its allocation.
+``signoff run signoff/sar10.toml`` in the same work tree read 0.3111, 0.3521,
+0.2542 and 0.4158 mV. ``tests/sizer.test`` holds the prediction at ss within
+15 % of the mean of the three runs (0.3531 mV).
 
 The bench times the decision in noiseless transients, which read the same in
 every run. ``decision_ns`` is at 1 mV and mid supply, slightly below half an
-LSB (1.11 mV at ss). ``decision_low_ns`` is at half an LSB, ``vdd/1024``, at
-the lowest common mode, and it is held to the 15 ns window by the project row
-``comparator_decision_low_cm``. The predictions are for half an LSB.
+LSB (1.11 mV at ss). For ``decision_low_ns`` the deck first finds the
+comparator's threshold at the lowest common mode, in twelve halvings of 8 mV,
+and prints it as ``offset_low_mv``. It then times half an LSB, ``vdd/1024``,
+above and below that threshold and prints the slower, which the project row
+``comparator_decision_low_cm`` holds to the 15 ns window. The predictions are
+for half an LSB.
 
 =========  =============  =========  ========  =========  ============
 Case       Common mode V  Predicted  Bench     Predicted  Bench
            mid, lowest    mid ns     mid ns    lowest ns  lowest ns
 =========  =============  =========  ========  =========  ============
-tt         0.600, 0.526   3.25       3.8       9.09       10.0
-ss         0.570, 0.500   5.29       6.0       13.53      14.56
-ff         0.630, 0.553   2.11       2.5       6.83       7.5
-ff, 85 C   0.630, 0.553   1.37       2.0       2.32       3.4
+tt         0.600, 0.526   2.92       3.4       8.54       9.64
+ss         0.570, 0.500   4.78       5.4       12.76      14.2
+ff         0.630, 0.553   1.90       2.2       6.43       7.2
+ff, 85 C   0.630, 0.553   1.22       1.64      2.09       3.2
 =========  =============  =========  ========  =========  ============
 
-At the lowest common mode the prediction reads 7 % to 9 % below the bench at
-tt, ss and ff, within the guard of 10 %, and 32 % below at ff and 85 C, where
-the bench still decides in 3.4 ns. At ss the bench leaves 0.44 ns of the
-15 ns. The comparator of commit 34b0125 read 21.0, 33.4, 14.64 and 7.2 ns
-there by the same commands, in a copy of the work tree with the sizes and
-wiring of that commit and ``make views layouts benches``, so the row
-``comparator_decision_low_cm`` fails it at tt and ss.
+At the lowest common mode the prediction reads 10 % to 11 % below the bench
+at tt, ss and ff, within the guard of 15 %, and 35 % below at ff and 85 C,
+where the bench still decides in 3.2 ns. At ss the bench leaves 0.8 ns of
+the 15 ns. The comparator of commit 34b0125 read 21.0, 33.4, 14.64 and 7.2 ns
+at the lowest common mode with half an LSB on the positive side, and the
+first comparator timed there, with the guard at 0.9 (pair 2 x 1.41 um, tail
+1.41 um), read 15.0 and 15.2 ns at ss half an LSB above and below its
+threshold, in ngspice on the deck of its sign-off run folder. That is why the
+guard is 0.85.
 
-Note that the extracted comparator has an offset. ``offset_mv``, the input at
-which both decisions are equally likely, read -0.49 to -0.70 mV in every run
-above, and -0.02 and +0.01 mV on the schematic (``signoff sim
-signoff/sar10.toml comparator_noise --corner ss --schematic``). The comparator
-of commit 34b0125 read -0.37 to -0.44 mV. The layout favours ``outp``, so with the
-offset of mid supply the positive half LSB of the bench lies about 1.5 half
-LSBs from the threshold.
-The same deck with the input reversed, ``-vdd/1024`` at the lowest common mode
-and ``outn`` timed, was run by hand with ngspice in the run folders of the
-commands above and read 10.64, 15.8, 8.0 and 3.64 ns. At ss that is 0.8 ns
-beyond the window, which ``comparator_decision_low_cm`` does not see. The
-cause of the offset in the layout has not been traced.
+The extracted comparator has an offset. ``offset_mv``, the input at which
+both decisions are equally likely at mid supply, read -0.56 to -0.59 mV at
+tt and ss, -0.54 mV at ff and -0.78 to -0.80 mV at ff and 85 C in the runs
+above, and the schematic of the earlier sizes read -0.02 and +0.01 mV
+(``signoff sim signoff/sar10.toml comparator_noise --corner ss
+--schematic``). The layout favours ``outp``. At the lowest common mode the
+threshold, ``offset_low_mv``, is -0.47, -0.53, -0.41 and -0.54 mV, so the
+offset moves by up to 0.25 mV, about 0.1 LSB, over a conversion at ff and
+85 C. That shift lands in the codes of the LSBs as a small nonlinearity,
+which the ``dynamic`` bench will see. The cause of the offset in the layout
+has not been traced.
 
 The prediction of the hand-sized comparator read 4 % to 10 % above its bench
 with the same noise model. We have not traced the rest of the difference.
 ``tests/sizer.test`` also compares the node, gm/ID, current and Vth from the
 tables with a simulation of the whole cell at the start of evaluation. Note
 that the tables are swept at a width of 2 um. At tt and the same bias a
-1.41 um input device carries 7.6 % less current a um, because the kit's
-models are binned by width, so that simulation gives 5.61 uA a side against
-6.07 uA from the tables. The comparison holds the current within 5 % and is
+1.41 um input device carried 7.6 % less current a um, because the kit's
+models are binned by width, and for the 1.47 um devices that simulation gives
+6.47 uA a side against 6.93 uA from the tables. The comparison holds the current within 5 % and is
 listed as a known miss in ``tests/misses.tcl``. The noise formula hardly
 depends on the current, but the decision time does, which is part of why it
 reads low.
 
 ``make noise`` still writes ``build/noise/report.txt``. It simulates the
 start of evaluation of the sized cell and applies the plain formula, without
-the latch phase, so it reads 23 % to 27 % above the bench. It counts only the
+the latch phase, so it reads 20 % to 26 % above the bench. It counts only the
 intrinsic gate capacitance of the loads, 1.33 fF against 1.69 fF from the
 tables at tt.
 
-Compared with the hand-sized comparator, the node fell from 46 fF to 12.7 fF
-and the energy a decision from 176 fJ to 69 fJ, and the noise rose from 0.205
-to 0.344 mV at ss, within its allocation. The layout is 301.0 um2, as ``signoff
-run signoff/sar10.toml`` measured it in the same work tree, against 370.6 um2
-for the hand-sized comparator and 299.1 um2 at commit 34b0125. The
-sizer predicts no layout area, only the gate area of the devices, 5.1 um2.
+Compared with the hand-sized comparator, the node fell from 46 fF to 12.8 fF
+and the energy a decision from 176 fJ to 70 fJ, and the noise rose from 0.205
+to 0.353 mV at ss, within its allocation. The layout is 310.96 um2, as
+``signoff run signoff/sar10.toml`` measured it in the same work tree, against
+370.6 um2 for the hand-sized comparator and 299.1 um2 at commit 34b0125. The
+sizer predicts no layout area, only the gate area of the devices, 5.4 um2.
 Most of the cell is taps, wells and the wiring channels of
 ``layout/comparator.tcl``.
 
@@ -253,13 +255,15 @@ hand-sized, commit 755e24c      10.19        10.18        1.22
 sized, old row order            8.21         8.08         1.18
 sized, commit 34b0125           7.00         6.91         1.18
 timed at lowest common mode     7.38         7.36         1.19
+guard 0.85                      7.45         7.44         1.19
 ==============================  ===========  ===========  ===========
 
 The sizer counts the wiring of a node as that of the larger side plus the
 capacitor to its mirror once more, since the two move in opposite senses.
 The table below sets that wiring, from ``sizes/comparator_wiring.tcl``,
 against the device capacitance on the node from the tables at ss, at commit
-34b0125 and after the comparator was timed at the lowest common mode. On the mid node the devices are the drains of the input
+34b0125 and after the comparator was timed at the lowest common mode with
+the guard at 0.85. On the mid node the devices are the drains of the input
 pair, the sources of the latch nMOS and the drains of the precharge pMOS, and
 the loads are given apart. On the latch node they are both latch drains, the
 other side's latch gates, the reset drain and the inverter gates.
@@ -269,7 +273,7 @@ Node       Before (fF)                   After (fF)
 ---------  ----------------------------  ----------------------------
 \          Wiring    Devices   Loads     Wiring    Devices   Loads
 =========  ========  ========  ========  ========  ========  ========
-mid        8.18      1.38      4.35      8.56      2.44      1.66
+mid        8.18      1.38      4.35      8.64      2.52      1.66
 latch      6.86      4.79                6.86      4.79
 =========  ========  ========  ========  ========  ========  ========
 

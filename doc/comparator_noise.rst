@@ -35,13 +35,15 @@ The deck runs five analyses in one ngspice session:
    of the later runs is a multiple of a quantum of one twelfth of it, which is
    also the ``trnoise`` sample step. A cycle is 20 quanta of evaluation, 20 of
    reset and one of edges.
-3. A second noiseless transient gives the decision time at half an LSB,
-   ``vdd/2^bits``, at the lowest input common mode of a conversion,
-   ``vdd/2 (1 - (2^-split - 2^-(bits-1)))``. That is where the last decision
-   is made, after the monotonic steps below the split MSBs have lowered the
-   common mode (the comparator note, section Sizing). The parameter
-   ``lowest`` moves the common mode there and puts the input on the level
-   source for this run only, and the noise runs go back to vdd/2.
+3. At the lowest input common mode of a conversion,
+   ``vdd/2 (1 - (2^-split - 2^-(bits-1)))``, where the last decision is made
+   after the monotonic steps below the split MSBs have lowered the common
+   mode (the comparator note, section Sizing), twelve noiseless transients
+   halve an 8 mV range to find the comparator's threshold, and two more time
+   the decision at half an LSB, ``vdd/2^bits``, above and below it. The
+   parameter ``lowest`` moves the common mode there and puts half an LSB on
+   the level source, a shift on the ramp source moves the input, and the
+   noise runs go back to vdd/2.
 4. A pilot of 600 decisions on a ramp over four guessed sigmas either side of
    zero. The guess is the density integrated over half the decision time.
 5. The main run of 6200 decisions at two levels, 1.57 sigma of the pilot
@@ -81,8 +83,9 @@ Figure               Meaning                                         Unit
 ``decisions``        decisions in the fit                            count
 ``decision_ns``      decision time at 1 mV and mid supply, the       ns
                      spec row ``comparator_decision``
-``decision_low_ns``  decision time at half an LSB and the lowest     ns
-                     common mode, the spec row
+``offset_low_mv``    threshold at the lowest common mode             mV
+``decision_low_ns``  the slower decision at half an LSB either side  ns
+                     of that threshold, the spec row
                      ``comparator_decision_low_cm``
 ===================  ==============================================  ========
 

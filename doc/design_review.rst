@@ -326,14 +326,13 @@ layouts benches``.
 
 The sizer now times every candidate at ss and the lowest common mode, which
 it works out from ``cdac.split`` and the resolution of ``specs/sar10.tcl``.
-The ``comparator_noise`` bench measures ``decision_low_ns``, half an LSB at
-that common mode, at every corner, and the project row
-``comparator_decision_low_cm`` holds it within 15 ns. The resized comparator
-reads 10.0, 14.56, 7.5 and 3.4 ns at tt, ss, ff and ff at 85 C, in the work
-tree of that change on top of commit 8547d3b.
-
-The row covers the positive half LSB only. The extracted comparator has an
-offset of -0.49 to -0.70 mV that favours that sign, and with the input
-reversed the same deck read 10.64, 15.8, 8.0 and 3.64 ns when run by hand
-with ngspice. At ss that is 0.8 ns beyond the window, and no row covers it
-yet (comparator note, section Predicted and measured).
+The ``comparator_noise`` bench finds the comparator's threshold at that common
+mode and measures ``decision_low_ns``, the slower of half an LSB above and
+below it, at every corner, and the project row ``comparator_decision_low_cm``
+holds it within 15 ns. A first bench that put half an LSB on the positive
+side only read 14.56 ns at ss, but the extracted comparator's offset of about
+-0.6 mV favours that side, and half an LSB either side of the threshold read
+15.0 and 15.2 ns. The decision guard of the sizer fell from 0.9 to 0.85, and
+the comparator sized with it reads 9.64, 14.2, 7.2 and 3.2 ns at tt, ss, ff
+and ff at 85 C (``signoff run signoff/sar10.toml`` in the work tree of the
+change that sized the array, on top of commit 34b0125).

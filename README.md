@@ -44,34 +44,40 @@ that every failing item is still listed in `signoff/pending`, so nothing is sign
 ## Results
 
 The comparator is sized for 0.45 mV rms at the noisier of ss and of ff at 1.26 V and 85 C, and for a
-decision on half an LSB within 15 ns at ss and at the lowest input common mode of a conversion,
-0.877 of vdd/2, where the monotonic steps of the array leave the last decision. The prediction is the
-sizing report of `make sized`. The bench figures are from `signoff sim signoff/sar10.toml
-comparator_noise --corner CORNER`, and `--corner ff --at temp=85` for ff at 85 C, on the extracted
-layout in the work tree of the change that timed the comparator at the lowest common mode, on top of
-commit 8547d3b. The noise at ss and at ff and 85 C is the mean of three runs. The noise figure
-changes by about its standard error (1.6 %) from run to run, because `trnoise` does not repeat.
+decision on half an LSB within 0.85 of 15 ns at ss and at the lowest input common mode of a
+conversion, 0.877 of vdd/2, where the monotonic steps of the array leave the last decision. The
+prediction is the sizing report of `make sized`. The bench figures are the mean of three runs of
+`signoff sim signoff/sar10.toml comparator_noise -j 4` on the extracted layout, in the work tree of
+the change that sized the array, on top of commit 34b0125. The noise figure changes by about its
+standard error (1.6 %) from run to run, because `trnoise` does not repeat, and the decision times do
+not change.
 
-| Corner | Predicted noise | `sigma_mv` | Predicted decision, mid supply and lowest common mode | `decision_ns` (1 mV, mid supply) | `decision_low_ns` (half an LSB, lowest common mode) | Limit |
+| Corner | Predicted noise | `sigma_mv` | Predicted decision, mid supply and lowest common mode | `decision_ns` (1 mV, mid supply) | `decision_low_ns` (half an LSB from the threshold, lowest common mode) | Limit |
 |---|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | 0.345 mV | 0.300 mV | 3.25 ns, 9.09 ns | 3.8 ns | 10.0 ns | 0.5 mV rms, 15 ns |
-| ss, 1.14 V, 85 C | 0.393 mV | 0.344 mV | 5.29 ns, 13.53 ns | 6.0 ns | 14.56 ns | 0.5 mV rms, 15 ns |
-| ff, 1.26 V, -40 C | 0.282 mV | 0.248 mV | 2.11 ns, 6.83 ns | 2.5 ns | 7.5 ns | 0.5 mV rms, 15 ns |
-| ff, 1.26 V, 85 C (project row) | 0.447 mV | 0.404 mV | 1.37 ns, 2.32 ns | 2.0 ns | 3.4 ns | 0.5 mV rms, 15 ns |
+| tt, 1.20 V, 27 C | 0.344 mV | 0.303 mV | 2.92 ns, 8.54 ns | 3.4 ns | 9.64 ns | 0.5 mV rms, 15 ns |
+| ss, 1.14 V, 85 C | 0.392 mV | 0.353 mV | 4.78 ns, 12.76 ns | 5.4 ns | 14.2 ns | 0.5 mV rms, 15 ns |
+| ff, 1.26 V, -40 C | 0.282 mV | 0.251 mV | 1.90 ns, 6.43 ns | 2.2 ns | 7.2 ns | 0.5 mV rms, 15 ns |
+| ff, 1.26 V, 85 C (project row) | 0.449 mV | 0.413 mV | 1.22 ns, 2.09 ns | 1.64 ns | 3.2 ns | 0.5 mV rms, 15 ns |
 
-`signoff run signoff/sar10.toml` in the same work tree read 0.310, 0.358, 0.249 and 0.401 mV and the
-same decision times. The noise prediction reads 11 % to 15 % above the bench, so the comparator sits
-about 10 % inside its allocation. At the lowest common mode the decision prediction reads 7 % to 9 %
-below the bench at tt, ss and ff, and at ss the bench leaves 0.44 ns of the window. The extracted
-comparator has an offset of -0.5 to -0.7 mV that favours the positive input of the bench. With the
-input reversed the same deck read 15.8 ns at ss, 0.8 ns beyond the window, which the row
-`comparator_decision_low_cm` does not see (comparator note, section Predicted and measured). The
-comparator layout is 301.0 um2 (299.1 um2 before it was timed at the lowest common mode, 370.6 um2
-before it was sized), and it passes drc, lvs and pex in the same run. The proof fault `half_load_caps`
-is not caught. The added capacitance is already below what the least load device gives, so the
-faulted sizer keeps the load, picks a wider tail, and the noise moves by -1 % to +4 %, to 0.340 mV at
-ss (comparator note, section Proof fault). The error budget gives 9.07 bit against the 8.5 bit row
-(`doc/budget.rst`).
+`signoff run signoff/sar10.toml` in the same work tree read 0.311, 0.352, 0.254 and 0.416 mV and the
+same decision times. The noise prediction reads 9 % to 14 % above the bench, so the comparator sits
+about 8 % inside its allocation. At the lowest common mode the decision prediction reads 10 % to 11 %
+below the bench at tt, ss and ff, and at ss the bench leaves 0.8 ns of the window. The extracted
+comparator has an offset of about -0.6 mV at mid supply, and its threshold moves by up to 0.25 mV
+over a conversion at ff and 85 C (comparator note, section Predicted and measured). The comparator
+layout is 310.96 um2 (299.1 um2 at commit 34b0125, 370.6 um2 before it was sized), and it passes drc,
+lvs and pex in the same run. The proof fault `half_load_caps` is not caught. The added capacitance is
+already below what the least load device gives, so the faulted sizer keeps the load, picks a wider
+tail, and the noise moves by -1 % to +3 %, to 0.349 mV at ss (comparator note, section Proof fault).
+The error budget of the allocations gives 9.00 bit against the 8.5 bit row, and 9.06 bit with the
+sized array's own kT/C and CDAC error (`doc/budget.rst`).
+
+The capacitor array is sized from a 1.0 x 1.0 um MIM unit of 2.645 fF, set by the kit's least MIM
+width, with 512 units a side (1.354 pF). Its matching Monte Carlo of 16 arrays gives a largest
+abs(DNL) of 0.231 LSB and a CDAC error of 0.056 LSB rms, and its switching, split-monotonic on the
+three MSBs, takes 423 C_u Vref^2 a conversion, 1.6 uW at tt and 1.8 uW at ff at 1 MS/s (`make sized`
+in the same work tree, `doc/cdac.rst`). `bin/aquas ramp` gives every code of its ideal model once,
+and the fault `swapped_weights` is caught in `signoff run`.
 
 The bootstrapped switch is sized to drive one side of the sized array, 512 units of 2.645 fF (a
 1.0 x 1.0 um MIM unit), 1.354 pF, for a tracking error of a 0.484 MHz sine at 0.9 of full scale within
@@ -94,8 +100,9 @@ a ratio of 1.5 on the switch of the budget's placeholder array of 16.57 pF, so t
 allocation at ss only because the sizer's search ended at 0.78 of the guarded target
 (`doc/bootstrap_switch.rst`). The first tracking phase after power-down boosts 2.5 % to 3.5 % more
 than the later ones. The switch layout is 341.35 um2 (594 um2 for the placeholder array) and passes
-drc, lvs and pex in `signoff run signoff/sar10.toml --only drc,lvs,pex`, in the same work tree. No
-whole `signoff run` was made for this change.
+drc, lvs and pex in `signoff run signoff/sar10.toml`, which read the same switch figures in the work
+tree of the change that sized the array. The verdict is `SIGNOFF OPEN`, because the rows of the
+converter benches are still open.
 
 ## Layout of the repository
 
