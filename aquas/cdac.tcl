@@ -35,10 +35,9 @@ proc ::aquas::cdac::lowest_mode {spec} {
 namespace eval ::aquas::cdac {
     variable sides {p n}
 
-    # The unit is a square MIM capacitor. Magic's rule capm.1 of the kit
-    # gives its least width.
+    # The unit is a square MIM capacitor, drawn on the sizer's grid. Magic's
+    # rule capm.1 of the kit gives its least width.
     variable side_least 1.0
-    variable grid 0.01
 
     # matching Monte Carlo
     variable seed 1
@@ -156,14 +155,19 @@ proc ::aquas::cdac::check_scheme {bits plates initial scheme} {
 }
 
 # An ideal array: {bits vref units capacitance {p {plate F ...} n {...}}
-# parasitic {p F n F} initial scheme}, from unit weights and a unit
+# parasitic {p F n F} initial scheme}, both sides alike
+proc ::aquas::cdac::array {bits vref units capacitance initial scheme parasitic} {
+    return [dict create bits $bits vref $vref units $units capacitance [dict create p $capacitance n $capacitance] \
+        parasitic [dict create p $parasitic n $parasitic] initial $initial scheme $scheme]
+}
+
+# The ideal array of a resolution and split, from unit weights and a unit
 proc ::aquas::cdac::model {bits split unit vref {parasitic 0.0}} {
     set plates [plates $bits $split]
     set initial [initial $plates]
     set scheme [check_scheme $bits $plates $initial [scheme $bits $split]]
     set capacitance [dict map {name units} $plates {expr {$units * $unit}}]
-    return [dict create bits $bits vref $vref units $plates capacitance [dict create p $capacitance n $capacitance] \
-        parasitic [dict create p $parasitic n $parasitic] initial $initial scheme $scheme]
+    return [array $bits $vref $plates $capacitance $initial $scheme $parasitic]
 }
 
 proc ::aquas::cdac::total {model side} {
@@ -218,10 +222,11 @@ proc ::aquas::cdac::convert {model steps vd {vcm ""}} {
 # together: each plate at vref afterwards takes C (dVbottom - dVtop).
 proc ::aquas::cdac::drawn {model side states targets} {
     set vref [dict get $model vref]
+    set total [total $model $side]
     set shift 0.0
     dict for {plate target} $targets {
         set shift [expr {$shift + ($target - [dict get $states $plate]) * $vref
-            * [dict get $model capacitance $side $plate] / [total $model $side]}]
+            * [dict get $model capacitance $side $plate] / $total}]
     }
     set charge 0.0
     dict for {plate state} $states {
@@ -238,13 +243,12 @@ proc ::aquas::cdac::drawn {model side states targets} {
 # the return of the plates to their tracking states: {conversion reset}
 proc ::aquas::cdac::energy {model vd} {
     set vref [dict get $model vref]
-    set vcm [expr {$vref / 2.0}]
-    set top [dict create p [expr {$vcm + $vd / 2.0}] n [expr {$vcm - $vd / 2.0}]]
+    set bits [dict get $model bits]
+    set code [lindex [convert $model [steps $model] $vd] 0]
     set states [dict create p [dict get $model initial] n [dict get $model initial]]
-    set steps [steps $model]
     set conversion 0.0
-    for {set decision 1} {$decision <= [dict get $model bits]} {incr decision} {
-        set outcome [expr {[dict get $top p] > [dict get $top n] ? "p" : "n"}]
+    for {set decision 1} {$decision <= $bits} {incr decision} {
+        set outcome [expr {($code >> ($bits - $decision)) & 1 ? "p" : "n"}]
         set targets [dict create p {} n {}]
         foreach move [dict get $model scheme $decision $outcome] {
             lassign $move side plate direction
@@ -256,7 +260,6 @@ proc ::aquas::cdac::energy {model vd} {
             dict for {plate state} [dict get $targets $side] {
                 dict set states $side $plate $state
             }
-            dict set top $side [expr {[dict get $top $side] + [dict get $steps $decision $outcome $side]}]
         }
     }
     set reset 0.0
@@ -464,12 +467,17 @@ proc ::aquas::cdac::unit_capacitance {mim side} {
     return [expr {[dict get $mim density] * ($side + [dict get $mim dw]) ** 2}]
 }
 
+# Least side on the grid of a square unit of at least a capacitance
+proc ::aquas::cdac::side_for {mim capacitance} {
+    return [::aquas::sizer::snap [expr {sqrt($capacitance / [dict get $mim density]) - [dict get $mim dw]}]]
+}
+
 # Smallest side on the grid for which a figure of the drawn arrays stays
 # within a limit; the figure grows as the unit shrinks.
 proc ::aquas::cdac::smallest_side {figure limit what} {
-    variable grid
     variable search_low
     variable search_high
+    set grid $::aquas::sizer::grid
     set low [expr {int(round($search_low / $grid))}]
     set high [expr {int(round($search_high / $grid))}]
     if {[{*}$figure [expr {$high * $grid}]] > $limit} {
@@ -494,7 +502,7 @@ proc ::aquas::cdac::smallest_side {figure limit what} {
 proc ::aquas::cdac::unit {spec mim} {
     variable seed
     variable side_least
-    variable grid
+    set grid $::aquas::sizer::grid
     set bits [dict get $spec resolution]
     set split [dict get $spec cdac split]
     set limits [dict get $spec limits]
@@ -518,7 +526,7 @@ proc ::aquas::cdac::unit {spec mim} {
     set temp [dict get [::aquas::corners::read $limits] tt temp]
     set kt [expr {$::aquas::budget::boltzmann * ($temp + 273.15)}]
     set least [expr {2 * $kt / [dict get $spec budget kt_c] ** 2 / 2 ** ($bits - 1)}]
-    dict set floors kt_c [expr {$grid * ceil((sqrt($least / [dict get $mim density]) - [dict get $mim dw]) / $grid - 1e-6)}]
+    dict set floors kt_c [side_for $mim $least]
     dict set floors rule $side_least
 
     set bound [::aquas::greatest $floors]
@@ -565,7 +573,6 @@ proc ::aquas::cdac::settling {case device length width load residual} {
 # The other device returns the plate while the input is tracked and is
 # taken at the least width.
 proc ::aquas::cdac::drivers {spec case model} {
-    variable grid
     set bits [dict get $spec resolution]
     set timing [dict get $spec timing]
     set length [dict get $spec digital l]
@@ -583,7 +590,7 @@ proc ::aquas::cdac::drivers {spec case model} {
             set width [dict get $::aquas::sizes::models $device wmin]
             if {$polarity eq $moving} {
                 set needed [expr {[settling $case $device $length 1.0 $load $residual] / $window}]
-                set width [expr {max($width, $grid * ceil($needed / $grid - 1e-6))}]
+                set width [::aquas::sizer::snap $needed $width]
                 dict set entry settle_ns [expr {1e9 * [settling $case $device $length $width $load $residual]}]
             }
             dict set entry $polarity [dict create model $device w $width l $length fingers 1 count 1]
@@ -614,7 +621,6 @@ proc ::aquas::cdac::parasitic {case comparator switch} {
 # decision and the switching energy at every case
 proc ::aquas::cdac::finish {spec cases unit comparator switch} {
     variable range_margin
-    variable grid
     set bits [dict get $spec resolution]
     set split [dict get $spec cdac split]
     set mim [dict get $unit mim]
@@ -628,12 +634,12 @@ proc ::aquas::cdac::finish {spec cases unit comparator switch} {
     }
     set reach [expr {[dict get $spec signal amplitude] + $range_margin * 2.0 ** (1 - $bits)}]
     set least [expr {$parasitic * $reach / (1 - $reach) / 2 ** ($bits - 1)}]
-    set floor [expr {$grid * ceil((sqrt($least / [dict get $mim density]) - [dict get $mim dw]) / $grid - 1e-6)}]
+    set floor [side_for $mim $least]
     if {$floor > [dict get $unit side]} {
         error "cdac: the top-plate parasitics of [format %.3g [expr {1e15 * $parasitic}]] fF need a unit of\
             $floor um for the sine to stay inside the range"
     }
-    dict set unit floors parasitic [expr {max(0.0, $floor)}]
+    dict set unit floors parasitic $floor
 
     set model [model $bits $split $capacitance 1.0 $parasitic]
     set drivers [drivers $spec [dict get $cases ss] $model]
@@ -689,7 +695,7 @@ proc ::aquas::cdac::report {sized comparator_predicted spec} {
     }
     lappend lines "" [format "matching: %d arrays, seed %d, largest abs(DNL) %.3f LSB (%.3f LSB at %.2f um), CDAC error %.4f LSB rms" \
         [dict get $sized samples] [dict get $sized seed] [dict get $sized dnl] [dict get $sized dnl_smaller] \
-        [expr {[dict get $sized side] - $::aquas::cdac::grid}] [dict get $sized error]]
+        [expr {[dict get $sized side] - $::aquas::sizer::grid}] [dict get $sized error]]
     lappend lines [format "array: %.4g pF a side, top-plate parasitics %.3g fF, range %.4f of full scale" \
         [expr {1e12 * [dict get $sized array]}] [expr {1e15 * [dict get $sized parasitic]}] [dict get $sized attenuation]]
     lappend lines [format "switching: %.2f C_u Vref^2 a conversion (%.2f converting, %.2f returning the plates)" \
@@ -762,10 +768,8 @@ proc ::aquas::cdac::entry {sizes} {
 # The ideal model of the array of a sizes file, in units of C_u and Vref
 proc ::aquas::cdac::sized_model {sizes} {
     set entry [entry $sizes]
-    set capacitance [dict get $entry plates]
-    return [dict create bits [dict get $entry bits] vref 1.0 units [dict get $entry plates] \
-        capacitance [dict create p $capacitance n $capacitance] parasitic [dict create p 0.0 n 0.0] \
-        initial [dict get $entry initial] scheme [dict get $entry scheme]]
+    set plates [dict get $entry plates]
+    return [array [dict get $entry bits] 1.0 $plates $plates [dict get $entry initial] [dict get $entry scheme] 0.0]
 }
 
 # Ports of the array cell: both top plates, the bottom plates of the

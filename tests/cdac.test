@@ -222,7 +222,7 @@ test cdac-matching-against-budget {the rms error of 100 drawn arrays agrees with
     list [near $analytic 0.053562 1e-4] [near $rms $analytic 0.05]
 } -result {1 1}
 
-# DNL by hand
+# DNL worked out apart from the module, in exact fractions
 # Monotonic 4 bit, plate 1 of side p 5 % heavy: 4.2 units, p totals 8.2.
 # p steps 4.2/8.2 = 21/41, 10/41, 5/41; n steps 1/2, 1/4, 1/8. Code c
 # starts where the steps of the decisions before its lowest 1 bit add up:
