@@ -663,7 +663,9 @@ proc ::aquas::cdac::finish {spec cases unit comparator switch} {
 proc ::aquas::cdac::sizes_text {sized} {
     set lines [list "cdac \{" "    split [dict get $sized split]"]
     lappend lines [format "    unit {model cap_mim_m3_1 w %s l %s}" [dict get $sized side] [dict get $sized side]]
-    lappend lines "    plates {[dict get $sized plates]}" "    initial {[dict get $sized initial]}"
+    set plates [dict get $sized plates]
+    lappend lines "    plates \{" "        p {$plates}" "        n {$plates}" "    \}"
+    lappend lines "    initial {[dict get $sized initial]}"
     lappend lines "    scheme \{"
     dict for {decision outcomes} [dict get $sized scheme] {
         lappend lines [format "        %-2s {%s}" $decision $outcomes]
@@ -720,8 +722,10 @@ proc ::aquas::cdac::report {sized comparator_predicted spec} {
     return [join $lines \n]
 }
 
-# The cdac entry of a sizes file, checked: {bits split unit plates initial scheme}
+# The cdac entry of a sizes file, checked: {bits split unit plates initial
+# scheme}, with plates {p {plate units ...} n {...}}
 proc ::aquas::cdac::entry {sizes} {
+    variable sides
     if {![dict exists $sizes cdac]} {
         error "sizes file has no cell 'cdac'"
     }
@@ -741,41 +745,67 @@ proc ::aquas::cdac::entry {sizes} {
             error "cdac unit: $key is not a number of at least $::aquas::cdac::side_least um"
         }
     }
+    set scheme [dict get $cell scheme]
+    if {[catch {dict size $scheme} bits] || $bits < 2} {
+        error "cdac: the switching scheme is not a dict of at least two decisions"
+    }
     set plates [dict get $cell plates]
-    if {[catch {dict size $plates}] || ![dict exists $plates dummy]} {
-        error "cdac: plates is not a dict of plates with a dummy"
+    if {[catch {dict size $plates}] || [lsort [dict keys $plates]] ne [lsort $sides]} {
+        error "cdac: plates does not give the plates of sides p and n"
     }
-    set total 0
-    dict for {plate units} $plates {
-        if {![string is integer -strict $units] || $units < 1} {
-            error "cdac: plate $plate has '$units' units, not a whole number of at least 1"
+    set names {}
+    set most 0
+    foreach side $sides {
+        set units [dict get $plates $side]
+        if {[catch {dict size $units}] || ![dict exists $units dummy]} {
+            error "cdac: the plates of side $side are not a dict of plates with a dummy"
         }
-        incr total $units
+        if {$names eq ""} {
+            set names [dict keys $units]
+        } elseif {[dict keys $units] ne $names} {
+            error "cdac: sides p and n do not have the same plates"
+        }
+        set total 0
+        dict for {plate count} $units {
+            if {![string is integer -strict $count] || $count < 1} {
+                error "cdac: plate $plate of side $side has '$count' units, not a whole number of at least 1"
+            }
+            incr total $count
+        }
+        if {$total > 2 ** ($bits - 1)} {
+            error "cdac: side $side holds $total units, more than the [expr {2 ** ($bits - 1)}] of a $bits bit array"
+        }
+        set most [expr {max($most, $total)}]
     }
-    set bits [expr {int(round(log($total) / log(2))) + 1}]
-    if {2 ** ($bits - 1) != $total} {
-        error "cdac: the plates hold $total units a side, not a power of 2"
+
+    # A side may lack units, as the short_bit fault makes it, but one side
+    # must hold the whole array.
+    if {$most != 2 ** ($bits - 1)} {
+        error "cdac: neither side holds the [expr {2 ** ($bits - 1)}] units of a $bits bit array"
     }
     set initial [dict get $cell initial]
-    if {[catch {dict size $initial}] || [lsort [dict keys $initial]] ne [lsort [dict keys $plates]]} {
+    if {[catch {dict size $initial}] || [lsort [dict keys $initial]] ne [lsort $names]} {
         error "cdac: initial does not give a state for every plate"
     }
-    check_scheme $bits $plates $initial [dict get $cell scheme]
+    check_scheme $bits [dict get $plates p] $initial $scheme
     return [dict create bits $bits split [dict get $cell split] unit $unit plates $plates \
-        initial $initial scheme [dict get $cell scheme]]
+        initial $initial scheme $scheme]
 }
 
 # The ideal model of the array of a sizes file, in units of C_u and Vref
 proc ::aquas::cdac::sized_model {sizes} {
     set entry [entry $sizes]
     set plates [dict get $entry plates]
-    return [array [dict get $entry bits] 1.0 $plates $plates [dict get $entry initial] [dict get $entry scheme] 0.0]
+    set model [array [dict get $entry bits] 1.0 [dict get $plates p] [dict get $plates p] \
+        [dict get $entry initial] [dict get $entry scheme] 0.0]
+    dict set model capacitance n [dict get $plates n]
+    return $model
 }
 
 # Ports of the array cell: both top plates, the bottom plates of the
 # positive side, those of the negative side, and vss for the dummies
 proc ::aquas::cdac::ports {sizes} {
-    set plates [dict keys [dict get [entry $sizes] plates]]
+    set plates [dict keys [dict get [entry $sizes] plates p]]
     set ports {topp topn}
     foreach side {p n} {
         foreach plate $plates {
@@ -794,7 +824,7 @@ proc ::aquas::cdac::capacitors {sizes} {
     set unit [dict get $entry unit]
     set capacitors {}
     foreach side {p n} {
-        dict for {plate units} [dict get $entry plates] {
+        dict for {plate units} [dict get $entry plates $side] {
             set bottom [expr {$plate eq "dummy" ? "vss" : "bot${side}_$plate"}]
             for {set i 0} {$i < $units} {incr i} {
                 lappend capacitors [dict create name x${side}${plate}_$i top top$side bottom $bottom \

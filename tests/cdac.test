@@ -313,16 +313,44 @@ test cdac-sizes-no-cell {sizes without a cdac cell fail} -body {
 
 test cdac-sizes-zero-units {a plate of 0 units fails} -body {
     set sizes [cdac_committed]
-    dict set sizes cdac plates 9 0
+    dict set sizes cdac plates n 9 0
     ::aquas::cdac::sized_model $sizes
-} -returnCodes error -match glob -result {cdac: plate 9 has '0' units, not a whole number of at least 1}
+} -returnCodes error -match glob -result {cdac: plate 9 of side n has '0' units, not a whole number of at least 1}
 
 # 511 + 2 = 513 units
-test cdac-sizes-not-power-of-two {plates of 513 units a side fail} -body {
+test cdac-sizes-over-array {a side of 513 units fails} -body {
     set sizes [cdac_committed]
-    dict set sizes cdac plates 9 2
+    dict set sizes cdac plates p 9 2
     ::aquas::cdac::entry $sizes
-} -returnCodes error -match glob -result {cdac: the plates hold 513 units a side, not a power of 2}
+} -returnCodes error -match glob -result {cdac: side p holds 513 units, more than the 512 of a 10 bit array}
+
+test cdac-sizes-both-short {both sides of 511 units fail} -body {
+    set sizes [cdac_committed]
+    dict set sizes cdac plates p 2h 63
+    dict set sizes cdac plates n 2h 63
+    ::aquas::cdac::entry $sizes
+} -returnCodes error -match glob -result {cdac: neither side holds the 512 units of a 10 bit array}
+
+# the sizes of the short_bit fault are read, so that only the weights show it
+test cdac-sizes-one-short {a side one unit short is read, and its model steps less} -body {
+    set sizes [cdac_committed]
+    dict set sizes cdac plates n 2h 63
+    set model [::aquas::cdac::sized_model $sizes]
+    list [dict get $model capacitance p 2h] [dict get $model capacitance n 2h] \
+        [llength [::aquas::cdac::capacitors $sizes]]
+} -result {64 63 1023}
+
+test cdac-sizes-unlike-sides {sides with different plates fail} -body {
+    set sizes [cdac_committed]
+    dict set sizes cdac plates n [dict remove [dict get $sizes cdac plates n] 9]
+    ::aquas::cdac::entry $sizes
+} -returnCodes error -match glob -result {cdac: sides p and n do not have the same plates}
+
+test cdac-sizes-one-side {plates of one side only fail} -body {
+    set sizes [cdac_committed]
+    dict set sizes cdac plates [dict get $sizes cdac plates p]
+    ::aquas::cdac::entry $sizes
+} -returnCodes error -match glob -result {cdac: plates does not give the plates of sides p and n}
 
 test cdac-sizes-narrow-unit {a unit 0.99 um wide fails} -body {
     set sizes [cdac_committed]

@@ -3,7 +3,10 @@
 cdac {
     split 3
     unit {model cap_mim_m3_1 w 1.0 l 1.0}
-    plates {1h 128 1l 128 2h 64 2l 64 3h 32 3l 32 4 32 5 8 6 16 7 4 8 2 9 1 dummy 1}
+    plates {
+        p {1h 128 1l 128 2h 64 2l 64 3h 32 3l 32 4 32 5 8 6 16 7 4 8 2 9 1 dummy 1}
+        n {1h 128 1l 128 2h 64 2l 64 3h 32 3l 32 4 32 5 8 6 16 7 4 8 2 9 1 dummy 1}
+    }
     initial {1h 1 1l 0 2h 1 2l 0 3h 1 3l 0 4 1 5 1 6 1 7 1 8 1 9 1 dummy 0}
     scheme {
         1  {p {{p 1h down} {n 1l up}} n {{n 1h down} {p 1l up}}}
