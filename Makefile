@@ -7,9 +7,9 @@ SPEC = specs/sar10.tcl
 SIZES = sizes/sar10.tcl
 LIMITS = signoff/sar10.limits.toml
 JOBS ?= 2
-CELLS = comparator bootstrap_switch
-NETLISTS = $(CELLS) cdac
-BENCHES = comparator_noise switch_tracking
+CELLS = comparator bootstrap_switch cdac
+NETLISTS = $(CELLS)
+BENCHES = comparator_noise switch_tracking cdac_weights
 
 .PHONY: all netlists views benches layouts gmid sized resize budget noise wiring ramp check test clean
 

@@ -351,10 +351,13 @@ proc ::aquas::cdac::ramp_test {model} {
 # Input range of every code through the decision tree: the comparator
 # chooses p at decision d when vd lies above minus the steps taken so far,
 # so each code lies above the levels where it chose p and below the others.
-# Returns a list of {lower upper}, code 0 first.
-proc ::aquas::cdac::ranges {model} {
+# Returns a list of {lower upper}, code 0 first. Steps measured on the
+# array may stand in for those of the model.
+proc ::aquas::cdac::ranges {model {steps ""}} {
     set bits [dict get $model bits]
-    set steps [steps $model]
+    if {$steps eq ""} {
+        set steps [steps $model]
+    }
     set differences {}
     for {set decision 1} {$decision <= $bits} {incr decision} {
         foreach outcome {p n} {
@@ -385,8 +388,8 @@ proc ::aquas::cdac::ranges {model} {
 
 # DNL of the inner codes and INL of the transitions, in LSB of the mean
 # step between the first and the last transition: {dnl inl worst rms}
-proc ::aquas::cdac::linearity {model} {
-    set ranges [ranges $model]
+proc ::aquas::cdac::linearity {model {steps ""}} {
+    set ranges [ranges $model $steps]
     set codes [llength $ranges]
     set first [lindex $ranges 0 1]
     set last [lindex $ranges end 0]

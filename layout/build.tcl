@@ -16,7 +16,7 @@ proc build_cell {root} {
     }
     file delete $cell.gds
 
-    foreach file {sizes comparator bootstrap_switch} {
+    foreach file {sizes comparator bootstrap_switch cdac} {
         source [file join $root aquas $file.tcl]
     }
     source [file join $root layout devices.tcl]
