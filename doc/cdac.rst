@@ -230,6 +230,97 @@ the 2 um tables say. Both are listed misses. The top-plate error left by the
 late pMOS is about 0.07 LSB against the 0.25 LSB settling allocation. The
 drivers get their own cell and bench with ``aquas:cell:dac_drivers``.
 
+Layout
+------
+
+``layout/cdac.tcl`` draws both arrays in Magic from the sizes file. Every unit
+is an instance of one unit cell, a 1.0 x 1.0 um ``cap_mim_m3_1`` with its
+metal3 bottom plate and its top contact, so the extraction finds 1024 units
+and 200 dummies as separate devices. Another net's metal3 must stay 1.34 um
+off a capacitor (capm.11), which sets the pitch at 2.54 x 2.79 um. Side p is
+16 columns of 32 units with a ring of dummies, and side n is its mirror image
+on the right. The cell is 96.76 x 104.77 um (10176 um2).
+
+The placement is common-centroid. The plates of 2 to 32 units share the two
+middle columns, the smallest in the middle rows, and each keeps its centroid
+on the centre of the array. Only plate 8 and plate 9 sit half a column off it,
+because plate 8 has both units in the left middle column and plate 9 its one
+unit in the right one. Plates 3h and 3l cross in the next pair of columns,
+then 2h, 2l and the halves of 1h and 1l alternate outwards, a column pair at
+a time. A side with a unit missing, as the ``short_bit`` fault makes it,
+draws a dummy in its place.
+
+The top plates run in metal4. Columns pair up on one strap in the gap between
+them, so every unit has exactly one strap beside it and the other column of
+the pair is its mirror image. The straps join a metal4 frame outside the
+dummy ring. The dummies have both plates on ``vss``, so the frame sees no
+bottom plate of its own side and the edge units see the same neighbours as
+the inner ones. Each bottom plate drops through via2 and via1 to a metal1
+track of its plate under its column, at most five tracks a column, and the
+tracks run down to one metal2 bus a plate in the channel under the array. A
+metal2 strip on ``vss`` covers the tracks of each column, so no track sees a
+strap or contact through the gaps between plates.
+
+=========================  ======  ==========================================
+Port                       Layer   Place
+=========================  ======  ==========================================
+``topp``, ``topn``           met4    outer frame bar of each side
+``botp_*``, ``botn_*``       met2    bus ends at the outer edge of each side
+``vss``                      met2    centre strip, over the substrate tap
+=========================  ======  ==========================================
+
+Wiring of the top plate
+-----------------------
+
+From the extracted netlist of ``signoff run signoff/sar10.toml`` (work tree of
+commit fe865f5, parasitics "c"), each top plate carries 1354 fF of units and
+188.7 fF of wiring. Of that, 73.9 fF goes to ``vss``, 3.5 fF to the other top
+plate and 111.2 fF to its own bottom plates, about 0.217 fF a unit. The
+coupling a unit lies between 0.215 and 0.221 fF for the plates of 16 units
+and more, and is larger for the smallest plates (plate 7 0.243, plate 8 0.264
+and plate 9 0.229 fF a unit). We have not traced which shapes make the
+difference.
+
+Weights bench
+-------------
+
+``cdac_weights`` (``xschem/cdac_weights.sch``) holds both top plates at half
+the supply with a bench switch, lets them float, and steps the 24 bottom
+plates from 0 to the supply one at a time. The post script
+``benches/cdac_weights.tcl`` reads each step of both top plates, builds the
+step of every decision and outcome from the scheme table of the sizes file,
+and finds every code transition through the decision tree with the sizer's
+``ranges`` and ``linearity``. It prints the largest DNL and INL magnitudes and
+the gain, the sum of the steps over the ideal share of the stepped units.
+
+Measured in ``signoff run signoff/sar10.toml`` (work tree of commit fe865f5):
+
+======  =========  =========  =======
+Corner  DNL (LSB)  INL (LSB)  Gain
+======  =========  =========  =======
+tt      0.098      0.184      0.9499
+ss      0.076      0.143      0.9605
+ff      0.127      0.240      0.9358
+======  =========  =========  =======
+
+The worst code is 64 at every corner, where plate 3h reads 0.07 units more
+than 3l and plate 4. In the 16 mismatch samples at tt the largest DNL runs from
+0.097 to 0.237 LSB (mean 0.163). Both rows hold with a wide margin.
+
+The steps at tt agree within 0.01 % with the units and the hand sum of the
+extracted capacitance on the top plate (``tests/cdac_weights.test``). Against
+the sizer's weights, n C_u over the units and the top-plate parasitic, they
+read 8.1 % to 10.0 % high, because the sizer does not count the unit's own
+coupling of about 0.217 fF. That comparison is the listed miss
+``cdac-weights-expected-tt``. The gain of 0.95 at tt, against the sizer's
+range check with 10.8 fF of parasitic, comes from the 77 fF of the top plate
+to ``vss`` and the other side, and the comparator and switches add more in
+the converter.
+
+The fault ``short_bit`` (``tests/faults/short_bit.patch``) gives plate 2h of
+side n 63 units in the sizes. Netlist and layout are both built from them and
+pass LVS, and the bench reads a DNL of 0.99 to 1.0 LSB, so ``spec:dnl`` fails.
+
 Known weaknesses
 ----------------
 
@@ -237,6 +328,8 @@ Known weaknesses
   needs. Each is a linear capacitor in ngspice, but they add to every
   transient of the converter.
 - The bottom-plate wiring and the MIM's bottom plate to substrate are not in
-  the drivers' loads until the array is laid out.
+  the drivers' loads yet. The extracted array gives them now.
+- The sizer's top-plate parasitic of 10.8 fF and its unit leave out the
+  188.7 fF of extracted wiring on each top plate.
 - The switching energy disagrees with the figure of SAR ADC in 22 nm FDSOI,
   section 2.4.3, as described above.

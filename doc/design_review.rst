@@ -310,6 +310,27 @@ stand in the pending rows of those parts.
        before it computes SNDR and ENOB. The rule is in the pending row
        ``sar10:spec:enob*``.
 
+Unit capacitor and the kit's mismatch (case 7)
+----------------------------------------------
+
+The plan first took 2.8 % over the square root of the area as the MIM
+mismatch. That figure is the global spread of the area capacitance, which
+moves every unit together. The kit's mismatch model (``sw_mm_cmim`` in the
+continuous models that signoff simulates) gives 0.47 % over the square root
+of the area, so matching needs about 1.5 um2 and a 15 um2 unit would have
+spent about 21 uW in the array. The sizer now takes the unit from the largest
+of its matching floor, the kT/C allocation, the top-plate parasitic range and
+the MIM rule capm.1, and its matching floor comes from a Monte Carlo of the
+16 arrays of ``dnl_mismatch`` (``tests/cdac.test``). The unit is 1.0 x 1.0 um,
+set by capm.1, with the matching floor at 0.39 um.
+
+The run is the ``cdac_weights`` bench on the extracted array in 16 samples of
+the kit's own mismatch at tt (``signoff run signoff/sar10.toml``, work tree
+of commit fe865f5). The largest DNL magnitude of the samples runs from 0.097 to
+0.237 LSB, with a mean of 0.163 and a standard deviation of 0.049 LSB, against
+0.231 LSB predicted by the sizer's Monte Carlo for its own 16 draws and the
+0.5 LSB row.
+
 Decision at the lowest common mode
 ----------------------------------
 

@@ -95,3 +95,11 @@ longer device in either row cannot bring two vias into conflict. The
 generator was checked with 315 other sizings (each device's length, width and
 fingers on its own, MIM shapes and counts, and random mixes), all clean in
 drc and lvs, outside the project's tests.
+
+Capacitor array
+---------------
+
+``layout/cdac.tcl`` draws both unit arrays from repeated instances of one MIM
+unit cell, with the top-plate straps, the frame and the shielded bottom-plate
+tracks painted in the top cell. Its placement, ports and the wiring of its top
+plates are in ``doc/cdac.rst``.

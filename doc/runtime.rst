@@ -168,6 +168,14 @@ stays, because the kit draws the mismatch of each MIM instance on its own and
 of which 7.6 s is the matching Monte Carlo of the array, about 30 evaluations
 of the 16 arrays in the bisections of two floors and at the chosen unit.
 
+The ``cdac_weights`` bench on the extracted array (1224 MIM units with the
+dummy ring, 185 wiring capacitors) steps 24 bottom plates in a 1.25 us
+transient. One run takes about 0.35 CPU-s at any corner or sample, and
+``signoff sim signoff/sar10.toml cdac_weights -j 4`` runs the three corners and
+16 samples in 6.6 s of wall time (work tree of commit fe865f5). The
+extraction of the array with ``signoff extract`` takes about 2 s, and its DRC
+about 6 s of the 8 s that the drc check takes for all three cells.
+
 What this means for the converter
 ---------------------------------
 

@@ -423,3 +423,49 @@ test cdac-weights-logs-current {the committed logs are what make_logs.tcl writes
 } -result {19 19 {}}
 
 cleanupTests
+
+# The extracted array against the sizer
+
+# Coupling of topp in the extracted netlist of that run (pex, parasitics
+# "c"), summed by net in fF
+set weights_topp {
+    botp_1h 27.790 botp_1l 27.802 botp_2h 13.919 botp_2l 13.899 botp_3h 7.086 botp_3l 6.885 botp_4 6.873
+    botp_5 3.460 botp_6 1.745 botp_7 0.972 botp_8 0.529 botp_9 0.229 topn 3.530 vss 73.938
+}
+
+# deviation of each p plate's step from units * C_u + own coupling over the
+# whole capacitance of topp, in percent
+proc weights_against {coupled} {
+    set sizes [::aquas::sizes::read $::weights_sar10]
+    set entry [::aquas::cdac::entry $sizes]
+    set measured [::cdac_weights::read_log [file join $::weights_cases sar10_extracted_tt.run] $entry]
+    set unit [dict get $sizes cdac predicted unit_fF]
+    set total 0.0
+    dict for {plate units} [dict get $entry plates p] {
+        set total [expr {$total + $units * $unit}]
+    }
+    foreach value [dict values $::weights_topp] {
+        set total [expr {$total + $value}]
+    }
+    set far {}
+    foreach plate [::cdac_weights::stepped $entry] {
+        set capacitance [expr {[dict get $entry plates p $plate] * $unit}]
+        if {$coupled} {
+            set capacitance [expr {$capacitance + [dict get $::weights_topp botp_$plate]}]
+        }
+        set expected [expr {$capacitance / $total}]
+        set deviation [expr {100 * ([dict get $measured change p p $plate] / [dict get $measured vstep] / $expected - 1)}]
+        if {abs($deviation) > 1} {
+            lappend far $plate [format %.1f $deviation]
+        }
+    }
+    return $far
+}
+
+test cdac-weights-hand-sum {the tt steps agree within 1 % with the units and the hand sum of the extracted capacitance on topp} -body {
+    weights_against 1
+} -result {}
+
+test cdac-weights-expected-tt {the tt steps agree within 1 % with the sizer's units with the top-plate parasitic of the extraction included} -body {
+    weights_against 0
+} -result {}
