@@ -183,16 +183,30 @@ proc ::aquas::cdac::total {model side} {
 # not depend on the path that led to it.
 proc ::aquas::cdac::steps {model} {
     set vref [dict get $model vref]
-    set totals [dict create p [total $model p] n [total $model n]]
+    set plates [dict create]
+    foreach side {p n} {
+        set other [expr {$side eq "p" ? "n" : "p"}]
+        set total [total $model $side]
+        dict for {plate value} [dict get $model capacitance $side] {
+            dict set plates $side $plate [dict create $side [expr {$vref * $value / $total}] $other 0.0]
+        }
+    }
+    return [scheme_steps [dict get $model scheme] $plates]
+}
+
+# Top-plate steps of every decision and outcome from the step that each
+# plate gives both top plates when it moves up, side -> plate -> {p dv n dv}
+proc ::aquas::cdac::scheme_steps {scheme plates} {
     set steps [dict create]
-    dict for {decision outcomes} [dict get $model scheme] {
+    dict for {decision outcomes} $scheme {
         dict for {outcome moves} $outcomes {
             set change [dict create p 0.0 n 0.0]
             foreach move $moves {
                 lassign $move side plate direction
                 set sign [expr {$direction eq "up" ? 1.0 : -1.0}]
-                dict set change $side [expr {[dict get $change $side]
-                    + $sign * $vref * [dict get $model capacitance $side $plate] / [dict get $totals $side]}]
+                foreach top {p n} {
+                    dict set change $top [expr {[dict get $change $top] + $sign * [dict get $plates $side $plate $top]}]
+                }
             }
             dict set steps $decision $outcome $change
         }

@@ -111,26 +111,19 @@ proc ::cdac_weights::read_log {path entry} {
     return [dict create vstep $vstep change $change]
 }
 
-# Top-plate steps of every decision and outcome from the measured ones, as
-# ::aquas::cdac::steps gives them for the model. A move down of a plate
-# that the deck stepped up is the same step with its sign turned.
+# Top-plate steps of every decision and outcome from the measured ones. A
+# move down of a plate that the deck stepped up is the same step with its
+# sign turned.
 proc ::cdac_weights::steps {entry measured} {
-    set steps [dict create]
-    dict for {decision outcomes} [dict get $entry scheme] {
-        dict for {outcome moves} $outcomes {
-            set change [dict create p 0.0 n 0.0]
-            foreach move $moves {
-                lassign $move side plate direction
-                set sign [expr {$direction eq "up" ? 1.0 : -1.0}]
-                foreach top {p n} {
-                    dict set change $top [expr {[dict get $change $top]
-                        + $sign * [dict get $measured change $top $side $plate]}]
-                }
+    set plates [dict create]
+    foreach side {p n} {
+        foreach plate [stepped $entry] {
+            foreach top {p n} {
+                dict set plates $side $plate $top [dict get $measured change $top $side $plate]
             }
-            dict set steps $decision $outcome $change
         }
     }
-    return $steps
+    return [::aquas::cdac::scheme_steps [dict get $entry scheme] $plates]
 }
 
 # Gain of each side: its own steps over vstep against the share of its
