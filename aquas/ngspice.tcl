@@ -3,6 +3,16 @@ namespace eval ::aquas::ngspice {
     variable partial
 }
 
+# A value that ngspice printed, read with scan, because expr would take 010
+# as octal and string is double lets NaN through. Anything but one finite
+# number gives "".
+proc ::aquas::ngspice::number {text} {
+    if {[scan $text {%g%n} value used] != 2 || $used != [string length $text] || abs($value) == Inf} {
+        return ""
+    }
+    return $value
+}
+
 # The kit's model library under PDK_ROOT
 proc ::aquas::ngspice::library {{kit sky130}} {
     global env

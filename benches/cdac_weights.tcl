@@ -19,15 +19,6 @@ proc ::cdac_weights::fail {message} {
     exit 1
 }
 
-# A value is read with scan, since expr reads 010 as octal and string is
-# double accepts NaN. Anything but one finite number gives "".
-proc ::cdac_weights::number {text} {
-    if {[scan $text {%g%n} value used] != 2 || $used != [string length $text] || abs($value) == Inf} {
-        return ""
-    }
-    return $value
-}
-
 # Plates that the deck steps, in switching order
 proc ::cdac_weights::stepped {entry} {
     return [lsearch -all -inline -not -exact [dict keys [dict get $entry plates p]] dummy]
@@ -55,7 +46,7 @@ proc ::cdac_weights::read_log {path entry} {
         if {![regexp -nocase {^\s*(d[pn]_[^\s=]*|vstep)\s*=(.*)$} $line -> name rest]} continue
         set name [string tolower $name]
         set rest [string trim $rest]
-        set value [number $rest]
+        set value [::aquas::ngspice::number $rest]
         if {$value eq "" && [string first = $rest] >= 0} {
             error "$path line $number: $name is not one number"
         }

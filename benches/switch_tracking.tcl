@@ -1,20 +1,13 @@
 #!/usr/bin/env tclsh
 # Tracking error and harmonics of the held samples that the switch_tracking deck writes in $SIGNOFF_DIR
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require aquas
 
 # Messages go to stderr and must not contain "name = value", because signoff
 # reads figures from both streams.
 proc fail {message} {
     puts stderr "switch_tracking: $message"
     exit 1
-}
-
-# We read numbers with scan, because expr would take 010 as octal and
-# string is double lets NaN through. Anything but one finite number gives "".
-proc number {text} {
-    if {[scan $text {%g%n} value used] != 2 || $used != [string length $text] || abs($value) == Inf} {
-        return ""
-    }
-    return $value
 }
 
 proc is_prime {value} {
@@ -58,7 +51,7 @@ proc read_record {path} {
     }
     set samples [scan $count_text %d]
     set cycles [scan $cycles_text %d]
-    set lsb [number $lsb_text]
+    set lsb [::aquas::ngspice::number $lsb_text]
     if {$lsb eq "" || $lsb <= 0} {
         fail "$path line 1 gives an LSB that is not a positive number of volts"
     }
@@ -89,8 +82,8 @@ proc read_record {path} {
         incr line_number
         if {[string match #* [string trimleft $line]]} continue
         set fields [regexp -all -inline {\S+} $line]
-        set time [number [lindex $fields 0]]
-        set value [number [lindex $fields 1]]
+        set time [::aquas::ngspice::number [lindex $fields 0]]
+        set value [::aquas::ngspice::number [lindex $fields 1]]
         if {[llength $fields] != 2 || $time eq "" || $value eq ""} {
             fail "$path line $line_number is not two numbers, a time and a held voltage"
         }
