@@ -91,7 +91,6 @@ proc ::aquas::layout::cdac::placement {plates rows columns} {
                 dict set positions "$centre_left $row" $plate
             }
             set left [lrange $left 2 end]
-            set right [lsearch -all -inline -not -exact $right {}]
         } else {
             lappend pending $plate
         }
@@ -233,7 +232,7 @@ proc ::aquas::layout::cdac::unit_cell {name width length} {
 # most units in a column takes the slot under the plate's middle, and a
 # column with more plates than slots under its bottom plate puts the
 # smallest in the gap.
-proc ::aquas::layout::cdac::tracks {positions columns} {
+proc ::aquas::layout::cdac::tracks {positions} {
     set counts [dict create]
     dict for {position plate} $positions {
         lassign $position column row
@@ -324,7 +323,7 @@ proc ::aquas::layout::cdac::draw {sizes top} {
     foreach side {p n} {
         set plates [dict get $entry plates $side]
         set positions [placement $plates $rows $columns]
-        set tracks [tracks $positions $columns]
+        set tracks [tracks $positions]
         set mx [list [expr {$side eq "n"}] $mirror_x]
 
         # Columns pair up on a strap between them, so each unit has one strap
@@ -369,7 +368,7 @@ proc ::aquas::layout::cdac::draw {sizes top} {
                 }
                 set sy [expr {$uy - $stack_y}]
                 if {$plate eq ""} {
-                    dummy $mx [point $local $dummy_x] $uy $y
+                    dummy $mx [point $local $dummy_x] $uy
                     continue
                 }
 
@@ -505,7 +504,7 @@ proc ::aquas::layout::cdac::pin_x {name layer mx x0 y0 x1 y1} {
 }
 
 # Dummy unit: top plate down to its own bottom plate, which goes to the shield
-proc ::aquas::layout::cdac::dummy {mx vx uy length} {
+proc ::aquas::layout::cdac::dummy {mx vx uy} {
     variable contact_inset
     variable pad_overlap
     variable stack_y

@@ -68,7 +68,7 @@ test layout-cdac-placement-over {more units than positions fail} -body {
 
 test layout-cdac-tracks {no column of the committed array needs more than five tracks} -body {
     set plates [dict get [::aquas::cdac::entry [placed_sizes]] plates p]
-    set tracks [::aquas::layout::cdac::tracks [::aquas::layout::cdac::placement $plates 32 16] 16]
+    set tracks [::aquas::layout::cdac::tracks [::aquas::layout::cdac::placement $plates 32 16]]
     set most 0
     dict for {column list} $tracks {
         set most [expr {max($most, [dict size $list])}]
