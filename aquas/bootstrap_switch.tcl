@@ -169,14 +169,8 @@ namespace eval ::aquas::bootstrap_switch {
     variable step_limit 0.25
     variable droop_limit 0.25
 
-    # On the extracted switch the boost read 0.044 V below the prediction at
-    # ss, evenly over the input, and the tracking error 0.356 against
-    # 0.236 LSB rms; the lost charge is not traced yet. The main device is
-    # therefore sized for this share of the allocation.
-    variable error_guard 0.6
-
-    # extracted wiring of the boosted node, from sizes/switch_wiring.tcl
-    variable wiring {top 0.0 gate 0.0 following 0.0}
+    # extracted wiring of the boosted island, from sizes/switch_wiring.tcl
+    variable wiring {top {} gate {} shunt {}}
 }
 
 proc ::aquas::bootstrap_switch::use_wiring {table} {
@@ -190,63 +184,100 @@ proc ::aquas::bootstrap_switch::snap {value {least 0}} {
     return [format %.6g [expr {max($least, $grid * ceil($value / $grid - 1e-6))}]]
 }
 
-proc ::aquas::bootstrap_switch::get {case device quantity length args} {
-    return [::aquas::gmid::lookup [dict get $case tables] $device [dict get $case name] $quantity -l $length {*}$args]
+# A single finger wider than the widest table is read there, where the
+# figures a um no longer change with the width
+proc ::aquas::bootstrap_switch::finger {device width} {
+    if {![dict exists $::aquas::gmid::widths $device]} {
+        return $width
+    }
+    return [expr {min($width, [lindex [dict get $::aquas::gmid::widths $device] end])}]
+}
+
+proc ::aquas::bootstrap_switch::get {case device quantity length width args} {
+    return [::aquas::gmid::lookup [dict get $case tables] $device [dict get $case name] $quantity \
+        -l $length -w $width {*}$args]
 }
 
 # Conductance a um of a device in deep triode, source at vsb above its bulk
-proc ::aquas::bootstrap_switch::conductance {case device length vgs vsb} {
+proc ::aquas::bootstrap_switch::conductance {case device length width vgs vsb} {
     variable probe
     set vdd [dict get $case vdd]
     set vgs [expr {min($vgs, $vdd)}]
-    return [get $case $device gds_w $length -vgs $vgs -vds $probe -vsb [expr {min($vsb, $vdd)}]]
+    return [get $case $device gds_w $length [finger $device $width] -vgs $vgs -vds $probe -vsb [expr {min($vsb, $vdd)}]]
 }
 
-# Width at which a rail-driven device has the given on-resistance
+# Width at which a rail-driven device has the given on-resistance. The
+# conductance a um depends on the finger width, so the width is found again
+# at its own figure until it stays on the grid.
 proc ::aquas::bootstrap_switch::width_for {case device length resistance} {
     set least [dict get $::aquas::sizes::models $device wmin]
-    set unit [conductance $case $device $length [dict get $case vdd] 0]
-    return [snap [expr {1.0 / ($unit * $resistance)}] $least]
+    set width $least
+    for {set round 0} {$round < 8} {incr round} {
+        set unit [conductance $case $device $length [finger $device $width] [dict get $case vdd] 0]
+        set next [snap [expr {1.0 / ($unit * $resistance)}] $least]
+        if {$next == $width} break
+        set width $next
+    }
+    return $width
 }
 
-# On-resistance of a device of total width W at an input level
-proc ::aquas::bootstrap_switch::resistance {case device length width vgs vin} {
-    return [expr {1.0 / ($width * [conductance $case $device $length $vgs $vin])}]
+# On-resistance of a device at an input level
+proc ::aquas::bootstrap_switch::resistance {case entry vgs vin} {
+    set unit [conductance $case [dict get $entry model] [dict get $entry l] [dict get $entry w] $vgs $vin]
+    return [expr {1.0 / ([total_width $entry] * $unit)}]
 }
 
-# Gate charge a um of width of a device in triode, against VGS and VSB:
-# {vsb_axis vgs_axis rows}, each row the integral of cgg from VGS = 0. It is
-# made once for each case, from the tables.
-proc ::aquas::bootstrap_switch::charge_table {case} {
+# Charge figures a um of one device from the tables, made once for each
+# case, device, length and finger width: the gate charge in triode from
+# VGS = 0 against VSB and VGS (rows by VSB), the capacitances at VGS = 0
+# against VSB, and the drain junction charge against its reverse bias.
+proc ::aquas::bootstrap_switch::charge_table {case device length width} {
     variable charges
-    variable length
     variable probe
-    set key [list [dict get $case tables] [dict get $case name]]
+    set width [finger $device $width]
+    set key [list [dict get $case tables] [dict get $case name] $device $length $width]
     if {[info exists charges($key)]} {
         return $charges($key)
     }
     set vdd [dict get $case vdd]
     set steps 24
-    set vsb_axis {}
-    set vgs_axis {}
-    for {set k 0} {$k <= $steps} {incr k} {
-        lappend vsb_axis [expr {$vdd * $k / double($steps)}]
-        lappend vgs_axis [expr {$vdd * $k / double($steps)}]
-    }
+    set step [expr {$vdd / double($steps)}]
+    set at [list $case $device]
     set rows {}
-    foreach vsb $vsb_axis {
+    set off {}
+    for {set i 0} {$i <= $steps} {incr i} {
+        set vsb [expr {$i * $step}]
         set row {0.0}
         set total 0.0
-        set previous [get $case nfet_01v8_lvt cgg_w $length -vgs 0 -vds $probe -vsb $vsb]
-        foreach vgs [lrange $vgs_axis 1 end] {
-            set here [get $case nfet_01v8_lvt cgg_w $length -vgs $vgs -vds $probe -vsb $vsb]
-            set total [expr {$total + ($previous + $here) / 2 * $vdd / $steps}]
+        set previous [get {*}$at cgg_w $length $width -vgs 0 -vds $probe -vsb $vsb]
+        lappend off [dict create cgg $previous \
+            cgd [get {*}$at cgd_w $length $width -vgs 0 -vds $probe -vsb $vsb] \
+            cgs [get {*}$at cgs_w $length $width -vgs 0 -vds $probe -vsb $vsb]]
+        for {set j 1} {$j <= $steps} {incr j} {
+            set here [get {*}$at cgg_w $length $width -vgs [expr {$j * $step}] -vds $probe -vsb $vsb]
+            set total [expr {$total + ($previous + $here) / 2 * $step}]
             lappend row $total
             set previous $here
         }
         lappend rows $row
     }
-    set charges($key) [dict create step [expr {$vdd / double($steps)}] count $steps rows $rows]
+
+    # the drain's capacitance less its overlap, off, is its junction
+    set junction {0.0}
+    set total 0.0
+    set previous ""
+    for {set j 0} {$j <= $steps} {incr j} {
+        set vds [expr {max($probe, $j * $step)}]
+        set here [expr {[get {*}$at cdd_w $length $width -vgs 0 -vds $vds -vsb 0]
+            - [get {*}$at cgd_w $length $width -vgs 0 -vds $vds -vsb 0]}]
+        if {$previous ne ""} {
+            set total [expr {$total + ($previous + $here) / 2 * $step}]
+            lappend junction $total
+        }
+        set previous $here
+    }
+    set charges($key) [dict create step $step count $steps rows $rows off $off junction $junction \
+        last_junction $previous]
     return $charges($key)
 }
 
@@ -266,61 +297,226 @@ proc ::aquas::bootstrap_switch::gate_charge {table vgs vsb} {
     return [expr {$low + $fx * ($high - $low)}]
 }
 
-# The boosted node in track: the width of the channels that ride on the
-# input (main and sample devices), their mean capacitance at the common
-# mode, and the capacitance to fixed nodes on the gate and on top
-proc ::aquas::bootstrap_switch::loads {case devices} {
-    variable length
-    variable connect_length
-    variable charge_length
-    set vdd [dict get $case vdd]
-    set off [list -vgs 0 -vds 0.025 -vsb 0]
-    set width [total_width [dict get $devices switch]]
-    set channel_width [expr {$width + [total_width [dict get $devices sample]]}]
-    set charge [gate_charge [charge_table $case] $vdd [expr {$vdd / 2}]]
-    set gate [expr {[total_width [dict get $devices charge]] * [get $case pfet_01v8_lvt cgg_w $charge_length {*}$off]
-        + [total_width [dict get $devices connect]] * [get $case pfet_01v8_lvt cdd_w $connect_length {*}$off]
-        + [total_width [dict get $devices guard]] * [get $case nfet_01v8_lvt cdd_w $length {*}$off]}]
-    set top [expr {[total_width [dict get $devices charge]] * [get $case pfet_01v8_lvt cdd_w $charge_length {*}$off]
-        + [total_width [dict get $devices connect]] * [get $case pfet_01v8_lvt cdd_w $connect_length {*}$off]}]
-    variable wiring
-    return [dict create width $channel_width main $width channel [expr {$channel_width * $charge / $vdd}] \
-        gate [expr {$gate + [dict get $wiring gate]}] top [expr {$top + [dict get $wiring top]}] \
-        following [dict get $wiring following] table [charge_table $case]]
+# A capacitance a um at VGS = 0 (cgg, cgd or cgs) at a VSB
+proc ::aquas::bootstrap_switch::off_capacitance {table name vsb} {
+    set step [dict get $table step]
+    set last [expr {[dict get $table count] - 1}]
+    set x [expr {min(double($last + 1), max(0.0, $vsb / $step))}]
+    set i [expr {min($last, int($x))}]
+    set low [dict get [lindex [dict get $table off] $i] $name]
+    set high [dict get [lindex [dict get $table off] $i+1] $name]
+    return [expr {$low + ($x - $i) * ($high - $low)}]
 }
 
-# Gate over source in track after charge sharing. The boost capacitor
-# charged to vdd meets the gate node, which starts at vss, and rides up with
-# the input, so that
-# (Cb + Cf) Vgs + Qch(Vgs, vin) + Qoff(vin) = (Cb + Ctop) vdd - Cf vin
-# with Qch the gate charge of the channels at the input's VSB from Vgs = 0.
-# In hold the gate sits at vss, a whole input below the sources and half the
-# supply below the main device's drain, where the array returns between
-# samples, so that overlap charge, Qov = Cgs vin + Cgd vdd / 2 at Vgs = 0, is
-# paid first. The depletion charge under the channel comes from the source.
-proc ::aquas::bootstrap_switch::boosted {case loads boost vin} {
-    variable length
+# Junction charge a um of a drain at a reverse bias. Past the supply the
+# last capacitance of the table is carried on.
+proc ::aquas::bootstrap_switch::junction_charge {table bias} {
+    set step [dict get $table step]
+    set count [dict get $table count]
+    set junction [dict get $table junction]
+    set bias [expr {max(0.0, $bias)}]
+    if {$bias >= $count * $step} {
+        return [expr {[lindex $junction end] + ($bias - $count * $step) * [dict get $table last_junction]}]
+    }
+    set i [expr {int($bias / $step)}]
+    set low [lindex $junction $i]
+    return [expr {$low + ($bias / $step - $i) * ([lindex $junction $i+1] - $low)}]
+}
+
+# Table of one device of the switch
+proc ::aquas::bootstrap_switch::table_of {case devices role} {
+    set entry [dict get $devices $role]
+    return [charge_table $case [dict get $entry model] [dict get $entry l] [dict get $entry w]]
+}
+
+# Level of a node outside the island in hold and in track
+proc ::aquas::bootstrap_switch::levels {vdd vin vg} {
+    return [dict create clk [list 0.0 $vdd] clkb [list $vdd 0.0] clkd [list 0.0 $vdd] \
+        in [list $vin $vin] out [list [expr {$vdd / 2}] $vin] vdd [list $vdd $vdd] vss {0.0 0.0} \
+        bot [list 0.0 $vin] pgate [list $vdd $vin] feed [list $vdd $vg]]
+}
+
+# The shunt between guard and discharge follows the gate in track until
+# guard, its gate at vdd, is too far below threshold to charge it by one
+# thermal voltage within the tracking window
+proc ::aquas::bootstrap_switch::shunt_level {case devices loads window} {
+    if {![dict exists $devices guard]} {
+        return 0.0
+    }
     set vdd [dict get $case vdd]
-    set fixed [expr {[dict get $loads gate] + [dict get $loads top]}]
-    set at [list -vgs 0 -vds 0.025 -vsb [expr {min($vin, $vdd)}]]
-    set overlap [expr {[dict get $loads width] * [get $case nfet_01v8_lvt cgs_w $length {*}$at] * $vin
-        + [dict get $loads main] * [get $case nfet_01v8_lvt cgd_w $length {*}$at] * $vdd / 2}]
-    set boost [expr {$boost + ([dict exists $loads following] ? [dict get $loads following] : 0.0)}]
-    set right [expr {($boost + [dict get $loads top]) * $vdd - $fixed * $vin - $overlap}]
-    set width [dict get $loads width]
-    set table [dict get $loads table]
+    set entry [dict get $devices guard]
+    set capacitance [dict get $loads shunt]
+    set thermal [expr {1.380649e-23 * ([dict get $case temp] + 273.15) / 1.602176634e-19}]
+    set current [expr {$capacitance * $thermal / $window}]
     set low 0.0
     set high $vdd
-    for {set k 0} {$k < 30} {incr k} {
-        set vgs [expr {($low + $high) / 2}]
-        set left [expr {($boost + $fixed) * $vgs + $width * [gate_charge $table $vgs $vin]}]
-        if {$left > $right} {
-            set high $vgs
+    for {set k 0} {$k < 20} {incr k} {
+        set level [expr {($low + $high) / 2}]
+        set flowing [expr {[total_width $entry] * [get $case nfet_01v8_lvt id_w [dict get $entry l] [finger nfet_01v8_lvt [dict get $entry w]] \
+            -vgs [expr {$vdd - $level}] -vds [expr {$vdd - $level}] -vsb $level]}]
+        if {$flowing > $current} {
+            set low $level
         } else {
-            set low $vgs
+            set high $level
         }
     }
     return [expr {($low + $high) / 2}]
+}
+
+# What the boost model needs of a design at one case: the tables of the
+# devices on the island, the island's wiring, the capacitance on the shunt,
+# and the lumped capacitances of the gate and top that the timing uses.
+proc ::aquas::bootstrap_switch::loads {case devices} {
+    variable wiring
+    variable track_share
+    set vdd [dict get $case vdd]
+    set tables [dict create]
+    foreach role {switch sample connect charge block guard discharge} {
+        if {[dict exists $devices $role]} {
+            dict set tables $role [table_of $case $devices $role]
+        }
+    }
+    set sums [dict create]
+    foreach node {top gate shunt} {
+        set sum 0.0
+        if {[dict exists $wiring $node]} {
+            dict for {other farads} [dict get $wiring $node] {
+                set sum [expr {$sum + $farads}]
+            }
+        }
+        dict set sums $node $sum
+    }
+
+    # junctions at half the supply and the channels at the common mode, for the timing
+    set half [expr {$vdd / 2}]
+    set shunt [dict get $sums shunt]
+    foreach role {guard discharge} {
+        if {[dict exists $tables $role]} {
+            set shunt [expr {$shunt + [total_width [dict get $devices $role]]
+                * [junction_charge [dict get $tables $role] $half] / $half}]
+        }
+    }
+    set gate [dict get $sums gate]
+    set top [dict get $sums top]
+    if {[dict exists $tables guard]} {
+        set gate [expr {$gate + [total_width [dict get $devices guard]]
+            * [junction_charge [dict get $tables guard] $half] / $half}]
+    }
+    if {[dict exists $tables charge]} {
+        set top [expr {$top + (3 * [total_width [dict get $devices charge]])
+            * [junction_charge [dict get $tables charge] $half] / $half}]
+    }
+    set channel 0.0
+    foreach role {switch sample} {
+        if {[dict exists $tables $role]} {
+            set channel [expr {$channel + [total_width [dict get $devices $role]]
+                * [gate_charge [dict get $tables $role] $vdd $half] / $vdd}]
+        }
+    }
+    set result [dict create devices $devices tables $tables wiring $wiring shunt $shunt \
+        gate $gate top $top channel $channel main [total_width [dict get $devices switch]]]
+    set window [expr {$track_share / [dict get $case sample_rate] / 2}]
+    dict set result shunt_level [shunt_level $case $devices $result $window]
+    return $result
+}
+
+# Charge that the island's devices take from it between hold and track, at
+# a gate Vg, an input vin and a shunt level. The island is top, gate and
+# shunt. It is cut from the rails in the hold state with top at vdd and
+# the gate and shunt at vss, and keeps its charge, so what its devices take
+# is given up by its capacitors. Each device gives the island the opposite
+# of the change of the charge on its terminals outside the island.
+proc ::aquas::bootstrap_switch::device_charge {case loads vg vin shunt} {
+    set vdd [dict get $case vdd]
+    set devices [dict get $loads devices]
+    set tables [dict get $loads tables]
+    set total 0.0
+
+    # main and sample: from off, their drains at vdd/2 and vss, to the
+    # channel at vin
+    foreach role {switch sample} drain [list [expr {$vdd / 2}] 0.0] {
+        if {![dict exists $tables $role]} continue
+        set table [dict get $tables $role]
+        set per [expr {[gate_charge $table [expr {$vg - $vin}] $vin]
+            + [off_capacitance $table cgg $vin] * $vin
+            + [off_capacitance $table cgd $vin] * ($drain - $vin)}]
+        set total [expr {$total + [total_width [dict get $devices $role]] * $per}]
+    }
+
+    # connect: from off, its gate at vdd over the gate node at vss, to on
+    # with its gate at vin
+    if {[dict exists $tables connect]} {
+        set table [dict get $tables connect]
+        set per [expr {[gate_charge $table [expr {$vg - $vin}] 0.0] + [off_capacitance $table cgd 0.0] * $vdd}]
+        set total [expr {$total + [total_width [dict get $devices connect]] * $per}]
+    }
+
+    # charge and block: feed floats once block opens and follows top
+    # through charge, so both channels empty onto the island and feed. Only
+    # the vdd diffusion of block in the well ends reverse biased.
+    if {[dict exists $tables block]} {
+        set table [dict get $tables block]
+        set total [expr {$total + [total_width [dict get $devices block]] * [junction_charge $table [expr {$vg - $vdd}]]}]
+    }
+
+    # guard: from on with both ends at vss to near cut-off with its source
+    # at the shunt; its junctions end at the gate and at the shunt
+    if {[dict exists $tables guard]} {
+        set table [dict get $tables guard]
+        set per [expr {[gate_charge $table $vdd 0.0] - [gate_charge $table [expr {$vdd - $shunt}] $shunt]
+            + [off_capacitance $table cgd $shunt] * ($vg - $shunt)
+            + [junction_charge $table $vg] + [junction_charge $table $shunt]}]
+        set total [expr {$total + [total_width [dict get $devices guard]] * $per}]
+    }
+
+    # discharge: half its channel stays on the shunt when clkb falls, and
+    # its drain ends at the shunt
+    if {[dict exists $tables discharge]} {
+        set table [dict get $tables discharge]
+        set per [expr {0.5 * [gate_charge $table $vdd 0.0] + [off_capacitance $table cgd 0.0] * $shunt
+            + [junction_charge $table $shunt]}]
+        set total [expr {$total + [total_width [dict get $devices discharge]] * $per}]
+    }
+    return $total
+}
+
+# Charge that the island's wiring and the boost capacitor take from it
+# between hold and track
+proc ::aquas::bootstrap_switch::wiring_charge {case loads boost vg vin shunt} {
+    set vdd [dict get $case vdd]
+    set levels [levels $vdd $vin $vg]
+    set island [dict create top [list $vdd $vg] gate [list 0.0 $vg] shunt [list 0.0 $shunt]]
+    set total [expr {$boost * (($vg - $vin) - $vdd)}]
+    dict for {node others} [dict get $loads wiring] {
+        lassign [dict get $island $node] hold track
+        dict for {other farads} $others {
+            lassign [dict get $levels $other] other_hold other_track
+            set total [expr {$total + $farads * (($track - $other_track) - ($hold - $other_hold))}]
+        }
+    }
+    return $total
+}
+
+# Gate voltage in track at an input: the level at which the island keeps
+# the charge it had when it was cut from the rails. The boost capacitor is
+# the drawn one at the case's MIM density.
+proc ::aquas::bootstrap_switch::boosted {case loads boost vin} {
+    variable track_share
+    set vdd [dict get $case vdd]
+    set shunt [dict get $loads shunt_level]
+    set low $vin
+    set high [expr {$vin + 2 * $vdd}]
+    for {set k 0} {$k < 40} {incr k} {
+        set vg [expr {($low + $high) / 2}]
+        set taken [expr {[wiring_charge $case $loads $boost $vg $vin $shunt]
+            + [device_charge $case $loads $vg $vin $shunt]}]
+        if {$taken > 0} {
+            set high $vg
+        } else {
+            set low $vg
+        }
+    }
+    return [expr {($low + $high) / 2 - $vin}]
 }
 
 # Turn-off: once clk falls, guard and discharge pull the gate, and with it
@@ -329,22 +525,25 @@ proc ::aquas::bootstrap_switch::boosted {case loads boost vin} {
 # gate is a threshold above the input, so the sample is taken on average
 # half that fall later, which depends on the input through the threshold.
 proc ::aquas::bootstrap_switch::fall_rate {case devices loads boost} {
-    variable length
     set vdd [dict get $case vdd]
-    set guard [total_width [dict get $devices guard]]
-    set discharge [total_width [dict get $devices discharge]]
-    set width [expr {$guard * $discharge / ($guard + $discharge)}]
-    set current [expr {$width * [get $case nfet_01v8_lvt id_w $length -vgs $vdd -vds [expr {$vdd / 2}] -vsb 0]}]
+    set currents {}
+    foreach role {guard discharge} {
+        set entry [dict get $devices $role]
+        lappend currents [expr {[total_width $entry] * [get $case nfet_01v8_lvt id_w [dict get $entry l] \
+            [finger nfet_01v8_lvt [dict get $entry w]] -vgs $vdd -vds [expr {$vdd / 2}] -vsb 0]}]
+    }
+    lassign $currents guard discharge
+    set current [expr {$guard * $discharge / ($guard + $discharge)}]
     set node [expr {[dict get $loads channel] + [dict get $loads gate] + [dict get $loads top] + $boost}]
     return [expr {$current / $node}]
 }
 
 # Threshold of the main device at an input, extrapolated from its triode
 # conductance 0.1 V below the boosted gate
-proc ::aquas::bootstrap_switch::threshold {case vgs vin} {
-    variable length
-    set upper [conductance $case nfet_01v8_lvt $length $vgs $vin]
-    set lower [conductance $case nfet_01v8_lvt $length [expr {$vgs - 0.1}] $vin]
+proc ::aquas::bootstrap_switch::threshold {case main vgs vin} {
+    set at [list $case nfet_01v8_lvt [dict get $main l] [dict get $main w]]
+    set upper [conductance {*}$at $vgs $vin]
+    set lower [conductance {*}$at [expr {$vgs - 0.1}] $vin]
     return [expr {$vgs - $upper * 0.1 / ($upper - $lower)}]
 }
 
@@ -352,19 +551,18 @@ proc ::aquas::bootstrap_switch::threshold {case vgs vin} {
 # {vin g vgs delay overdrive} points, the delay being the late part of the
 # sampling instant
 proc ::aquas::bootstrap_switch::curve {case devices boost} {
-    variable length
     variable curve_points
     set vdd [dict get $case vdd]
     set loads [loads $case $devices]
     set rate [fall_rate $case $devices $loads $boost]
-    set width [total_width [dict get $devices switch]]
+    set main [dict get $devices switch]
     set points {}
     for {set k 0} {$k < $curve_points} {incr k} {
         set vin [expr {$vdd * $k / ($curve_points - 1.0)}]
         set vgs [boosted $case $loads $boost $vin]
-        set overdrive [expr {$vgs - [threshold $case $vgs $vin]}]
+        set overdrive [expr {$vgs - [threshold $case $main $vgs $vin]}]
         set delay [expr {0.5 * $overdrive / $rate}]
-        lappend points [list $vin [expr {$width * [conductance $case nfet_01v8_lvt $length $vgs $vin]}] $vgs $delay $overdrive]
+        lappend points [list $vin [expr {1.0 / [resistance $case $main $vgs $vin]}] $vgs $delay $overdrive]
     }
     return $points
 }
@@ -496,7 +694,6 @@ proc ::aquas::bootstrap_switch::tracking {case points spec load} {
 
 # Every figure of one case for the sized devices, boost and sampling load
 proc ::aquas::bootstrap_switch::evaluate {case devices boost spec load} {
-    variable length
     variable samples
     variable cycles
     variable track_share
@@ -519,8 +716,8 @@ proc ::aquas::bootstrap_switch::evaluate {case devices boost spec load} {
     # droop over the hold half-period, each side with the sine's whole swing
     # across its off main device, the gate and the lower end at vss
     set main [dict get $devices switch]
-    set width [expr {[dict get $main w] * [dict get $main fingers] * [dict get $main count]}]
-    set leak [expr {$width * [get $case nfet_01v8_lvt ioff_w $length -vgs 0 -vds [expr {2 * $amplitude}] -vsb 0]}]
+    set leak [expr {[total_width $main] * [get $case nfet_01v8_lvt ioff_w [dict get $main l] [dict get $main w] \
+        -vgs 0 -vds [expr {2 * $amplitude}] -vsb 0]}]
     set droop [expr {2 * $leak * $period / 2 / $load / $lsb}]
 
     set resistances [lmap point $points {expr {1.0 / [lindex $point 1]}}]
@@ -582,16 +779,14 @@ proc ::aquas::bootstrap_switch::boost_for {case devices ratio} {
 
 # Residual of a full-swing step in LSB, from the end points of the curve
 proc ::aquas::bootstrap_switch::step {case devices boost spec load} {
-    variable length
     variable track_share
     set vdd [dict get $case vdd]
     set lsb [expr {2.0 * $vdd / 2 ** [dict get $spec resolution]}]
     set window [expr {$track_share / [dict get $spec sample_rate] / 2}]
     set loads [loads $case $devices]
-    set width [total_width [dict get $devices switch]]
     set residual 0.0
     foreach vin [list 0.0 $vdd] {
-        set tau [expr {$load * [resistance $case nfet_01v8_lvt $length $width [boosted $case $loads $boost $vin] $vin]}]
+        set tau [expr {$load * [resistance $case [dict get $devices switch] [boosted $case $loads $boost $vin] $vin]}]
         set residual [expr {$residual + $vdd * exp(-$window / $tau)}]
     }
     return [expr {$residual / $lsb}]
@@ -621,8 +816,14 @@ proc ::aquas::bootstrap_switch::helpers {case devices boost spec} {
     dict set result connect [width_for $case pfet_01v8_lvt $connect_length [expr {$rise / $node}]]
     set high [expr {$vdd / 2 * (1 + [dict get $spec signal amplitude])}]
     set vgs [boosted $case $loads $boost $high]
-    set unit [conductance $case nfet_01v8_lvt $length $vgs $high]
-    dict set result sample [snap [expr {$boosted_node / ($rise * $unit)}] 0.42]
+    set sample [dict get $devices sample]
+    for {set round 0} {$round < 8} {incr round} {
+        set unit [conductance $case nfet_01v8_lvt [dict get $sample l] [finger nfet_01v8_lvt [dict get $sample w]] $vgs $high]
+        set width [snap [expr {$boosted_node / ($rise * $unit)}] 0.42]
+        if {$width == [dict get $sample w]} break
+        dict set sample w $width
+    }
+    dict set result sample $width
 
     # hold: ground, charge and block in series restore the boost capacitor
     set restore [expr {$restore_share * $period / 2 / $constants / 3 / $boost}]
@@ -640,7 +841,7 @@ proc ::aquas::bootstrap_switch::helpers {case devices boost spec} {
     set delays {}
     foreach vin [list [expr {$vdd / 2 - $amplitude}] [expr {$vdd / 2}] [expr {$vdd / 2 + $amplitude}]] {
         set vgs [boosted $case $loads $boost $vin]
-        lappend delays [expr {0.5 * ($vgs - [threshold $case $vgs $vin]) / $rate}]
+        lappend delays [expr {0.5 * ($vgs - [threshold $case [dict get $devices switch] $vgs $vin]) / $rate}]
     }
     set spread [expr {max(1e-15, [tcl::mathfunc::max {*}$delays] - [tcl::mathfunc::min {*}$delays])}]
     set guard [total_width [dict get $devices guard]]
@@ -651,8 +852,12 @@ proc ::aquas::bootstrap_switch::helpers {case devices boost spec} {
     set fall [expr {$vdd * $allowed / ($rate * $spread)}]
 
     # the inverter drives the gates of ground and discharge within that fall
-    set gates [expr {([dict get $result ground] + [dict get $result discharge])
-        * [get $case nfet_01v8_lvt cgg_w $length -vgs $vdd -vds 0.025 -vsb 0]}]
+    set gates 0.0
+    foreach role {ground discharge} {
+        set width [dict get $result $role]
+        set gates [expr {$gates + $width * [get $case nfet_01v8_lvt cgg_w $length [finger nfet_01v8_lvt $width] \
+            -vgs $vdd -vds 0.025 -vsb 0]}]
+    }
     set digital [dict get $spec digital]
     dict set result inverter_n [expr {max([dict get $digital wn],
         [width_for $case nfet_01v8_lvt [dict get $devices inverter_n l] [expr {$fall / $gates}]])}]
@@ -665,10 +870,10 @@ proc ::aquas::bootstrap_switch::helpers {case devices boost spec} {
 # Least main width whose full-swing step settles at every case
 proc ::aquas::bootstrap_switch::settling_width {cases devices ratio spec load limit} {
     set late [list apply {{cases devices ratio spec load limit width} {
-        dict set devices switch [::aquas::bootstrap_switch::main_device $width]
+        lassign [::aquas::bootstrap_switch::with_width $cases $devices $ratio $width] devices entry boosts
         set worst 0.0
         dict for {name case} $cases {
-            set boost [::aquas::bootstrap_switch::boost_for $case $devices $ratio]
+            set boost [dict get $boosts $name]
             set worst [expr {max($worst, [::aquas::bootstrap_switch::step $case $devices $boost $spec $load])}]
         }
         expr {$worst - $limit}
@@ -727,22 +932,39 @@ proc ::aquas::bootstrap_switch::area {devices boost} {
     return $area
 }
 
-# A design with the main device at a width and the boost at its ratio:
-# {devices boost-entry boost-capacitance}
-proc ::aquas::bootstrap_switch::with_width {cases devices ratio width mim} {
-    dict set devices switch [main_device $width]
-    set required 0.0
+# The boost capacitor that gives at least the required capacitance at every
+# case, each at its own MIM density and width bias
+proc ::aquas::bootstrap_switch::drawn_boost {cases required} {
+    set entry ""
     dict for {name case} $cases {
-        set required [expr {max($required, [boost_for $case $devices $ratio])}]
+        set candidate [capacitor [dict get $case mim] [dict get $required $name]]
+        if {$entry eq "" || [dict get $candidate count] > [dict get $entry count]
+                || ([dict get $candidate count] == [dict get $entry count]
+                    && [dict get $candidate w] > [dict get $entry w])} {
+            set entry $candidate
+        }
     }
-    set entry [capacitor $mim $required]
-    return [list $devices $entry [capacitance $mim $entry]]
+    return $entry
+}
+
+# Capacitance of the drawn boost capacitor at each case
+proc ::aquas::bootstrap_switch::boost_at {cases entry} {
+    return [dict map {name case} $cases {capacitance [dict get $case mim] $entry}]
+}
+
+# A design with the main device at a width and the boost at its ratio:
+# {devices boost-entry {case -> boost capacitance}}
+proc ::aquas::bootstrap_switch::with_width {cases devices ratio width} {
+    dict set devices switch [main_device $width]
+    set required [dict map {name case} $cases {boost_for $case $devices $ratio}]
+    set entry [drawn_boost $cases $required]
+    return [list $devices $entry [boost_at $cases $entry]]
 }
 
 # Largest tracking error of a design over the cases, in LSB rms, and the case
-proc ::aquas::bootstrap_switch::worst_error {cases devices boost spec load} {
-    set errors [dict map {key case} $cases {
-        dict get [tracking $case [curve $case $devices $boost] $spec $load] error_lsb
+proc ::aquas::bootstrap_switch::worst_error {cases devices boosts spec load} {
+    set errors [dict map {name case} $cases {
+        dict get [tracking $case [curve $case $devices [dict get $boosts $name]] $spec $load] error_lsb
     }]
     set name [::aquas::greatest $errors]
     return [list [dict get $errors $name] $name]
@@ -756,25 +978,18 @@ proc ::aquas::bootstrap_switch::size {spec cases load} {
     variable ratios
     variable step_limit
     variable droop_limit
-    variable error_guard
-    set allocation [expr {$error_guard * [dict get $spec budget switch_distortion]}]
-    set mim [::aquas::budget::mim sky130]
+    set allocation [dict get $spec budget switch_distortion]
 
     set best ""
     set tried {}
     foreach ratio $ratios {
         set devices [least 0.42 [dict get $spec digital]]
-        set boost 0.0
         for {set round 0} {$round < 4} {incr round} {
             set width [settling_width $cases $devices $ratio $spec $load $step_limit]
-            dict set devices switch [main_device $width]
-            set boost 0.0
-            dict for {name case} $cases {
-                set boost [expr {max($boost, [boost_for $case $devices $ratio])}]
-            }
+            lassign [with_width $cases $devices $ratio $width] devices entry boosts
             set widths [dict create]
             dict for {name case} $cases {
-                dict for {role value} [helpers $case $devices $boost $spec] {
+                dict for {role value} [helpers $case $devices [dict get $boosts $name] $spec] {
                     if {$role eq "fall"} continue
                     if {![dict exists $widths $role] || $value > [dict get $widths $role]} {
                         dict set widths $role $value
@@ -790,66 +1005,42 @@ proc ::aquas::bootstrap_switch::size {spec cases load} {
             }
             if {!$changed} break
         }
-        set entry [capacitor $mim $boost]
-        set boost [capacitance $mim $entry]
 
-        # the sine's tracking error, where the step alone is not enough. The
-        # error falls as a power of the width, so the width is found by a
-        # secant on log error against log width, aiming a little inside the
-        # allocation, then stepped up by 2 % while any case is over it.
+        # the least main width on the grid whose tracking error is within the
+        # allocation at every case; the error falls as the width grows
         set bound "step"
-        set width [total_width [dict get $devices switch]]
-        lassign [worst_error $cases $devices $boost $spec $load] error worst
-        set binding [dict create $worst [dict get $cases $worst]]
-        set tries [list [list $width $error]]
-        set power 2.0
-        for {set round 0} {$error > $allocation && $round < 8} {incr round} {
-            set bound "tracking error"
-            if {[llength $tries] >= 2} {
-                lassign [lindex $tries end-1] w0 e0
-                lassign [lindex $tries end] w1 e1
-                if {$w1 != $w0 && $e1 != $e0} {
-                    set power [expr {min(3.0, max(0.5, -log($e1 / $e0) / log($w1 / $w0)))}]
-                }
-            }
-            set aim [expr {$round < 6 ? 0.95 * $allocation : $allocation}]
-            set width [expr {$width * min(4.0, ($error / $aim) ** (1.0 / $power))}]
-            if {$round >= 6} {
-                set width [expr {1.02 * $width}]
-            }
-            if {$width > 1000} {
-                break
-            }
-            lassign [with_width $cases $devices $ratio $width $mim] devices entry boost
-            set error [lindex [worst_error $binding $devices $boost $spec $load] 0]
-            lappend tries [list $width $error]
-        }
-        if {$bound ne "step"} {
-            set width [total_width [dict get $devices switch]]
-            set error [lindex [worst_error $cases $devices $boost $spec $load] 0]
-            for {set round 0} {$error > $allocation && $round < 10} {incr round} {
-                set width [expr {1.02 * $width}]
-                lassign [with_width $cases $devices $ratio $width $mim] devices entry boost
-                set error [lindex [worst_error $cases $devices $boost $spec $load] 0]
-            }
-        }
+        set error [lindex [worst_error $cases $devices $boosts $spec $load] 0]
         if {$error > $allocation} {
-            lappend tried [format "ratio %s: no main device within 20 rounds meets the tracking error" $ratio]
-            continue
+            set bound "tracking error"
+            set excess [list apply {{cases devices ratio spec load allocation width} {
+                lassign [::aquas::bootstrap_switch::with_width $cases $devices $ratio $width] devices entry boosts
+                expr {[lindex [::aquas::bootstrap_switch::worst_error $cases $devices $boosts $spec $load] 0] - $allocation}
+            }} $cases $devices $ratio $spec $load $allocation]
+            if {[catch {widen $excess $width} width]} {
+                lappend tried [format "ratio %s: no main device up to 1000 um meets the tracking error" $ratio]
+                continue
+            }
+            lassign [with_width $cases $devices $ratio $width] devices entry boosts
+            set error [lindex [worst_error $cases $devices $boosts $spec $load] 0]
         }
 
         set area [area $devices $entry]
-        lappend tried [format "ratio %s: main %.2f um (%s), boost %.1f fF, area %.1f um2" $ratio \
-            [total_width [dict get $devices switch]] $bound [expr {1e15 * $boost}] $area]
+        lappend tried [format "ratio %s: main %.2f um (%s), boost %.1f fF at tt, error %.4f LSB, area %.1f um2" $ratio \
+            [total_width [dict get $devices switch]] $bound [expr {1e15 * [capacitance [::aquas::budget::mim sky130] $entry]}] \
+            $error $area]
         if {$best eq "" || $area < [dict get $best area]} {
-            set best [dict create ratio $ratio devices $devices boost $entry capacitance $boost area $area bound $bound]
+            set best [dict create ratio $ratio devices $devices boost $entry capacitance $boosts area $area bound $bound \
+                error $error]
         }
+    }
+    if {$best eq ""} {
+        error "bootstrap_switch: no boost ratio gives a switch within the allocation"
     }
 
     # leakage over the hold at every case
     set devices [dict get $best devices]
     dict for {name case} $cases {
-        set figures [evaluate $case $devices [dict get $best capacitance] $spec $load]
+        set figures [evaluate $case $devices [dict get $best capacitance $name] $spec $load]
         if {[dict get $figures droop_lsb] > $droop_limit} {
             error [format "bootstrap_switch: the held value droops by %.3f LSB at %s, above %s LSB" \
                 [dict get $figures droop_lsb] $name $droop_limit]
@@ -861,8 +1052,9 @@ proc ::aquas::bootstrap_switch::size {spec cases load} {
 
 proc ::aquas::bootstrap_switch::predict {spec cases sized load} {
     set result [dict create]
+    set boosts [boost_at $cases [dict get $sized boost]]
     dict for {name case} $cases {
-        dict set result $name [evaluate $case [dict get $sized devices] [dict get $sized capacitance] $spec $load]
+        dict set result $name [evaluate $case [dict get $sized devices] [dict get $boosts $name] $spec $load]
     }
     return $result
 }
@@ -876,7 +1068,7 @@ proc ::aquas::bootstrap_switch::sizes_text {sized predicted load} {
     }
     lappend lines "    \}" "    boost {[dict get $sized boost]}"
     lappend lines [format "    load_fF %.4g" [expr {1e15 * $load}]]
-    lappend lines [format "    boost_fF %.4g" [expr {1e15 * [dict get $sized capacitance]}]]
+    lappend lines [format "    boost_fF %.4g" [expr {1e15 * [capacitance [::aquas::budget::mim sky130] [dict get $sized boost]]}]]
     lappend lines "    predicted \{"
     dict for {name figures} $predicted {
         dict with figures {
@@ -894,10 +1086,8 @@ proc ::aquas::bootstrap_switch::report {sized predicted spec load} {
     set window [expr {1e9 * $track_share / [dict get $spec sample_rate] / 2}]
     set allocation [dict get $spec budget switch_distortion]
     set lines [list [format "bootstrap_switch: %.4g pF a side, a full-swing step to %s LSB in %.4g ns,\
-        tracking error within %.3g LSB rms (%s of the %s LSB allocation, for the model's error; %s)" \
-        [expr {1e12 * $load}] $::aquas::bootstrap_switch::step_limit $window \
-        [expr {$::aquas::bootstrap_switch::error_guard * $allocation}] $::aquas::bootstrap_switch::error_guard \
-        $allocation [dict get $sized bound]] ""]
+        tracking error within the %s LSB rms allocation (%s)" \
+        [expr {1e12 * $load}] $::aquas::bootstrap_switch::step_limit $window $allocation [dict get $sized bound]] ""]
     lappend lines [format "%-7s %8s %8s %8s %8s %8s %8s %8s %9s %8s %9s %8s" \
         case r_low r_mid r_high r_top vgs_low vgs_high gate_top error_lsb hd3_dBc step_lsb droop_lsb]
     dict for {name figures} $predicted {
@@ -911,9 +1101,9 @@ proc ::aquas::bootstrap_switch::report {sized predicted spec load} {
         lappend lines "  $line"
     }
     set boost [dict get $sized boost]
-    lappend lines "" [format "main %.2f um in %d fingers, boost %.1f fF in %d x %.2f um x %.2f um, area %.1f um2" \
+    lappend lines "" [format "main %.2f um in %d fingers, boost %.1f fF at tt in %d x %.2f um x %.2f um, area %.1f um2" \
         [total_width [dict get $sized devices switch]] [dict get $sized devices switch fingers] \
-        [expr {1e15 * [dict get $sized capacitance]}] [dict get $boost count] [dict get $boost w] [dict get $boost l] \
+        [expr {1e15 * [capacitance [::aquas::budget::mim sky130] $boost]}] [dict get $boost count] [dict get $boost w] [dict get $boost l] \
         [dict get $sized area]]
     return [join $lines \n]
 }

@@ -4,8 +4,9 @@ namespace eval ::aquas::budget {
 
 # Leading numbers of the named parameters in the text of one kit file, as a
 # dict name -> number. A braced value gives its nominal, the number before
-# the corner term.
-proc ::aquas::budget::parameters {text path names} {
+# the corner term, or with `corner` set the nominal plus the corner term at
+# the kit's corner_factor of 1.
+proc ::aquas::budget::parameters {text path names {corner 0}} {
     set number_pattern {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set found [dict create]
     set number 0
@@ -15,7 +16,12 @@ proc ::aquas::budget::parameters {text path names} {
         foreach name $names {
             if {![regexp -nocase "^\\s*(?:\\.param\\s+|\\+\\s*)$name\\s*=\\s*(.*)\$" $line -> value]} continue
             set value [string trim $value]
-            if {![regexp "^\\{($number_pattern)(?:\\}|\[-+\])" $value -> figure]
+            if {$corner && [string match "\{*corner_factor*" $value]} {
+                if {![regexp "^\\{($number_pattern)\\+corner_factor\\*($number_pattern)\\}" $value -> nominal shift]} {
+                    error "budget: $path:$number: cannot read $name '$value'"
+                }
+                set figure [expr {$nominal + $shift}]
+            } elseif {![regexp "^\\{($number_pattern)(?:\\}|\[-+\])" $value -> figure]
                 && ![regexp "^($number_pattern)(?:\[\\s;\]|\$)" $value -> figure]} {
                 error "budget: $path:$number: cannot read $name '$value'"
             }
@@ -35,20 +41,24 @@ proc ::aquas::budget::parameters {text path names} {
 }
 
 # Figures of one kit file's named parameters
-proc ::aquas::budget::kit_parameters {path names} {
+proc ::aquas::budget::kit_parameters {path names {corner 0}} {
     if {![file readable $path]} {
         error "budget: kit file $path cannot be read for [join $names {, }]"
     }
-    return [parameters [join [::aquas::file_lines $path "kit file"] \n] $path $names]
+    return [parameters [join [::aquas::file_lines $path "kit file"] \n] $path $names $corner]
 }
 
-# MIM capacitor of the kit: {density F/um2 dw um matching relative*um}
-proc ::aquas::budget::mim {kit} {
+# MIM capacitor of the kit at a corner of its capacitor parameters (nom,
+# high or low): {density F/um2 dw um matching relative*um}
+proc ::aquas::budget::mim {kit {corner nom}} {
+    if {$corner ni {nom high low}} {
+        error "budget: no MIM corner '$corner' (nom, high, low)"
+    }
     set folder [file join [file dirname [::aquas::ngspice::library $kit]] continuous]
     set global_path [file join $folder models_global.spice]
-    set cap_path [file join $folder parameters_cap_nom.spice]
+    set cap_path [file join $folder parameters_cap_$corner.spice]
     set global [kit_parameters $global_path sw_mm_cmim]
-    set cap [kit_parameters $cap_path {sw_cap_mim_ca sw_cap_mim_dw}]
+    set cap [kit_parameters $cap_path {sw_cap_mim_ca sw_cap_mim_dw} 1]
 
     foreach {path name figure} [list $global_path sw_mm_cmim [dict get $global sw_mm_cmim] \
             $cap_path sw_cap_mim_ca [dict get $cap sw_cap_mim_ca]] {

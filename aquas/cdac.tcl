@@ -50,6 +50,9 @@ namespace eval ::aquas::cdac {
     # The sampled sine must stay inside the array's range, which the
     # top-plate parasitics shrink, by this many LSB.
     variable range_margin 1
+
+    # devices of the bottom-plate inverters
+    variable driver_models {n nfet_01v8_lvt p pfet_01v8_lvt}
 }
 
 # Bottom plates of one side in switching order, name -> units. Decision k
@@ -556,61 +559,127 @@ proc ::aquas::cdac::unit {spec mim} {
         samples $samples seed $seed]
 }
 
-# Time for a driver with its gate at full drive to take a load from one
-# rail to within a residual of the other: C dV / I(V) from the tables'
-# current, and below the first VDS of the tables the device as a resistor.
-# The tables end at 1 V, and above it the device is taken at 1 V, where it
-# is in saturation.
-proc ::aquas::cdac::settling {case device length width load residual} {
+# Figures of a plate's inverter with the driving device at a VDS: the drain
+# capacitance of both devices on the plate, the driving device's current at
+# full gate drive and the leakage of the other device, off, against it. Below
+# the first VDS of the tables each figure is taken there.
+proc ::aquas::cdac::plate_node {case moving length widths vds} {
+    variable driver_models
     set vdd [dict get $case vdd]
     set first [lindex $::aquas::gmid::vds_axis 0]
-    set last [lindex $::aquas::gmid::vds_axis end]
+    set other [expr {$moving eq "n" ? "p" : "n"}]
+    set on [expr {max($first, $vds)}]
+    set off [expr {max($first, $vdd - $vds)}]
+    set device [dict get $driver_models $moving]
+    set width [dict get $widths $moving]
+    set opposite [dict get $driver_models $other]
+    set other_width [dict get $widths $other]
+    set capacitance [expr {$width * [::aquas::sizer::get $case $device cdd_w $length $width -vgs $vdd -vds $on -vsb 0]
+        + $other_width * [::aquas::sizer::get $case $opposite cdd_w $length $other_width -vgs 0 -vds $off -vsb 0]}]
+    set current [expr {$width * [::aquas::sizer::get $case $device id_w $length $width -vgs $vdd -vds $on -vsb 0]}]
+    set leakage [expr {$other_width * [::aquas::sizer::get $case $opposite id_w $length $other_width -vgs 0 -vds $off -vsb 0]}]
+    return [dict create capacitance $capacitance current $current leakage $leakage]
+}
+
+# Time for a plate's inverter, gate at full drive, to take its plate from one
+# rail to within a residual of the other: (C + Cdd) dV / (I - Ileak) from the
+# tables at each device's own finger width, and below the first VDS of the
+# tables the driving device as a resistor. Widths are {n um p um}, and moving
+# names the driving device.
+proc ::aquas::cdac::settling {case moving length widths load residual} {
+    variable driver_models
+    set vdd [dict get $case vdd]
+    set first [lindex $::aquas::gmid::vds_axis 0]
     set count 64
     set time 0.0
     set previous ""
     for {set i 0} {$i <= $count} {incr i} {
-        set v [expr {$vdd - ($vdd - $first) * $i / double($count)}]
-        set current [expr {$width * [::aquas::gmid::lookup [dict get $case tables] $device [dict get $case name] \
-            id_w -l $length -vgs $vdd -vds [expr {min($v, $last)}] -vsb 0]}]
+        set vds [expr {$vdd - ($vdd - $first) * $i / double($count)}]
+        set node [plate_node $case $moving $length $widths $vds]
+        set current [expr {[dict get $node current] - [dict get $node leakage]}]
         if {$current <= 0} {
-            error "cdac: $device carries no current at [format %.3g $v] V at [dict get $case name]"
+            error "cdac: the [format %g [dict get $widths $moving]] um [dict get $driver_models $moving] of a driver\
+                carries no current at [format %.3g $vds] V at [dict get $case name]"
         }
+        set slope [expr {($load + [dict get $node capacitance]) / $current}]
         if {$previous ne ""} {
-            set time [expr {$time + $load * ($vdd - $first) / $count * (1 / $current + 1 / $previous) / 2}]
+            set time [expr {$time + ($vdd - $first) / $count * ($slope + $previous) / 2}]
         }
-        set previous $current
+        set previous $slope
     }
-    return [expr {$time + $load * $first / $previous * log($first / $residual)}]
+
+    # resistor tail, settling on the offset that the leakage leaves
+    set resistance [expr {$first / [dict get $node current]}]
+    set offset [expr {[dict get $node leakage] * $resistance}]
+    if {$offset >= $residual} {
+        error "cdac: the leakage against the [format %g [dict get $widths $moving]] um [dict get $driver_models $moving]\
+            of a driver holds the plate [format %.3g [expr {1e3 * $offset}]] mV off the rail at [dict get $case name]"
+    }
+    return [expr {$time + $resistance * ($load + [dict get $node capacitance])
+        * log(($first - $offset) / ($residual - $offset))}]
+}
+
+# Least width on the grid, from the kit's least, at which the driving device
+# settles within the window. The settling time falls as the width grows, so a
+# bisection over the grid finds it.
+proc ::aquas::cdac::driver_width {case moving length widths load residual window} {
+    variable driver_models
+    set device [dict get $driver_models $moving]
+    set steps [expr {round(1.0 / $::aquas::sizer::grid)}]
+    set low [expr {round([dict get $::aquas::sizes::models $device wmin] * $steps)}]
+    set widest [lindex [dict get $::aquas::gmid::widths $device] end]
+    set high [expr {round($widest * $steps)}]
+    set late [list apply {{case moving length widths load residual window width} {
+        dict set widths $moving $width
+        expr {[::aquas::cdac::settling $case $moving $length $widths $load $residual] > $window}
+    }} $case $moving $length $widths $load $residual $window]
+
+    if {![{*}$late [expr {double($low) / $steps}]]} {
+        return [expr {double($low) / $steps}]
+    }
+    if {[{*}$late [expr {double($high) / $steps}]]} {
+        error "cdac: a $device of [format %g $widest] um, the widest of the tables, takes\
+            [format %.4g [expr {1e15 * $load}]] fF to the residual in more than [format %.3g [expr {1e9 * $window}]] ns\
+            at [dict get $case name]"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$late [expr {double($middle) / $steps}]]} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {double($high) / $steps}]
 }
 
 # Drivers of the bottom plates. The device that makes the plate's move in a
 # conversion takes its capacitor, in series with the rest of the side, to
 # within 2^-(N+1) of the supply, ln(2^(N+1)) time constants, in the part of
 # the bit window left after the decision and the logic, at the slow corner.
-# The other device returns the plate while the input is tracked and is
-# taken at the least width.
+# It gets the least width that does so. The other device returns the plate
+# while the input is tracked and is taken at the least width.
 proc ::aquas::cdac::drivers {spec case model} {
+    variable driver_models
     set bits [dict get $spec resolution]
     set timing [dict get $spec timing]
     set length [dict get $spec digital l]
     set window [expr {[dict get $timing bit_window] - [dict get $timing decision] - [dict get $timing logic]}]
     set residual [expr {[dict get $case vdd] * 2.0 ** -($bits + 1)}]
     set total [total $model p]
+    set least [dict map {polarity device} $driver_models {dict get $::aquas::sizes::models $device wmin}]
     set drivers [dict create]
     dict for {plate value} [dict get $model capacitance p] {
         if {$plate eq "dummy"} continue
         set load [expr {$value * ($total - $value) / $total}]
         set moving [expr {[dict get $model initial $plate] ? "n" : "p"}]
-        set entry [dict create load_fF [expr {1e15 * $load}]]
-        foreach polarity {n p} {
-            set device [dict get {n nfet_01v8_lvt p pfet_01v8_lvt} $polarity]
-            set width [dict get $::aquas::sizes::models $device wmin]
-            if {$polarity eq $moving} {
-                set needed [expr {[settling $case $device $length 1.0 $load $residual] / $window}]
-                set width [::aquas::sizer::snap $needed $width]
-                dict set entry settle_ns [expr {1e9 * [settling $case $device $length $width $load $residual]}]
-            }
-            dict set entry $polarity [dict create model $device w $width l $length fingers 1 count 1]
+        set widths $least
+        dict set widths $moving [driver_width $case $moving $length $widths $load $residual $window]
+
+        set entry [dict create load_fF [expr {1e15 * $load}] \
+            settle_ns [expr {1e9 * [settling $case $moving $length $widths $load $residual]}]]
+        dict for {polarity device} $driver_models {
+            dict set entry $polarity [dict create model $device w [dict get $widths $polarity] l $length fingers 1 count 1]
         }
         dict set drivers $plate $entry
     }
@@ -623,13 +692,11 @@ proc ::aquas::cdac::parasitic {case comparator switch} {
     set vdd [dict get $case vdd]
     set vcm [expr {$vdd / 2}]
     set input [dict get $comparator input]
-    set gate [expr {[dict get $input w] * [dict get $input count]
-        * [::aquas::gmid::lookup [dict get $case tables] nfet_01v8_lvt [dict get $case name] cgg_w \
-            -l [dict get $input l] -vgs $vcm -vds $vcm -vsb 0]}]
+    set gate [expr {[::aquas::bootstrap_switch::total_width $input] * [::aquas::sizer::get $case nfet_01v8_lvt cgg_w \
+        [dict get $input l] [dict get $input w] -vgs $vcm -vds $vcm -vsb 0]}]
     set main [dict get $switch switch]
-    set drain [expr {[::aquas::bootstrap_switch::total_width $main]
-        * [::aquas::gmid::lookup [dict get $case tables] nfet_01v8_lvt [dict get $case name] cdd_w \
-            -l [dict get $main l] -vgs 0 -vds $vcm -vsb 0]}]
+    set drain [expr {[::aquas::bootstrap_switch::total_width $main] * [::aquas::sizer::get $case nfet_01v8_lvt cdd_w \
+        [dict get $main l] [dict get $main w] -vgs 0 -vds $vcm -vsb 0]}]
     return [expr {$gate + $drain}]
 }
 
@@ -659,7 +726,13 @@ proc ::aquas::cdac::finish {spec cases unit comparator switch} {
     dict set unit floors parasitic $floor
 
     set model [model $bits $split $capacitance 1.0 $parasitic]
-    set drivers [drivers $spec [dict get $cases ss] $model]
+
+    # The drivers are sized at ss, where the kit's MIM runs high.
+    set slow [dict get $cases ss]
+    set slow_unit [unit_capacitance [dict get $slow mim] [dict get $unit side]]
+    set drivers [drivers $spec $slow [model $bits $split $slow_unit 1.0 $parasitic]]
+    dict set drivers driver_unit $slow_unit
+
     set ideal [model $bits $split 1.0 1.0]
     lassign [mean_energy $ideal] conversion reset
     set corners [dict create]
@@ -729,8 +802,8 @@ proc ::aquas::cdac::report {sized comparator_predicted spec} {
             [dict get $figures low] [expr {1e3 * ([dict get $figures vcm] - [dict get $figures low])}] $time \
             [expr {$time <= $window ? "met" : "MISSED"}] [dict get $figures energy_pJ] [dict get $figures power_uW]]
     }
-    lappend lines "" [format "drivers at ss: each plate to 2^-%d of the supply within %.3g ns" \
-        [expr {$bits + 1}] [dict get $sized window_ns]]
+    lappend lines "" [format "drivers at ss, unit %.4g fF: each plate to 2^-%d of the supply within %.3g ns" \
+        [expr {1e15 * [dict get $sized driver_unit]}] [expr {$bits + 1}] [dict get $sized window_ns]]
     lappend lines [format "%-6s %8s %8s %8s %9s" plate load_fF wn_um wp_um settle_ns]
     dict for {plate entry} [dict get $sized drivers] {
         lappend lines [format "%-6s %8.1f %8.2f %8.2f %9.2f" $plate [dict get $entry load_fF] \

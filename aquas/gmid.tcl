@@ -1,9 +1,20 @@
 namespace eval ::aquas::gmid {
-    variable lengths {0.35 0.5 1 2}
+    # Lengths of the tables of each device. No pMOS of the converter is
+    # longer than 1 um.
+    variable lengths {nfet_01v8_lvt {0.35 0.5 1 2} pfet_01v8_lvt {0.35 0.5 1}}
 
-    # Every table is swept at one width. The kit's model bins change with W
-    # (bin edges at 1, 3, 5 and 7 um), so a figure per width holds best near 2 um.
-    variable width 2
+    # Finger widths of the tables of each device. The kit's models are binned
+    # in width (nMOS LVT bins start at 0.42, 0.55, 0.64, 0.84, 1, 1.65, 3, 5
+    # and 7 um, pMOS LVT at 0.42, 0.55, 1, 3, 5 and 7 um), so a narrow device
+    # is not a scaled wide one and every lookup is made at the device's own
+    # width. The pMOS is swept at 0.56 um in place of 0.55 um: at L = 1 um and
+    # W = 0.55 um the kit picks the bin plowvt_model.41 at its corner, and at
+    # the ff corner that bin stops ngspice with "Fatal: Pclm = -0.00701244 is
+    # not positive". A pMOS of that geometry can't be drawn either.
+    variable widths {nfet_01v8_lvt {0.42 0.55 1 2 5} pfet_01v8_lvt {0.42 0.56 1 2 5}}
+
+    # width of the datasheet plots
+    variable plot_width 2
 
     variable vgs_step 0.025
     # The supply of the corner ends both axes
@@ -17,8 +28,9 @@ namespace eval ::aquas::gmid {
     variable gmin 1e-15
 
     variable columns {vgs vds vsb id_w gm_id gm_gds gds_w cgg_w cgs_w cgd_w cdd_w ft gamma sth_w ioff_w}
-    variable format 1
+    variable format 2
     variable tables
+    variable listings
 }
 
 # Polarity of a device that the kit has and the sizer uses
@@ -75,34 +87,36 @@ proc ::aquas::gmid::axes {vdd} {
     return $result
 }
 
-# One deck sweeps every length of a device at one corner. Each pair of VDS and
-# VSB is a slice, in which all VGS points of all lengths are separate devices
-# with their own gate and drain sources, biased at once by the shared sources.
-# Every plot is written whole to sweep.raw, because looking a vector up by name
-# costs ngspice more than the analyses.
-proc ::aquas::gmid::deck {device corner lengths library} {
-    variable width
+# One deck sweeps every length and width of a device at one case. Each pair
+# of VDS and VSB is a slice, in which all VGS points of all geometries are
+# separate devices with their own gate and drain sources, biased at once by
+# the shared sources. Every plot is written whole to sweep.raw, because
+# looking a vector up by name costs ngspice more than the analyses. KLU
+# solves the slice's thousand devices in about half the time of the default
+# solver, but ngspice 45 runs no noise analysis with it, so the deck turns it
+# off for the noise analysis alone.
+proc ::aquas::gmid::deck {device corner geometries library} {
     variable frequency
     variable gmin
     set sign [sign $device]
     set vdd [dict get $corner vdd]
     set axes [axes $vdd]
     set diffusion $::aquas::sizes::diffusion_length
-    set area [format %.4g [expr {$width * $diffusion}]]
-    set perimeter [format %.4g [expr {2 * ($width + $diffusion)}]]
 
     set lines [list "* gm/ID sweep of $device at [dict get $corner process], $vdd V, [dict get $corner temp] C" \
         ".lib $library [dict get $corner process]" \
         ".temp [dict get $corner temp]" \
-        ".option gmin=$gmin" \
+        ".option klu gmin=$gmin" \
         "vdrain drain 0 dc 0 ac 0" \
         "vsource source 0 dc 0 ac 0" \
         "vgate gate 0 dc 0 ac 0" \
         "vbulk bulk 0 dc 0"]
-    set drains {}
     set index 0
-    foreach length $lengths {
+    foreach geometry $geometries {
+        lassign $geometry length width
         incr index
+        set area [format %.4g [expr {$width * $diffusion}]]
+        set perimeter [format %.4g [expr {2 * ($width + $diffusion)}]]
         set k 0
         foreach vgs [dict get $axes vgs] {
             set tag ${index}_$k
@@ -110,11 +124,13 @@ proc ::aquas::gmid::deck {device corner lengths library} {
                 "vd$tag d$tag drain dc 0" \
                 "vg$tag g$tag gate dc [expr {$sign * $vgs}]" \
                 "x$tag d$tag g$tag source bulk sky130_fd_pr__$device w=$width l=$length nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter"
-            lappend drains "i(vd$tag)"
             incr k
         }
     }
-    lappend lines "bnoise out 0 v = [join $drains { + }]" \
+    # The current of vdrain is the sum of every drain current, so each
+    # device's drain noise reaches out with a transfer of 1 V/A. A
+    # behavioural source summing the drains costs more than the analyses.
+    lappend lines "hnoise out 0 vdrain 1" \
         ".control" "set num_threads=1" "set filetype=ascii" "set appendwrite"
 
     set slices [expr {[llength [dict get $axes vds]] * [llength [dict get $axes vsb]]}]
@@ -126,7 +142,7 @@ proc ::aquas::gmid::deck {device corner lengths library} {
                 "alter vdrain dc=[expr {$sign * $vds}]" \
                 "alter vbulk dc=[expr {-$sign * $vsb}]" \
                 "op" "write sweep.raw" \
-                "noise v(out) vgate lin 1 $frequency $frequency 1" "write sweep.raw"
+                "option sparse" "noise v(out) vgate lin 1 $frequency $frequency 1" "option klu" "write sweep.raw"
             foreach drive {vgate vdrain vsource} {
                 lappend lines "alter $drive ac=1" "ac lin 1 $frequency $frequency" "write sweep.raw" "alter $drive ac=0"
             }
@@ -140,11 +156,11 @@ proc ::aquas::gmid::deck {device corner lengths library} {
     return [join $lines \n]
 }
 
-# Rows of every length from the plots of one deck, as length -> rows in the
-# order of the columns. Each slice has five plots: the operating point, the
-# noise and the AC analyses with the gate, the drain and the source driven.
-proc ::aquas::gmid::parse {plots device corner lengths} {
-    variable width
+# Rows of every geometry from the plots of one deck, as {length width} ->
+# rows in the order of the columns. Each slice has five plots: the operating
+# point, the noise and the AC analyses with the gate, the drain and the
+# source driven.
+proc ::aquas::gmid::parse {plots device corner geometries} {
     set sign [sign $device]
     set omega [expr {2 * acos(-1) * $::aquas::gmid::frequency}]
     set kt4 [expr {4 * $::aquas::noise::boltzmann * ([dict get $corner temp] + 273.15)}]
@@ -170,12 +186,13 @@ proc ::aquas::gmid::parse {plots device corner lengths} {
             lassign [lmap plot $slice {lindex $plot 1}] op noise gate drain source
 
             set index 0
-            foreach length $lengths {
+            foreach geometry $geometries {
+                lassign $geometry length width
                 incr index
                 set off ""
                 for {set k 0} {$k < $points} {incr k} {
                     set vgs [lindex [dict get $axes vgs] $k]
-                    set what "$device [dict get $corner process] l $length vds $vds vsb $vsb vgs $vgs"
+                    set what "$device [dict get $corner process] l $length w $width vds $vds vsb $vsb vgs $vgs"
                     set read [list ::aquas::gmid::figure $what]
 
                     # ngspice's branch current flows into the first node of the source, out of the device
@@ -198,7 +215,7 @@ proc ::aquas::gmid::parse {plots device corner lengths} {
                         set off [expr {$id / $width}]
                     }
                     set sid [expr {$density * $density}]
-                    dict lappend rows $length [list $vgs $vds $vsb [expr {$id / $width}] [expr {$gm / $id}] \
+                    dict lappend rows $geometry [list $vgs $vds $vsb [expr {$id / $width}] [expr {$gm / $id}] \
                         [expr {$gm / $gds}] [expr {$gds / $width}] [expr {$cgg / $width}] \
                         [expr {$cgs / $width}] [expr {$cgd / $width}] [expr {$cdd / $width}] \
                         [expr {$gm / (2 * acos(-1) * $cgg)}] [expr {$sid / ($kt4 * $gm)}] \
@@ -223,9 +240,9 @@ proc ::aquas::gmid::instance {device index k} {
     return "m.x${index}_$k.msky130_fd_pr__$device"
 }
 
-# Table file of a device, length and corner
-proc ::aquas::gmid::path {folder device length corner} {
-    return [file join $folder "${device}_[format %g $length]_$corner.tsv"]
+# Table file of a device, length, finger width and case
+proc ::aquas::gmid::path {folder device length width corner} {
+    return [file join $folder "${device}_[format %g $length]_[format %g $width]_$corner.tsv"]
 }
 
 # Checksum of the kit's model library and of every model file it includes
@@ -241,16 +258,15 @@ proc ::aquas::gmid::models_stamp {library} {
 
 # Stamp of one table: the sweep, the corner and the models. A table whose
 # stamp differs is swept again.
-proc ::aquas::gmid::stamp {device length name corner models} {
+proc ::aquas::gmid::stamp {device length width name corner models} {
     variable format
-    variable width
     variable vgs_step
     variable vds_axis
     variable vsb_axis
     variable frequency
     variable gmin
     variable columns
-    set sweep [list $format $device [format %g $length] $name $corner $width $vgs_step $vds_axis $vsb_axis \
+    set sweep [list $format $device [format %g $length] [format %g $width] $name $corner $vgs_step $vds_axis $vsb_axis \
         $frequency $gmin $columns $::aquas::sizes::diffusion_length $models]
     return [format %08x [zlib crc32 $sweep]]
 }
@@ -288,8 +304,11 @@ proc ::aquas::gmid::file_stamp {path} {
 proc ::aquas::gmid::lengths {extra device} {
     variable lengths
     set lmin [dict get $::aquas::sizes::models $device lmin]
+    if {![dict exists $lengths $device]} {
+        error "gmid: no table lengths for device '$device'"
+    }
     set all {}
-    foreach length [concat $lengths $extra] {
+    foreach length [concat [dict get $lengths $device] $extra] {
         if {![string is double -strict $length] || $length < $lmin - 1e-9} {
             error "gmid: length '$length' of $device is not a number of at least $lmin um"
         }
@@ -301,6 +320,7 @@ proc ::aquas::gmid::lengths {extra device} {
 # Sweeps every table that is missing or stale and returns the table files.
 # Tables in the folder that the sweep no longer makes are removed.
 proc ::aquas::gmid::build {limits devices extra folder jobs command {report puts}} {
+    variable widths
     set kit [::aquas::corners::kit $limits]
     if {[catch {::aquas::ngspice::library $kit} library]} {
         error "gmid: $library"
@@ -319,14 +339,18 @@ proc ::aquas::gmid::build {limits devices extra folder jobs command {report puts
     foreach device $devices {
         dict for {name corner} $corners {
             foreach length [lengths $extra $device] {
-                set file [path $folder $device $length $name]
-                lappend wanted $file
-                if {[file_stamp $file] ne [stamp $device $length $name $corner $models]} {
-                    set run ${device}_$name
-                    if {![dict exists $stale $run]} {
-                        dict set stale $run [dict create device $device corner $name lengths {}]
+                foreach width [dict get $widths $device] {
+                    set file [path $folder $device $length $width $name]
+                    lappend wanted $file
+                    if {[file_stamp $file] ne [stamp $device $length $width $name $corner $models]} {
+                        set run ${device}_$name
+                        if {![dict exists $stale $run]} {
+                            dict set stale $run [dict create device $device corner $name geometries {}]
+                        }
+                        dict with stale $run {
+                            lappend geometries [list $length $width]
+                        }
                     }
-                    dict set stale $run lengths [concat [dict get $stale $run lengths] $length]
                 }
             }
         }
@@ -335,8 +359,8 @@ proc ::aquas::gmid::build {limits devices extra folder jobs command {report puts
     dict for {run part} $stale {
         file delete -force [file join $folder runs $run]
         dict set decks $run [deck [dict get $part device] [dict get $corners [dict get $part corner]] \
-            [dict get $part lengths] $library]
-        incr fresh -[llength [dict get $part lengths]]
+            [dict get $part geometries] $library]
+        incr fresh -[llength [dict get $part geometries]]
     }
     {*}$report "gmid: [llength $wanted] tables, $fresh up to date, [dict size $decks] runs to sweep"
 
@@ -348,15 +372,16 @@ proc ::aquas::gmid::build {limits devices extra folder jobs command {report puts
         set device [dict get $part device]
         set name [dict get $part corner]
         set corner [dict get $corners $name]
-        set lengths [dict get $part lengths]
+        set geometries [dict get $part geometries]
         set raw [file join $folder runs $run sweep.raw]
-        set rows [parse [::aquas::ngspice::raw $raw] $device $corner $lengths]
+        set rows [parse [::aquas::ngspice::raw $raw] $device $corner $geometries]
         file delete $raw
-        foreach length $lengths {
+        foreach geometry $geometries {
+            lassign $geometry length width
             set header [dict create command $command device $device length $length corner $name \
                 process [dict get $corner process] vdd [dict get $corner vdd] temp [dict get $corner temp] \
-                width $::aquas::gmid::width stamp [stamp $device $length $name $corner $models]]
-            write_table [path $folder $device $length $name] $header [dict get $rows $length]
+                width $width stamp [stamp $device $length $width $name $corner $models]]
+            write_table [path $folder $device $length $width $name] $header [dict get $rows $geometry]
         }
     }
     foreach file [glob -nocomplain -directory $folder *.tsv] {
@@ -547,10 +572,47 @@ proc ::aquas::gmid::value {table quantity by at vds vsb} {
     return $total
 }
 
-# A quantity of a device at a corner, in the manner of the gm/ID starter kit:
-#   lookup build/gmid nfet_01v8_lvt tt ft -l 0.35 -gm_id 15 -vds 0.6
-# Lengths between two tables are interpolated linearly. VDS defaults to half
-# the supply and VSB to 0.
+# Tables of a device at a case as {lengths widths files}, files keyed by
+# {length width}. Every length must have every width. The listing is read
+# again only when the folder changes.
+proc ::aquas::gmid::tables_of {folder device corner} {
+    variable listings
+    set key [list $folder $device $corner]
+    set stamp [expr {[file isdirectory $folder] ? [file mtime $folder] : ""}]
+    if {[info exists listings($key)] && [lindex $listings($key) 0] eq $stamp} {
+        return [lindex $listings($key) 1]
+    }
+    set files [dict create]
+    set pattern "^[string map {. \\.} $device]_(\[^_\]+)_(\[^_\]+)_[string map {. \\.} $corner]\\.tsv\$"
+    foreach file [glob -nocomplain -directory $folder "${device}_*_$corner.tsv"] {
+        if {[regexp $pattern [file tail $file] -> length width]
+                && [string is double -strict $length] && [string is double -strict $width]} {
+            dict set files [list [format %g $length] [format %g $width]] $file
+        }
+    }
+    if {[dict size $files] == 0} {
+        error "gmid: no table of $device at $corner in $folder"
+    }
+    set lengths [lsort -real -unique [lmap geometry [dict keys $files] {lindex $geometry 0}]]
+    set widths [lsort -real -unique [lmap geometry [dict keys $files] {lindex $geometry 1}]]
+    foreach length $lengths {
+        foreach width $widths {
+            if {![dict exists $files [list $length $width]]} {
+                error "gmid: the tables of $device at $corner in $folder lack width [format %g $width] um\
+                    at length [format %g $length] um"
+            }
+        }
+    }
+    set listings($key) [list $stamp [list $lengths $widths $files]]
+    return [list $lengths $widths $files]
+}
+
+# A quantity of a device at a case, in the manner of the gm/ID starter kit:
+#   lookup build/gmid nfet_01v8_lvt tt ft -l 0.35 -w 1.47 -gm_id 15 -vds 0.6
+# The width is the finger width. Lengths between two tables are
+# interpolated linearly, and widths linearly in 1/W, because the per-width
+# figures of a device differ from a wide one by its edges. VDS defaults to
+# half the supply and VSB to 0.
 proc ::aquas::gmid::lookup {folder device corner quantity args} {
     variable columns
     if {$quantity ni [concat vgs [lrange $columns 3 end]]} {
@@ -561,16 +623,18 @@ proc ::aquas::gmid::lookup {folder device corner quantity args} {
     }
     set options [dict create]
     foreach {name value} $args {
-        if {$name ni {-l -vds -vsb -vgs -gm_id}} {
-            error "gmid: unknown option '$name' (-l -vds -vsb -vgs -gm_id)"
+        if {$name ni {-l -w -vds -vsb -vgs -gm_id}} {
+            error "gmid: unknown option '$name' (-l -w -vds -vsb -vgs -gm_id)"
         }
         if {![string is double -strict $value]} {
             error "gmid: $name '$value' is not a number"
         }
         dict set options [string range $name 1 end] $value
     }
-    if {![dict exists $options l]} {
-        error "gmid: the length -l is missing"
+    foreach {key what} {l "the length -l" w "the finger width -w"} {
+        if {![dict exists $options $key]} {
+            error "gmid: $what is missing"
+        }
     }
     set inputs [lmap name {vgs gm_id} {expr {[dict exists $options $name] ? $name : [continue]}}]
     if {[llength $inputs] != 1} {
@@ -578,35 +642,36 @@ proc ::aquas::gmid::lookup {folder device corner quantity args} {
     }
     set by [lindex $inputs 0]
 
-    # tables of this device and corner by length
-    set available {}
-    foreach file [glob -nocomplain -directory $folder "${device}_*_$corner.tsv"] {
-        set length [string range [file rootname [file tail $file]] [string length ${device}_] end-[string length _$corner]]
-        if {[string is double -strict $length]} {
-            lappend available [list $length $file]
-        }
+    lassign [tables_of $folder $device $corner] lengths widths files
+    lassign [bracket $lengths [dict get $options l] l] l0 l1 fl
+    set width [dict get $options w]
+    if {$width < [lindex $widths 0] - 1e-9 || $width > [lindex $widths end] + 1e-9} {
+        error "gmid: w $width is outside the tables of $device at $corner\
+            ([format %g [lindex $widths 0]] to [format %g [lindex $widths end]] um)"
     }
-    if {[llength $available] == 0} {
-        error "gmid: no table of $device at $corner in $folder"
-    }
-    set available [lsort -real -index 0 $available]
-    set axis [lmap item $available {lindex $item 0}]
-    lassign [bracket $axis [dict get $options l] l] l0 l1 fl
+    set inverse [lreverse [lmap value $widths {expr {1.0 / $value}}]]
+    lassign [bracket $inverse [expr {1.0 / $width}] w] w0 w1 fw
+    set last [expr {[llength $widths] - 1}]
 
     set total 0.0
-    foreach index [list $l0 $l1] weight [list [expr {1 - $fl}] $fl] {
-        if {$weight == 0} continue
-        lassign [lindex $available $index] length file
-        set table [table $file]
-        foreach {key value} [list device $device length $length corner $corner] {
-            set held [dict get $table header $key]
-            if {$key eq "length" ? $held != $value : $held ne $value} {
-                error "gmid: $file holds $key $held, not $value"
+    foreach l [list $l0 $l1] lweight [list [expr {1 - $fl}] $fl] {
+        if {$lweight == 0} continue
+        foreach w [list $w0 $w1] wweight [list [expr {1 - $fw}] $fw] {
+            if {$wweight == 0} continue
+            set length [lindex $lengths $l]
+            set table_width [lindex $widths [expr {$last - $w}]]
+            set file [dict get $files [list $length $table_width]]
+            set table [table $file]
+            foreach {key value} [list device $device length $length width $table_width corner $corner] {
+                set held [dict get $table header $key]
+                if {$key in {length width} ? $held != $value : $held ne $value} {
+                    error "gmid: $file holds $key $held, not $value"
+                }
             }
+            set vds [expr {[dict exists $options vds] ? [dict get $options vds] : [dict get $table header vdd] / 2.0}]
+            set vsb [expr {[dict exists $options vsb] ? [dict get $options vsb] : 0.0}]
+            set total [expr {$total + $lweight * $wweight * [value $table $quantity $by [dict get $options $by] $vds $vsb]}]
         }
-        set vds [expr {[dict exists $options vds] ? [dict get $options vds] : [dict get $table header vdd] / 2.0}]
-        set vsb [expr {[dict exists $options vsb] ? [dict get $options vsb] : 0.0}]
-        set total [expr {$total + $weight * [value $table $quantity $by [dict get $options $by] $vds $vsb]}]
     }
     return $total
 }
@@ -614,19 +679,22 @@ proc ::aquas::gmid::lookup {folder device corner quantity args} {
 # Figures of every table at gm/ID = 15, VDS at half the supply and VSB = 0,
 # and the off current at VGS = 0 and VDS at the supply
 proc ::aquas::gmid::summary {folder devices corners extra} {
-    set lines [list [format "%-14s %-6s %5s %7s %9s %8s %7s %6s %9s %10s" \
-        device corner l_um vgs_V id_uA/um ft_GHz gm/gds gamma cgg_fF/um ioff_pA/um]]
+    variable widths
+    set lines [list [format "%-14s %-6s %5s %5s %7s %9s %8s %7s %6s %9s %10s" \
+        device corner l_um w_um vgs_V id_uA/um ft_GHz gm/gds gamma cgg_fF/um ioff_pA/um]]
     foreach device $devices {
         dict for {corner values} $corners {
             set vdd [dict get $values vdd]
             foreach length [lengths $extra $device] {
-                set at [list -l $length -gm_id 15 -vds [expr {$vdd / 2.0}] -vsb 0]
-                set get [list ::aquas::gmid::lookup $folder $device $corner]
-                lappend lines [format "%-14s %-6s %5s %7.3f %9.3f %8.2f %7.1f %6.2f %9.3f %10.3g" \
-                    $device $corner $length [{*}$get vgs {*}$at] [expr {1e6 * [{*}$get id_w {*}$at]}] \
-                    [expr {1e-9 * [{*}$get ft {*}$at]}] [{*}$get gm_gds {*}$at] [{*}$get gamma {*}$at] \
-                    [expr {1e15 * [{*}$get cgg_w {*}$at]}] \
-                    [expr {1e12 * [{*}$get ioff_w -l $length -vgs 0 -vds $vdd -vsb 0]}]]
+                foreach width [dict get $widths $device] {
+                    set at [list -l $length -w $width -gm_id 15 -vds [expr {$vdd / 2.0}] -vsb 0]
+                    set get [list ::aquas::gmid::lookup $folder $device $corner]
+                    lappend lines [format "%-14s %-6s %5s %5s %7.3f %9.3f %8.2f %7.1f %6.2f %9.3f %10.3g" \
+                        $device $corner $length $width [{*}$get vgs {*}$at] [expr {1e6 * [{*}$get id_w {*}$at]}] \
+                        [expr {1e-9 * [{*}$get ft {*}$at]}] [{*}$get gm_gds {*}$at] [{*}$get gamma {*}$at] \
+                        [expr {1e15 * [{*}$get cgg_w {*}$at]}] \
+                        [expr {1e12 * [{*}$get ioff_w -l $length -w $width -vgs 0 -vds $vdd -vsb 0]}]]
+                }
             }
         }
     }
@@ -634,17 +702,18 @@ proc ::aquas::gmid::summary {folder devices corners extra} {
 }
 
 # Curves for the datasheet plots: one file a device and corner, one block a
-# length, at VDS at half the supply and VSB = 0
+# length, at the plot width, VDS at half the supply and VSB = 0
 proc ::aquas::gmid::plot_data {folder devices corners extra} {
+    variable plot_width
     file mkdir [file join $folder plot]
     foreach device $devices {
         dict for {corner values} $corners {
             set lines [list "# vgs gm_id id_w ft of $device at $corner"]
             foreach length [lengths $extra $device] {
                 lappend lines "\"l = $length um\""
-                set table [table [path $folder $device $length $corner]]
+                set table [table [path $folder $device $length $plot_width $corner]]
                 foreach vgs [dict get $table vgs] {
-                    set at [list -l $length -vgs $vgs -vds [expr {[dict get $values vdd] / 2.0}] -vsb 0]
+                    set at [list -l $length -w $plot_width -vgs $vgs -vds [expr {[dict get $values vdd] / 2.0}] -vsb 0]
                     set row [list $vgs]
                     foreach quantity {gm_id id_w ft} {
                         lappend row [format %.6g [lookup $folder $device $corner $quantity {*}$at]]

@@ -207,28 +207,66 @@ plate's move in a conversion (the nMOS of an ``h`` or monotonic plate, the
 pMOS of an ``l`` plate) must take the plate's capacitor, in series with the
 rest of its side and the top-plate parasitics, to within 2^-11 of the supply,
 ln(2^11) time constants, in the 25 ns left of the 45 ns bit window after the
-decision and the logic, at ss. The sizer integrates C dV / I from the tables'
-current at full gate drive and treats the device as its on-resistance below
-the tables' first VDS, the same resistance that the switch's step uses. The
+decision and the logic, at ss. At ss the kit's MIM runs high (2.23 fF/um^2 on
+sides 0.245 um wider), so the loads are taken with the 3.457 fF unit of that
+corner and not the nominal 2.645 fF.
+
+The sizer integrates (C + Cdd) dV / (I - Ileak) over the plate's swing. I is
+the driving device's current at full gate drive, Cdd the drain capacitance of
+both devices of the inverter and Ileak the current of the other device, which
+is off. All three come from the gm/ID tables at each device's own finger
+width. Below the tables' first VDS of 25 mV the driving device is a resistor,
+and the plate settles on the small offset that the leakage leaves across it.
+The kit's models are binned in width, so a narrow device cannot be read from a
+wide table. With the 2 um tables the model gave 19.6 ns for a 0.42 um nMOS that
+took 24.8 ns in ngspice. The driving device gets the least width on the
+0.01 um grid, from the kit's 0.42 um, whose settling fits the window. The
 other device returns the plate while the input is tracked and is drawn at the
-least width. Only ``1l`` and ``2l`` need more than the least width:
+least width.
 
-=======  ========  ========  ========  ==========
-Plate    Load      nMOS      pMOS      Settling
-=======  ========  ========  ========  ==========
-``1h``   254.6 fF  0.42 um   0.42 um   19.56 ns
-``1l``   254.6 fF  0.42 um   0.89 um   24.94 ns
-``2l``   148.3 fF  0.42 um   0.52 um   24.86 ns
-=======  ========  ========  ========  ==========
+``tests/cdac_driver.test`` builds each plate's inverter at the sizer's widths,
+with the drain areas of the tables, on an ideal capacitor of the plate's load
+and runs it in ngspice at ss (1.14 V, 85 C). The widths are those of
+``::aquas::cdac::drivers`` for the committed array, comparator and switch. The
+figures below are from its deck and model, run alone in the work tree on top
+of commit bfada55:
 
-``tests/cdac_driver.test`` runs the drivers in ngspice at ss on ideal
-capacitors. A 2 um nMOS, the width of the tables, settles in 19.25 ns against
-19.56 ns from the model. The pMOS of ``1l`` takes 25.43 ns, 2 % over the
-model and the window, and the 0.42 um nMOS of ``1h`` takes 24.75 ns against
-19.56 ns, because the kit's model bin below 1 um carries less current than
-the 2 um tables say. Both are listed misses. The top-plate error left by the
-late pMOS is about 0.07 LSB against the 0.25 LSB settling allocation. The
-drivers get their own cell and bench with ``aquas:cell:dac_drivers``.
+=======  ========  ========  ========  ==========  ==========
+Plate    Load      nMOS      pMOS      Model       ngspice
+=======  ========  ========  ========  ==========  ==========
+``1h``   332.5 fF  0.52 um   0.42 um   24.98 ns    24.51 ns
+``1l``   332.5 fF  0.42 um   1.20 um   24.79 ns    24.45 ns
+``2h``   193.7 fF  0.42 um   0.42 um   19.32 ns    18.96 ns
+``2l``   193.7 fF  0.42 um   0.71 um   24.79 ns    24.40 ns
+``3h``   103.7 fF  0.42 um   0.42 um   10.39 ns    10.20 ns
+``3l``   103.7 fF  0.42 um   0.42 um   24.52 ns    24.17 ns
+``4``    103.7 fF  0.42 um   0.42 um   10.39 ns    10.20 ns
+``5``    53.6 fF   0.42 um   0.42 um   5.41 ns     5.33 ns
+``6``    27.2 fF   0.42 um   0.42 um   2.79 ns     2.77 ns
+``7``    13.7 fF   0.42 um   0.42 um   1.45 ns     1.46 ns
+``8``    6.9 fF    0.42 um   0.42 um   0.77 ns     0.80 ns
+``9``    3.4 fF    0.42 um   0.42 um   0.43 ns     0.46 ns
+=======  ========  ========  ========  ==========  ==========
+
+Every driver settles inside its 25 ns. The test compares the model with
+ngspice within 10 % for plates 1h, 1l and 2l, and the model reads 1.4 % to
+1.9 % long on them. Most of that is the tables' VDS grid. The current is
+interpolated linearly between 0.2 V and 0.4 V, and a DC sweep of the 0.52 um
+nMOS at ss gives 5 % more current at 0.3 V than the interpolation. With the
+swept current in place of the tables' the model of ``1h`` without the two
+added terms falls from 24.83 ns to 24.54 ns. Of those terms, the drain
+capacitance (1.3 fF on ``1h`` and 2.9 fF on ``1l`` at the end of the swing)
+adds 0.08 ns to 0.19 ns, and the leakage of the 0.42 um pMOS against the
+nMOS of ``1h`` adds 0.07 ns. The smallest plates read a little short in the
+model, by up to 0.03 ns (7 % on plate 9). We have not traced that, and those
+plates settle within 2 ns.
+
+The drivers of the committed sizes file (0.42 um nMOS on ``1h``, 0.89 um and
+0.52 um pMOS on ``1l`` and ``2l``) were sized on the 2 um tables and the
+nominal unit. In a deck of the same form at the ss loads they take 32.5 ns,
+33.2 ns and 34.3 ns, so the sizes file must be written again by ``bin/aquas
+size``. The drivers get their own cell and bench with
+``aquas:cell:dac_drivers``.
 
 Layout
 ------

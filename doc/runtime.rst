@@ -64,20 +64,40 @@ and the latch gm at ss and at ff and 85 C.
 gm/ID tables
 ------------
 
-``bin/aquas gmid signoff/sar10.limits.toml -jobs 2 -o build/gmid`` sweeps six
-runs (two devices at three corners, four lengths each) and took 65 s of wall
-time and 107 CPU-s, ngspice and Tcl together, into an empty folder, in the work
-tree of the change that added it on top of commit 8b0a060. Since the sizer
-came, it also sweeps ff at 85 C, eight runs, and took 89 s of wall time and
-150 CPU-s into an empty folder with a noise bench running beside it (work tree
-of the sizer change on top of commit 755e24c). The tables came out the same
-as before, byte for byte below their first line. That is within the
-5 CPU minutes the sweep is allowed. About 15 CPU-s of each run is ngspice, of
-which 3.4 s is loading the model library, and 2 s is reading its 30 MB raw
-file. With every table up to date the same command takes 1.1 s, most of it in
-the plot curves and the summary. The first lookup of a length between two
-tables reads both in 47 to 72 ms, and later lookups take 0.2 ms at a VGS and
-0.5 ms at a gm/ID, most of it in reading the stamp of each table again.
+``taskset -c 0,1 /usr/bin/time -v tclsh bin/aquas gmid
+signoff/sar10.limits.toml -jobs 2 -o /tmp/helper_gmid/tables`` sweeps eight
+runs (two devices at four cases) for 140 tables, every length at every finger
+width. Into an empty folder it took the figures below, in the uncommitted work
+tree on top of commit bfada55, on the 8-core development machine held to two
+cores and otherwise nearly idle (load average 0.03 before the run). The
+tables came out the same as those of ``build/gmid`` in that tree, byte for
+byte below their first line.
+
+==========================  ================
+Figure                      Value
+==========================  ================
+Wall time                   6 min 25 s
+CPU time (user + system)    580 s + 24 s
+Peak resident memory        2.34 GB
+==========================  ================
+
+That is twice the 5 CPU minutes the sweep is allowed. The sweep at the one
+width of 2 um took 150 CPU-s, with a noise bench running beside it (work tree
+of the sizer change on top of commit 755e24c), so the width axis costs four
+times the CPU time. To split the cost we ran the nFET deck at tt again by hand
+on one core of the same machine. Its ngspice run took 68 CPU-s and 1.06 GB at
+most and wrote a raw file of 194 MB. Reading that file in Tcl
+(``::aquas::ngspice::raw``) took 11.6 s and parsing it into rows another 0.7 s,
+with a peak of 1.95 GB for the whole Tcl process, so the peak of the sweep
+comes from the Tcl process reading a raw file. The eight raw files are read one
+after the other once every run has ended, which leaves up to about 100 s of the
+sweep, eight reads of at most 12.5 CPU-s, on one core.
+
+With every table up to date the same command takes 2.6 s. Timed with Tcl's
+``time`` in the same tree, the first lookup on a table's own length and width
+reads it in 27 ms, and the first lookup between two lengths and two widths
+reads its four tables in 101 ms. Later lookups take 0.05 ms on one table and
+0.2 ms between four tables, at a VGS or at a gm/ID alike.
 
 Extracted comparator in a plain clocked run
 -------------------------------------------

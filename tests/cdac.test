@@ -449,5 +449,46 @@ test cdac-capacitors-committed {1024 MIM units of the committed size, the dummie
         [llength [lsearch -all -inline -nocase $names c*]] $dummies [dict keys $sizes]
 } -result {1024 1024 0 0 {vss vss} {{cap_mim_m3_1 1.0 1.0}}}
 
+# Bottom-plate drivers
+proc cdac_slow_drivers {} {
+    set spec [::aquas::spec::read $::cdac_spec]
+    set ss [dict get [::aquas::sizer::cases $spec [file join $::root build gmid]] ss]
+    set unit [::aquas::cdac::unit_capacitance [dict get $ss mim] 1.0]
+    list $ss [::aquas::cdac::drivers $spec $ss [::aquas::cdac::model 10 3 $unit 1.0 10.75e-15]]
+}
+
+# At ss the kit's MIM runs high, 2.23 fF/um2 on sides 0.245 um wider, so the
+# 1 um unit is 2.23 x 1.245^2 = 3.4566 fF. Plate 1h, 128 units or 442.44 fF,
+# lies in series with the other 384 units (1327.32 fF) and the top-plate
+# parasitic.
+test cdac-driver-load-ss {the drivers are sized on the unit of the high MIM at ss} -body {
+    set spec [::aquas::spec::read $cdac_spec]
+    set sizes [cdac_committed]
+    set cdac [::aquas::cdac::finish $spec [::aquas::sizer::cases $spec [file join $root build gmid]] \
+        [::aquas::cdac::unit $spec [::aquas::budget::mim sky130]] [dict get $sizes comparator devices] \
+        [dict get $sizes bootstrap_switch devices]]
+    set rest [expr {1327.318 + 1e15 * [dict get $cdac parasitic]}]
+    list [near [dict get $cdac driver_unit] 3.45656e-15 1e-5] \
+        [near [dict get $cdac drivers 1h load_fF] [expr {442.439 * $rest / (442.439 + $rest)}] 1e-5]
+} -result {1 1}
+
+# The pMOS of plate 1l gets the least width that settles in the window, and
+# plate 2h, whose least-width nMOS settles early, keeps the least width.
+test cdac-driver-least-width {the driving device is the narrowest on the grid that settles in its window} -body {
+    lassign [cdac_slow_drivers] ss drivers
+    set entry [dict get $drivers drivers 1l]
+    set load [expr {1e-15 * [dict get $entry load_fF]}]
+    set narrower [dict create n 0.42 p [expr {[dict get $entry p w] - 0.01}]]
+    set late [expr {1e9 * [::aquas::cdac::settling $ss p 0.35 $narrower $load [expr {[dict get $ss vdd] / 2048}]]}]
+    list [dict get $entry n w] [expr {[dict get $entry p w] > 0.42}] \
+        [expr {[dict get $entry settle_ns] <= [dict get $drivers window_ns]}] [expr {$late > [dict get $drivers window_ns]}] \
+        [dict get $drivers drivers 2h n w] [expr {[dict get $drivers drivers 2h settle_ns] < [dict get $drivers window_ns]}]
+} -result {0.42 1 1 1 0.42 1}
+
+test cdac-driver-too-wide {a load that the widest device of the tables cannot settle fails} -body {
+    lassign [cdac_slow_drivers] ss
+    ::aquas::cdac::driver_width $ss n 0.35 {n 0.42 p 0.42} 5e-12 [expr {[dict get $ss vdd] / 2048}] 25e-9
+} -returnCodes error -result {cdac: a nfet_01v8_lvt of 5 um, the widest of the tables, takes 5000 fF to the residual in more than 25 ns at ss}
+
 spec_variants_cleanup
 cleanupTests

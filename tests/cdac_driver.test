@@ -2,33 +2,52 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 # Settling of the bottom-plate drivers: the sizer's model against ngspice
-# with the kit's models at ss, each driver on an ideal capacitor of its
-# plate's series load, from its rail to within 2^-11 of the other.
+# with the kit's models at ss. Each plate's inverter, at the sizer's widths
+# and with the drain areas of the gm/ID tables, drives an ideal capacitor of
+# the plate's series load from one rail to within 2^-11 of the other.
 
+# The sizer's drivers for the committed array, comparator and switch
 proc driver_cases {} {
     set spec [::aquas::spec::read [file join $::root specs sar10.tcl]]
     set cases [::aquas::sizer::cases $spec [file join $::root build gmid]]
     set ss [dict get $cases ss]
-    set drivers [dict get [::aquas::sizes::read [file join $::root sizes sar10.tcl]] cdac drivers]
-    return [list $spec $ss $drivers]
+    set sizes [::aquas::sizes::read [file join $::root sizes sar10.tcl]]
+    set parasitic 0.0
+    dict for {name case} $cases {
+        set parasitic [expr {max($parasitic, [::aquas::cdac::parasitic $case \
+            [dict get $sizes comparator devices] [dict get $sizes bootstrap_switch devices]])}]
+    }
+    set unit [::aquas::cdac::unit_capacitance [dict get $ss mim] [dict get $sizes cdac unit w]]
+    set model [::aquas::cdac::model [dict get $spec resolution] [dict get $spec cdac split] $unit 1.0 $parasitic]
+    return [list $spec $ss [::aquas::cdac::drivers $spec $ss $model]]
 }
 
-# One deck, one transient, one measured time a driver: name {device w load
-# direction}. A falling plate starts at vdd with the nMOS turning on, a
-# rising one at vss with the pMOS turning on.
-proc driver_deck {ss drivers} {
+# Runs name -> {moving widths load}, where moving names the device that
+# turns on. A falling plate starts at vdd with the nMOS turning on, a rising
+# one at vss with the pMOS turning on.
+proc driver_deck {ss runs} {
     set vdd [dict get $ss vdd]
+    set diffusion $::aquas::sizes::diffusion_length
     set lines [list "* driver settling at ss" ".lib [::aquas::ngspice::library] [dict get $ss process]" \
         ".temp [dict get $ss temp]" "vdd vdd 0 $vdd" \
         "von on 0 pulse(0 $vdd 1n 20p 20p 200n 400n)" "voff off 0 pulse($vdd 0 1n 20p 20p 200n 400n)"]
     set measures {}
-    dict for {name driver} $drivers {
-        lassign $driver device width load
-        if {$device eq "nfet_01v8_lvt"} {
-            lappend lines "x$name $name on 0 0 sky130_fd_pr__$device w=$width l=0.35" "c$name $name 0 $load ic=$vdd"
+    dict for {name run} $runs {
+        lassign $run moving widths load
+        set gate [expr {$moving eq "n" ? "on" : "off"}]
+        set junctions [dict map {polarity width} $widths {
+            set area [::aquas::netlist::number [expr {$width * $diffusion}]]
+            set perimeter [::aquas::netlist::number [expr {2 * ($width + $diffusion)}]]
+            string cat "ad=$area as=$area pd=$perimeter ps=$perimeter"
+        }]
+        lappend lines \
+            "xn$name $name $gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=[dict get $widths n] l=0.35 [dict get $junctions n]" \
+            "xp$name $name $gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=[dict get $widths p] l=0.35 [dict get $junctions p]"
+        if {$moving eq "n"} {
+            lappend lines "c$name $name 0 $load ic=$vdd"
             lappend measures "meas tran t_$name when v($name)=[expr {$vdd / 2048}] fall=1"
         } else {
-            lappend lines "x$name $name off vdd vdd sky130_fd_pr__$device w=$width l=0.35" "c$name $name 0 $load ic=0"
+            lappend lines "c$name $name 0 $load ic=0"
             lappend measures "meas tran t_$name when v($name)=[expr {$vdd - $vdd / 2048}] rise=1"
         }
     }
@@ -37,11 +56,11 @@ proc driver_deck {ss drivers} {
 }
 
 # Times in ns from ngspice, less the 1 ns delay of the gate edge
-proc simulated {ss drivers} {
-    set log [dict get [::aquas::ngspice::batch [dict create settle [driver_deck $ss $drivers]] \
+proc simulated {ss runs} {
+    set log [dict get [::aquas::ngspice::batch [dict create settle [driver_deck $ss $runs]] \
         [file join $::scratch driver_settling] 1] settle]
     set times [dict create]
-    foreach name [dict keys $drivers] {
+    foreach name [dict keys $runs] {
         if {![regexp -line "^t_$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
             error "no settling time of $name in the ngspice log"
         }
@@ -50,43 +69,55 @@ proc simulated {ss drivers} {
     return $times
 }
 
-proc modelled {ss driver} {
-    lassign $driver device width load
-    expr {1e9 * [::aquas::cdac::settling $ss $device 0.35 $width $load [expr {[dict get $ss vdd] / 2048}]]}
+proc modelled {ss run} {
+    lassign $run moving widths load
+    expr {1e9 * [::aquas::cdac::settling $ss $moving 0.35 $widths $load [expr {[dict get $ss vdd] / 2048}]]}
 }
 
-lassign [driver_cases] spec ss committed
-set load_1h [expr {1e-15 * [dict get [::aquas::cdac::drivers $spec $ss \
-    [::aquas::cdac::model 10 3 2.645e-15 1.0 10.7e-15]] drivers 1h load_fF]}]
-set runs [dict create \
-    wide [list nfet_01v8_lvt 2 [expr {$load_1h * 2 / 0.42}]] \
-    n1h [list nfet_01v8_lvt [dict get $committed 1h n w] $load_1h] \
-    p1l [list pfet_01v8_lvt [dict get $committed 1l p w] $load_1h]]
+# every plate's driver, and a 2 um nMOS on the load of plate 1h scaled with it
+lassign [driver_cases] spec ss sized
+set runs [dict create]
+dict for {plate entry} [dict get $sized drivers] {
+    set moving [expr {[string match *l $plate] ? "p" : "n"}]
+    dict set runs plate_$plate [list $moving [dict create n [dict get $entry n w] p [dict get $entry p w]] \
+        [expr {1e-15 * [dict get $entry load_fF]}]]
+}
+dict set runs wide [list n {n 2 p 0.42} [expr {1e-15 * [dict get $sized drivers 1h load_fF] * 2 / 0.42}]]
 set times [simulated $ss $runs]
 
-# At 2 um, the width of the tables, the integration of C dV / I alone is
-# tested: it read 19.56 ns against 19.27 ns in ngspice.
+# At 2 um, a width of the tables, the integration of C dV / I is tested
+# without interpolation in width.
 test cdac-driver-wide {a 2 um nMOS settles within 5 % of ngspice} -body {
     set model [modelled $ss [dict get $runs wide]]
     expr {abs($model / [dict get $times wide] - 1) <= 0.05}
 } -result 1
 
-test cdac-driver-p1l {the pMOS of plate 1l settles within 10 % of ngspice} -body {
-    set model [modelled $ss [dict get $runs p1l]]
-    expr {abs($model / [dict get $times p1l] - 1) <= 0.10}
-} -result 1
+# Plates 1h and 1l, and every plate whose driving device is wider than the
+# least width
+dict for {plate entry} [dict get $sized drivers] {
+    set run [dict get $runs plate_$plate]
+    set moving [lindex $run 0]
+    if {$plate ni {1h 1l} && [dict get $entry $moving w] <= [dict get $::aquas::sizes::models \
+            [dict get $::aquas::cdac::driver_models $moving] wmin]} continue
+    test cdac-driver-$moving$plate "the [dict get $entry $moving w] um $moving driver of plate $plate settles\
+            within 10 % of ngspice" -body {
+        set model [modelled $ss [dict get $runs plate_$plate]]
+        expr {abs($model / [dict get $times plate_$plate] - 1) <= 0.10}
+    } -result 1
+}
 
-test cdac-driver-n1h {the least-width nMOS of plate 1h settles within 10 % of ngspice} -body {
-    set model [modelled $ss [dict get $runs n1h]]
-    expr {abs($model / [dict get $times n1h] - 1) <= 0.10}
-} -result 1
-
-test cdac-driver-window {both drivers of the largest plates settle in the 25 ns left of the bit window in ngspice} -body {
-    list [expr {[dict get $times n1h] <= 25}] [expr {[dict get $times p1l] <= 25}]
-} -result {1 1}
+test cdac-driver-window {every driver settles in ngspice within the part of the bit window left to it} -body {
+    set late {}
+    dict for {plate entry} [dict get $sized drivers] {
+        if {[dict get $times plate_$plate] > [dict get $sized window_ns]} {
+            lappend late $plate [format %.2f [dict get $times plate_$plate]]
+        }
+    }
+    set late
+} -result {}
 
 test cdac-driver-unsettled {a driver that never reaches the residual in the run fails} -body {
-    simulated $ss [dict create slow {nfet_01v8_lvt 0.42 1e-9}]
+    simulated $ss [dict create slow {n {n 0.42 p 0.42} 1e-9}]
 } -returnCodes error -result {no settling time of slow in the ngspice log}
 
 cleanupTests

@@ -76,7 +76,7 @@ test noise-negative-load {sizes with a negative load width fail} -body {
 # pd = 2 * (1.47 + 0.29) = 3.52 um
 test noise-deck-junctions {the prediction deck gives every device its junctions} -body {
     set deck [::aquas::noise::deck $sizes nokit.lib {process tt vdd 1.2 temp 27}]
-    list [regexp -line {^xinput_p1 .* w=1.47 l=0.35 nf=1 ad=0.4263 as=0.4263 pd=3.52 ps=3.52$} $deck] \
+    list [regexp -line {^xinput_p1 .* w=1.64 l=0.35 nf=1 ad=0.4756 as=0.4756 pd=3.86 ps=3.86$} $deck] \
         [expr {[regexp -all -line {^x\S+ .* ad=} $deck] == [llength [::aquas::comparator::devices $sizes]]}]
 } -result {1 1}
 

@@ -50,7 +50,7 @@ test sizer-spec-unknown {an entry the sizer does not know fails} -body {
 # 6.5333 + 0.3 (1 - exp(-17.33)) = 6.8333 ns, so the window is
 # 7.1332^2 / 6.8333 = 7.4463 ns.
 test sizer-phases-hand {the integration window of both falling phases at one point} -body {
-    set phases [::aquas::sizer::phases 14e-15 12e-15 0.7 0.3 1.5e-6 20e-6]
+    set phases [::aquas::comparator::phases 14e-15 12e-15 0.7 0.3 1.5e-6 20e-6]
     list [near [dict get $phases integrate] 6.5333e-9 1e-4] [near [dict get $phases fall] 5.2e-9 1e-4] \
         [near [dict get $phases window] 7.4463e-9 1e-4]
 } -result {1 1 1}
@@ -59,7 +59,7 @@ test sizer-phases-hand {the integration window of both falling phases at one poi
 #     / (14 * 1.5e-6 * 7.4463e-9) at 85 C gives 0.4637 mV
 test sizer-sigma-hand {the noise over that window} -body {
     set kt [expr {1.380649e-23 * 358.15}]
-    near [::aquas::sizer::sigma $kt 1.7 14 1.5e-6 7.4463e-9] 0.46371e-3 1e-3
+    near [::aquas::comparator::sigma $kt 1.7 14 1.5e-6 7.4463e-9] 0.46371e-3 1e-3
 } -result 1
 
 # With no latch phase (Vtp near zero) the window is C Vth / I, and the node
@@ -68,24 +68,24 @@ test sizer-sigma-hand {the noise over that window} -body {
 test sizer-required-hand {node capacitance for the target with the plain formula} -body {
     set figures [dict create kt [expr {1.380649e-23 * 358.15}] gamma 1.7 gm_id 14 vth 0.7 vtp 1e-9 \
         current 1.5e-6 gm_n 20e-6 latch 12e-15]
-    near [::aquas::sizer::required $figures 0.45e-3] 16.944e-15 2e-3
+    near [::aquas::comparator::required $figures 0.45e-3] 16.944e-15 2e-3
 } -result 1
 
 # With the latch phase of the case above the same target needs less
 test sizer-required-latch-phase {the latch phase lowers the node that the target needs} -body {
     set figures [dict create kt [expr {1.380649e-23 * 358.15}] gamma 1.7 gm_id 14 vth 0.7 vtp 0.3 \
         current 1.5e-6 gm_n 20e-6 latch 12e-15]
-    set node [::aquas::sizer::required $figures 0.45e-3]
-    set window [dict get [::aquas::sizer::phases $node 12e-15 0.7 0.3 1.5e-6 20e-6] window]
-    list [expr {$node < 16.944e-15}] [near [::aquas::sizer::sigma [dict get $figures kt] 1.7 14 1.5e-6 $window] 0.45e-3 1e-6]
+    set node [::aquas::comparator::required $figures 0.45e-3]
+    set window [dict get [::aquas::comparator::phases $node 12e-15 0.7 0.3 1.5e-6 20e-6] window]
+    list [expr {$node < 16.944e-15}] [near [::aquas::comparator::sigma [dict get $figures kt] 1.7 14 1.5e-6 $window] 0.45e-3 1e-6]
 } -result {1 1}
 
 test sizer-noisiest-first {the case that needs more capacitance is chosen when it comes first} -body {
-    ::aquas::sizer::noisiest {ff_hot 6.5e-15 ss 5.1e-15}
+    ::aquas::comparator::noisiest {ff_hot 6.5e-15 ss 5.1e-15}
 } -result ff_hot
 
 test sizer-noisiest-second {the case that needs more capacitance is chosen when it comes second} -body {
-    ::aquas::sizer::noisiest {ff_hot 5.1e-15 ss 6.5e-15}
+    ::aquas::comparator::noisiest {ff_hot 5.1e-15 ss 6.5e-15}
 } -result ss
 
 test greatest-equal {of equal values the first key is chosen} -body {
@@ -104,24 +104,28 @@ test greatest-garbled {a value that is not a number fails} -body {
     ::aquas::greatest {tt 0.2 ss high}
 } -returnCodes error -match glob -result *
 
-# A device 0.5 um long carries 4.0253 fF a um of width at tt, so 4.43 fF is
-# 1.1005 um, which the grid rounds up to 1.11. Three times as much, 13.3 fF, is 3.30 um, wider than the 3 um
-# row, and goes to a device 1 um long.
+# A device 0.5 um long carries 3.9419 fF a um of width at 1.12 um and
+# 3.9436 fF at 1.13 um at tt, so 4.43 fF needs 1.13 um on the grid
+# (1.12 um gives 4.415 fF). The 2 um table alone, at 4.0253 fF a um, gave
+# 1.11 um. Three times as much, 13.3 fF, is more than the 3 um row gives
+# (3 * 4.0624 = 12.19 fF), and goes to a device 1 um long.
 test sizer-load-device {added capacitance to a load device, and the longer device past the widest row} -body {
     set case [dict get [sar10_cases] tt]
-    set small [::aquas::sizer::load_device $case 4.43e-15]
-    set large [::aquas::sizer::load_device $case 13.3e-15]
+    set small [::aquas::comparator::load_device $case 4.43e-15]
+    set large [::aquas::comparator::load_device $case 13.3e-15]
     list [dict get $small l] [dict get $small w] [dict get $large l] [dict get $small count]
-} -result {0.5 1.11 1 1}
+} -result {0.5 1.13 1 1}
 
-# R = 25 mV / (id_w W) with id_w = 2.537 uA/um at ss; 7.625 time constants
-# of 16 fF in 10 ns ask for W = 7.625 * 16e-15 * 0.025 / (2.537e-6 * 1e-8)
-# = 0.120 um, so the least width stands. In 1 ns it is 1.202 um, 1.21 on the grid.
+# R = 25 mV / (id_w W), and 7.625 time constants of 16 fF in 10 ns ask for
+# id_w W = 7.625 * 16e-15 * 0.025 / 1e-8 = 0.305 uA. The least width carries
+# 0.42 * 2.2677 = 0.952 uA at ss, so it stands. In 1 ns it is 3.050 uA:
+# 1.22 um carries 1.22 * 2.4835 = 3.030 uA and 1.23 um 1.23 * 2.4846 = 3.056 uA,
+# so 1.23 on the grid. The 2 um table alone, at 2.537 uA/um, gave 1.21 um.
 test sizer-reset-width {the precharge pMOS for a node and a reset time} -body {
     set case [dict get [sar10_cases] ss]
-    list [::aquas::sizer::reset_width $case 16e-15 10e-9 10] \
-        [::aquas::sizer::reset_width $case 16e-15 1e-9 10]
-} -result {0.42 1.21}
+    list [::aquas::comparator::reset_width $case 16e-15 10e-9 10] \
+        [::aquas::comparator::reset_width $case 16e-15 1e-9 10]
+} -result {0.42 1.23}
 
 test sizer-wiring-missing {a wiring table without the latch nodes fails} -body {
     ::aquas::wiring::node {mid_p 7e-15 mid_n 7e-15 mid_pair 1e-15} lat
@@ -139,7 +143,7 @@ test sizer-wiring-pair {the capacitor between the mirror nodes counts twice} -bo
 # Devices the kit lacks
 test sizer-nokit-device {a lookup of a device the kit lacks fails} -body {
     set case [dict get [sar10_cases] tt]
-    ::aquas::sizer::get $case nokit id_w 0.35 -vgs 0.6
+    ::aquas::sizer::get $case nokit id_w 0.35 2 -vgs 0.6
 } -returnCodes error -match glob -result {gmid: no table of nokit at tt in *}
 
 test sizer-nokit-sizes {sizes that name a device the kit lacks fail} -body {
@@ -206,7 +210,7 @@ test sizer-command-budget {aquas budget prints the table and writes the dict} -b
 test sizer-window-too-short {a decision window that no pair up to 64 um meets fails with every try} -body {
     set spec [::aquas::spec::read $sar10]
     dict set spec timing decision 0.5e-9
-    ::aquas::sizer::comparator $spec [sar10_cases] [::aquas::sizes::read $wiring_path]
+    ::aquas::comparator::size $spec [sar10_cases] [::aquas::sizes::read $wiring_path]
 } -returnCodes error -match glob -result {sizer: no comparator meets 0.00045 V rms and 4.25e-10 s:
 tail ratio 0.25: no pair up to 64 um decides in time*}
 
@@ -215,15 +219,15 @@ test sizer-committed-worst {the committed sizes meet 0.45 mV at the noisier sizi
     set wiring [::aquas::sizes::read $wiring_path]
     set sigmas {}
     dict for {name case} [sar10_cases] {
-        dict set sigmas $name [dict get [::aquas::sizer::evaluate $case $devices $wiring] sigma]
+        dict set sigmas $name [dict get [::aquas::comparator::evaluate $case $devices $wiring] sigma]
     }
     set worst [lindex [lsort -real -decreasing -stride 2 -index 1 $sigmas] 0]
     list $worst [near [dict get $sigmas $worst] 0.45e-3 0.01]
 } -result {ff_hot 1}
 
 test sizer-committed-window {the committed sizes decide half an LSB within 15 ns at ss and the lowest common mode} -body {
-    set case [::aquas::sizer::lowest [dict get [sar10_cases] ss]]
-    set figures [::aquas::sizer::evaluate $case [committed_devices] [::aquas::sizes::read $wiring_path] \
+    set case [::aquas::comparator::lowest [dict get [sar10_cases] ss]]
+    set figures [::aquas::comparator::evaluate $case [committed_devices] [::aquas::sizes::read $wiring_path] \
         [expr {[dict get $case vdd] / 1024.0}]]
     set time [dict get $figures decision time]
     list [expr {$time <= 15e-9}] [expr {$time > 12e-9}]
@@ -233,12 +237,13 @@ test sizer-committed-window {the committed sizes decide half an LSB within 15 ns
 # extracted comparator of the committed sizes read 0.3549, 0.3581 and
 # 0.3463 mV at ss, 0.3531 mV on the mean (work tree of the change that sized
 # the array, with the decision guard at 0.85, on top of commit 34b0125). The
-# prediction, 0.392 mV, reads 11.0 % above the mean, and a factor of 2 or a
-# node taken without its wiring falls outside 15 %. Against the lowest single
-# run it is 13.2 % high.
+# prediction from the tables at each device's own width, 0.3885 mV, reads
+# 10.0 % above the mean (0.392 mV and 11.0 % from the 2 um tables alone),
+# and a factor of 2 or a node taken without its wiring falls outside 15 %.
+# Against the lowest single run it is 12.2 % high.
 test sizer-against-bench {the predicted noise at ss lies within 15 % of the bench} -body {
     set case [dict get [sar10_cases] ss]
-    set figures [::aquas::sizer::evaluate $case [committed_devices] [::aquas::sizes::read $wiring_path]]
+    set figures [::aquas::comparator::evaluate $case [committed_devices] [::aquas::sizes::read $wiring_path]]
     near [dict get $figures sigma] 0.3531e-3 0.15
 } -result 1
 
@@ -250,7 +255,7 @@ test sizer-against-deck {node capacitance, gm/ID, gamma and the latch drop agree
     set corner [dict get [::aquas::corners::read [file join $root signoff sar10.limits.toml]] tt]
     set deck [dict get [::aquas::noise::simulate $sizes [dict create tt $corner] [::aquas::ngspice::library] $folder 1] tt]
     set wiring [::aquas::sizes::read $wiring_path]
-    set tables_figures [::aquas::sizer::evaluate [dict get [sar10_cases] tt] [committed_devices] $wiring]
+    set tables_figures [::aquas::comparator::evaluate [dict get [sar10_cases] tt] [committed_devices] $wiring]
     set node [expr {[dict get $deck node_capacitance] + [::aquas::wiring::node $wiring mid]}]
     list [near [dict get $tables_figures node] $node 0.05] \
         [near [dict get $tables_figures gm_id] [expr {[dict get $deck input_gm] / [dict get $deck input_id]}] 0.05] \

@@ -87,8 +87,8 @@ proc direct_ron {} {
 }
 
 proc predicted_ron {vin} {
-    lassign [direct_ron] width
-    ::aquas::bootstrap_switch::resistance [dict get [switch_cases] ss] nfet_01v8_lvt 0.35 $width 1.0 $vin
+    set main [dict get [committed_switch] devices switch]
+    ::aquas::bootstrap_switch::resistance [dict get [switch_cases] ss] $main 1.0 $vin
 }
 
 test switch-ron-low {the predicted on-resistance at 0.1 V lies within 15 % of the deck} -body {
@@ -118,29 +118,74 @@ test switch-ron-rises {the predicted on-resistance rises with the input, as body
 } -result 1
 
 # Boost after charge sharing
-# With no channel the boost divides as a capacitor divider. Cb 80 fF, 5 fF
-# on top and 3 fF on the gate, vdd 1.14 V and vin 0.6 V:
-#     Vgs = ((80 + 5) 1.14 - 8 * 0.6) / (80 + 8) = 92.1 / 88 = 1.04659 V
-test switch-boost-divider {the boosted gate of a node with no channel} -body {
+# Three capacitors and no device: Cb 80 fF, 5 fF from top to vss and 3 fF
+# from the gate to vss. In hold top is at vdd and the gate at vss; in track
+# both sit at Vg, so at vdd 1.14 V and vin 0.6 V
+#     80 (Vg - 0.6) + 8 Vg = 80 * 1.14 + 5 * 1.14
+#     Vg = (48 + 96.9) / 88 = 1.64659 V, Vgs = 1.04659 V
+proc bare_loads {wiring} {
+    dict create devices {} tables {} wiring $wiring shunt_level 0.0
+}
+
+test switch-boost-divider {the boosted gate of three capacitors against a hand calculation} -body {
     set case [dict get [switch_cases] ss]
-    set loads [dict create width 0 main 0 channel 0 gate 3e-15 top 5e-15 table [::aquas::bootstrap_switch::charge_table $case]]
+    set loads [bare_loads {top {vss 5e-15} gate {vss 3e-15} shunt {}}]
     near [::aquas::bootstrap_switch::boosted $case $loads 80e-15 0.6] 1.04659 1e-4
 } -result 1
 
-test switch-boost-channel {the channel's charge lowers the boost} -body {
+# A coupling from the gate to bot rides up with the input in track, as the
+# boost capacitor does, so it takes less from the island than the same
+# coupling to vss. With the 3 fF on bot
+#     80 (Vg - 0.6) + 5 Vg + 3 (Vg - 0.6) = 80 * 1.14 + 5 * 1.14
+#     Vg = (96.9 + 48 + 1.8) / 88 = 1.66705 V, Vgs = 1.06705 V
+test switch-boost-riding {a coupling to bot lowers the boost less than one to vss} -body {
     set case [dict get [switch_cases] ss]
-    set loads [dict create width 10 main 10 channel 0 gate 3e-15 top 5e-15 table [::aquas::bootstrap_switch::charge_table $case]]
-    expr {[::aquas::bootstrap_switch::boosted $case $loads 80e-15 0.6] < 1.04659}
+    set loads [bare_loads {top {vss 5e-15} gate {bot 3e-15} shunt {}}]
+    near [::aquas::bootstrap_switch::boosted $case $loads 80e-15 0.6] 1.06705 1e-4
+} -result 1
+
+test switch-boost-channel {the devices' charge lowers the boost} -body {
+    set case [dict get [switch_cases] ss]
+    set devices [dict get [committed_switch] devices]
+    set loads [::aquas::bootstrap_switch::loads $case $devices]
+    set bare [dict replace $loads tables {} shunt_level 0.0]
+    expr {[::aquas::bootstrap_switch::boosted $case $loads 80e-15 0.6]
+        < [::aquas::bootstrap_switch::boosted $case $bare 80e-15 0.6]}
+} -result 1
+
+# The drawn boost capacitor at two MIM corners of one case: the corner with
+# the lower density must give the lower gate, whichever comes first
+proc mim_gates {first second} {
+    set case [dict get [switch_cases] tt]
+    set cases [dict create]
+    foreach corner [list $first $second] {
+        dict set cases $corner [dict replace $case mim [::aquas::budget::mim sky130 $corner]]
+    }
+    set sized [dict create devices [dict get [committed_switch] devices] boost [dict get [committed_switch] boost]]
+    set spec [::aquas::spec::read $::sar10]
+    dict map {corner figures} [::aquas::bootstrap_switch::predict $spec $cases $sized 1.354e-12] {
+        dict get $figures vgs_high
+    }
+}
+
+test switch-mim-low-first {the lower MIM density gives the lower gate when it comes first} -body {
+    set gates [mim_gates low high]
+    expr {[dict get $gates low] < [dict get $gates high]}
+} -result 1
+
+test switch-mim-low-second {the lower MIM density gives the lower gate when it comes second} -body {
+    set gates [mim_gates high low]
+    expr {[dict get $gates low] < [dict get $gates high]}
 } -result 1
 
 # Charge of the gate against the capacitance: at ss the integral of cgg up to
 # the supply lies between cgg at vss and cgg at the supply times the supply
 test switch-gate-charge {the gate charge table lies within the bounds of its integrand} -body {
     set case [dict get [switch_cases] ss]
-    set table [::aquas::bootstrap_switch::charge_table $case]
+    set table [::aquas::bootstrap_switch::charge_table $case nfet_01v8_lvt 0.35 1.0]
     set charge [::aquas::bootstrap_switch::gate_charge $table 1.14 0.5]
-    set low [::aquas::bootstrap_switch::get $case nfet_01v8_lvt cgg_w 0.35 -vgs 0 -vds 0.025 -vsb 0.5]
-    set high [::aquas::bootstrap_switch::get $case nfet_01v8_lvt cgg_w 0.35 -vgs 1.14 -vds 0.025 -vsb 0.5]
+    set low [::aquas::bootstrap_switch::get $case nfet_01v8_lvt cgg_w 0.35 1.0 -vgs 0 -vds 0.025 -vsb 0.5]
+    set high [::aquas::bootstrap_switch::get $case nfet_01v8_lvt cgg_w 0.35 1.0 -vgs 1.14 -vds 0.025 -vsb 0.5]
     list [expr {$charge > $low * 1.14}] [expr {$charge < $high * 1.14}]
 } -result {1 1}
 
@@ -177,7 +222,9 @@ test switch-distortion-hand {error and third harmonic of a known record} -body {
 
 # Sizing
 # Two cases whose on-resistance differs: ss is slower than ff, so the width
-# that settles both is the width of ss alone, in either order.
+# that settles both is set by ss, in either order. The boost capacitor drawn
+# for both is at least that of ss alone, so the width is no wider than that
+# of ss alone.
 proc settle_width {names} {
     set cases [switch_cases]
     set chosen [dict create]
@@ -190,27 +237,27 @@ proc settle_width {names} {
 }
 
 test switch-worse-first {the slower case is sized for when it comes first} -body {
-    expr {[settle_width {ss ff}] == [settle_width ss]}
+    expr {[settle_width {ss ff}] <= [settle_width ss] && [settle_width {ss ff}] > [settle_width ff]}
 } -result 1
 
 test switch-worse-second {the slower case is sized for when it comes second} -body {
-    expr {[settle_width {ff ss}] == [settle_width ss]}
+    expr {[settle_width {ff ss}] == [settle_width {ss ff}]}
 } -result 1
 
 test switch-worse-wider {the slower case needs the wider device} -body {
     expr {[settle_width ss] > [settle_width ff]}
 } -result 1
 
-# The committed design against its allocation and the step
-# The main device is sized for the guarded share of the 0.25 LSB allocation
-test switch-committed-allocation {the committed sizes predict the guarded allocation or less at every case, and within 20 % of it at the worst} -body {
+# The committed design against its allocation and the step. The width
+# search ends on the grid step that meets the 0.25 LSB allocation, so the
+# worst case sits just inside it.
+test switch-committed-allocation {the committed sizes predict the allocation or less at every case, and within 5 % of it at the worst} -body {
     set cell [committed_switch]
     set worst 0.0
     dict for {name figures} [dict get $cell predicted] {
         set worst [expr {max($worst, [dict get $figures error_lsb])}]
     }
-    set target [expr {$::aquas::bootstrap_switch::error_guard * 0.25}]
-    list [expr {$worst <= $target}] [expr {$worst >= 0.8 * $target}]
+    list [expr {$worst <= 0.25}] [expr {$worst >= 0.95 * 0.25}]
 } -result {1 1}
 
 test switch-committed-step {the committed sizes settle a full-swing step within a quarter LSB at every case} -body {
@@ -265,7 +312,7 @@ test switch-nokit-sizes {sizes that name a device the kit lacks fail} -body {
 } -returnCodes error -result {bootstrap_switch sample: device 'nokit' is not one of nfet_01v8_lvt, pfet_01v8_lvt}
 
 test switch-nokit-lookup {an on-resistance of a device the kit lacks fails} -body {
-    ::aquas::bootstrap_switch::resistance [dict get [switch_cases] ss] nokit 0.35 2.0 1.0 0.5
+    ::aquas::bootstrap_switch::conductance [dict get [switch_cases] ss] nokit 0.35 2.0 1.0 0.5
 } -returnCodes error -match glob -result {gmid: no table of nokit at ss in *}
 
 test switch-mim-small {a boost capacitor side just under 2 um fails} -body {
@@ -301,15 +348,14 @@ test switch-bench-load {the testbench's sampling capacitance is the load of the 
     near [expr {$bench * 1e3}] [dict get [committed_switch] load_fF] 1e-3
 } -result 1
 
-# Wiring of the boosted node
-# top: vss 3.0 and feed 0.4 stay put, bot 6.0 and pgate 0.2 ride with the
-# input; gate: vss 1.5 and clk 0.03 stay put, out 0.25 rides; gate to top is
-# inside the node and bot to vss is outside it.
-test switch-wiring-read {capacitors of the boosted node split into fixed and riding} -body {
-    set totals [::aquas::wiring::switch_read [file join $root tests cases wiring switch.spice]]
-    list [near [dict get $totals top] 3.4e-15 1e-9] [near [dict get $totals gate] 1.53e-15 1e-9] \
-        [near [dict get $totals following] 6.45e-15 1e-9]
-} -result {1 1 1}
+# Wiring of the boosted island: top has vss 3.0, bot 6.0, feed 0.4 and
+# pgate 0.2 fF, the gate vss 1.5, out 0.25 and clk 0.03 fF, and the shunt vss
+# 1.0 fF. The gate to top is inside the island and bot to vss outside it.
+test switch-wiring-read {capacitors of the island by node pair} -body {
+    set table [::aquas::wiring::switch_read [file join $root tests cases wiring switch.spice]]
+    list [lsort [dict keys [dict get $table top]]] [near [dict get $table top bot] 6.0e-15 1e-9] \
+        [near [dict get $table gate clk] 0.03e-15 1e-9] [dict exists $table gate top] [near [dict get $table shunt vss] 1e-15 1e-9]
+} -result {{bot feed pgate vss} 1 1 0 1}
 
 test switch-wiring-no-gate {an extraction with nothing on the gate fails} -body {
     ::aquas::wiring::switch_read [file join $root tests cases wiring switch_no_gate.spice]
@@ -320,22 +366,18 @@ test switch-wiring-wrong-cell {a comparator extraction is not read as a switch} 
 } -returnCodes error -match glob -result {*: no subcircuit bootstrap_switch}
 
 test switch-wiring-negative {a negative wiring entry fails} -body {
-    ::aquas::bootstrap_switch::use_wiring {top -1e-15 gate 0 following 0}
-} -returnCodes error -result {wiring: top '-1e-15' is not a number of farads at or above zero}
+    ::aquas::bootstrap_switch::use_wiring {top {vss -1e-15} gate {vss 0} shunt {vss 0}}
+} -returnCodes error -result {wiring: top to vss '-1e-15' is not a number of farads at or above zero}
 
-# Fixed wiring on the node lowers the boost: 2 fF more at vin 0.6 V with
-# 80 fF, 5 fF and 3 fF as above gives ((80 + 7) 1.14 - 10 * 0.6) / 90 = 1.03533 V
-test switch-wiring-boost {wiring to fixed nodes lowers the boosted gate} -body {
-    set case [dict get [switch_cases] ss]
-    set loads [dict create width 0 main 0 channel 0 gate 3e-15 top 7e-15 following 0 \
-        table [::aquas::bootstrap_switch::charge_table $case]]
-    near [::aquas::bootstrap_switch::boosted $case $loads 80e-15 0.6] 1.03533 1e-4
-} -result 1
+test switch-wiring-unknown-node {a capacitor to a node the switch lacks fails} -body {
+    ::aquas::bootstrap_switch::use_wiring {top {vss 1e-15} gate {nokit 1e-15} shunt {vss 0}}
+} -returnCodes error -result {wiring: gate has a capacitor to 'nokit', which is not a node outside the island}
 
 test switch-wiring-committed {the committed wiring is the extraction of the committed layout's cell} -body {
     set wiring [::aquas::sizes::read [file join $root sizes switch_wiring.tcl]]
     ::aquas::wiring::switch_node $wiring
-    expr {[dict get $wiring following] > [dict get $wiring top]}
+    set top [dict get $wiring top]
+    expr {[dict get $top bot] == [tcl::mathfunc::max {*}[dict values $top]]}
 } -result 1
 
 cleanupTests

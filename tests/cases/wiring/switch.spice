@@ -10,4 +10,5 @@ Cw6 clk gate 0.03f
 Cw7 feed top 0.4f
 Cw8 pgate top 0.2f
 Cw9 bot vss 4.0f
+Cw10 shunt vss 1.0f
 .ends bootstrap_switch
