@@ -1,16 +1,17 @@
 namespace eval ::aquas::gmid {
     # Lengths of the tables of each device. No pMOS of the converter is
-    # longer than 1 um.
+    # longer than 1 um, so its longer table is left out to save sweep time.
     variable lengths {nfet_01v8_lvt {0.35 0.5 1 2} pfet_01v8_lvt {0.35 0.5 1}}
 
-    # Finger widths of the tables of each device. The kit's models are binned
-    # in width (nMOS LVT bins start at 0.42, 0.55, 0.64, 0.84, 1, 1.65, 3, 5
-    # and 7 um, pMOS LVT at 0.42, 0.55, 1, 3, 5 and 7 um), so a narrow device
-    # is not a scaled wide one and every lookup is made at the device's own
-    # width. The pMOS is swept at 0.56 um in place of 0.55 um: at L = 1 um and
-    # W = 0.55 um the kit picks the bin plowvt_model.41 at its corner, and at
-    # the ff corner that bin stops ngspice with "Fatal: Pclm = -0.00701244 is
-    # not positive". A pMOS of that geometry can't be drawn either.
+    # Finger widths of the tables of each device. The kit's LVT models are
+    # binned in width (nMOS bins 0.42 to 1, 1 to 3, 3 to 5 and 5 to 7 um, pMOS
+    # 0.42 to 0.55, 0.55 to 1, 1 to 3, 3 to 5 and 5 to 7 um), so a narrow
+    # device is not a scaled wide one and every lookup is made at the
+    # device's own width. No device is sized between 2 and 5 um today, where
+    # the 3 um bin edge puts the interpolation 3 % to 4 % off. The pMOS is
+    # swept at 0.56 um: at 0.55 um and a length of 1 um or more the kit picks
+    # its narrow bin at the top edge, which stops ngspice at ff with "Fatal:
+    # Pclm = -0.00701244 is not positive".
     variable widths {nfet_01v8_lvt {0.42 0.55 1 2 5} pfet_01v8_lvt {0.42 0.56 1 2 5}}
 
     # width of the datasheet plots

@@ -74,7 +74,7 @@ Devices
 ==========  =============  ===========  ======  ============================
 Position    Device         W (um)       L (um)  Drain, gate, source, bulk
 ==========  =============  ===========  ======  ============================
-switch      nfet_01v8_lvt  4 x 1.64     0.35    out, gate, in, vss
+switch      nfet_01v8_lvt  2 x 1.42     0.35    out, gate, in, vss
 sample      nfet_01v8_lvt  0.42         0.35    bot, gate, in, vss
 ground      nfet_01v8_lvt  0.42         0.35    bot, clkb, vss, vss
 charge      pfet_01v8_lvt  0.42         1       top, gate, feed, top
@@ -82,12 +82,12 @@ block       pfet_01v8_lvt  0.42         1       feed, clk, vdd, top
 connect     pfet_01v8_lvt  0.42         0.5     gate, pgate, top, top
 release     pfet_01v8_lvt  0.42         0.35    pgate, clk, vdd, vdd
 follow      nfet_01v8_lvt  0.42         0.35    pgate, clkd, bot, vss
-guard       nfet_01v8_lvt  1.75         0.35    gate, vdd, shunt, vss
-discharge   nfet_01v8_lvt  1.75         0.35    shunt, clkb, vss, vss
+guard       nfet_01v8_lvt  1.72         0.35    gate, vdd, shunt, vss
+discharge   nfet_01v8_lvt  1.72         0.35    shunt, clkb, vss, vss
 inverter    n and p LVT    0.5 / 1      0.35    clkb from clk
 delay       n and p LVT    0.5 / 1      0.35    clkd from clkb
-boost       cap_mim_m3_1   5.95 x       --      top, bot (74.4 fF)
-                           5.95
+boost       cap_mim_m3_1   5.67 x       --      top, bot (67.7 fF at
+                           5.67                 tt)
 ==========  =============  ===========  ======  ============================
 
 ``connect`` is drawn at 0.5 um because it is off with the whole supply across
@@ -107,24 +107,44 @@ Until the array was sized, the switch drove the budget's placeholder array of
 232 fF. Every device figure comes from the gm/ID tables (``doc/gmid.rst``) at
 tt, ss, ff and ff at 85 C, and the worst case sets each size.
 
-The main device is drawn at L = 0.35 um in fingers of at most 2 um, the width
-at which the tables are swept. The kit's ngspice setting bins a multi-finger
-device by its finger width, so the tables describe it. Its on-resistance at an
-input level is 1 / (W gds) in deep triode, read at that input's VSB with the
-bulk on vss and at the boosted gate-source voltage.
+The main device is drawn at L = 0.35 um in fingers of at most 2 um. Every
+device is read from the tables at its own finger width, because the kit's
+models are binned in width. The on-resistance at an input level is
+1 / (W gds) in deep triode, at 25 mV across the device, read at that input's
+VSB with the bulk on vss and at the boosted gate-source voltage.
 
-The boosted voltage comes from charge conservation on ``top`` and the gate.
-In hold the boost capacitor Cb holds vdd and the gate is at vss. In track the
-gate node carries the gate charge of the main and sample channels, Qch, which
-the sizer integrates from cgg of the tables at the input's VSB, and the
-capacitance of the helper drains to fixed nodes, Cf. In hold the gate sits a
-whole input below the sources and half the supply below the main device's
-drain, where the array returns between samples, so that overlap charge is paid
-too. Then
+The boosted voltage comes from charge conservation on an island of three
+nodes, ``top``, the gate and ``shunt``, the node between ``guard`` and
+``discharge``. In hold ``top`` sits at vdd and the gate and ``shunt`` at vss.
+Once ``block`` and ``discharge`` are off the island floats, and in track the
+gate and ``top`` settle at one voltage Vg while ``shunt`` follows up to where
+``guard``, its gate at vdd, no longer charges it by a thermal voltage within
+the tracking window. The sizer finds Vg at which everything on the island has
+taken, between hold and track, exactly the charge it had:
 
-``(Cb + Cf) Vgs + Qch(Vgs, vin) + Cgs vin + Cgd vdd / 2 = (Cb + Ctop) vdd - Cf vin``
+* the boost capacitor at the case's MIM density and width bias (2.00, 2.23 and
+  1.78 fF/um2 and 0.15, 0.245 and 0.055 um at tt, ss and ff), from vdd across
+  it to Vg - vin;
+* every extracted capacitor from an island node to a node outside it, from
+  ``sizes/switch_wiring.tcl``, each with the levels of both ends in hold and in
+  track (``bot`` goes from vss to vin, ``pgate`` from vdd to vin, ``out`` from
+  vdd / 2 to vin, the clocks swap);
+* the gate charge of the main and sample devices, from off with their drains at
+  vdd / 2 and vss to the channel at vin, integrated from cgg of the tables at the
+  input's VSB;
+* the channel of ``connect`` once it is on;
+* the channel of ``guard``, which empties as ``shunt`` rises, and its junctions
+  at the gate and at ``shunt``;
+* half the channel of ``discharge``, left on ``shunt`` when ``clkb`` falls, and
+  its drain at ``shunt``;
+* the drain junction of ``block`` on vdd, reverse biased by Vg - vdd under its
+  well on ``top``.
 
-which the sizer solves for Vgs at 25 input levels.
+The junction charges come from cdd less cgd of the tables at VGS = 0, for the
+diffusion areas that the layout draws (the width times 0.29 um). ``feed``
+floats once ``block`` opens and follows ``top`` through ``charge``, so both of
+their channels empty onto the island and ``feed`` and are not counted. The
+sizer solves for Vg by bisection at 25 input levels.
 
 The tracking error is found on a coherent record of 31 cycles in 64 samples at
 1 MS/s (0.484 MHz), 0.9 of full scale. For each sample the sizer integrates
@@ -148,8 +168,7 @@ The sizer searches the ratio of Cb to the capacitance of the boosted node
 (3, 4, 6, 8, 12, 16). For each ratio it takes the least main device that
 settles a full-swing step to a quarter LSB in 0.9 of the tracking half-period,
 sizes the helpers from their own times (below), then widens the main device by
-a secant on log error against log width until the worst case lies just inside
-the allocation. Of the candidates the least area wins. The helpers are sized so:
+the least width on the 0.01 um grid at which the worst case is within the allocation, by bisection. Of the candidates the least area wins. The helpers are sized so:
 
 ==============  ===============================================================
 Device          Sized for
@@ -170,119 +189,112 @@ over the hold half-period at every case. The sizer checks this from the off
 current of the tables with the whole swing across the device, and fails
 otherwise. It is far inside: the LVT nMOS leaks 35 pA/um at ff and 85 C.
 
-The extracted layout adds capacitance on the boosted node. ``make wiring``
-extracts it into ``sizes/switch_wiring.tcl``, split into capacitance to nodes
-that stay put in track (rails, clocks, ``shunt``, ``feed``) on ``top`` and on
-the gate, and capacitance to nodes that ride with the input (``bot``, ``in``,
-``out``, ``pgate``), which acts as part of the boost. The sizer adds both. A
-new layout changes the wiring and the wiring changes the sizes, so after a
-change we run ``make resize views layouts wiring`` until the sizes repeat.
-
-For the sized array the loop started from the sizes that the sizer gave with
-the wiring of the placeholder array's layout (4 x 1.64 um, a capacitor of
-6.28 um). The extraction of that layout gave 4 x 1.67 um and 6.01 um, the
-extraction of the next gave 4 x 1.64 um and 5.95 um, and the one after gave
-the same devices again. One more round wrote the sizes file unchanged, so the
-loop converged without swapping between two sizes, and the committed wiring
-is the extraction of the committed layout. The smaller main device and
-capacitor shortened the boosted node's wiring, though less than they shrank
-its devices:
-
-================================  ==================  ===============
-Boosted node                      Placeholder array   Sized array
-================================  ==================  ===============
-Main device                       10 x 1.99 um        4 x 1.64 um
-Gate wiring to fixed nodes        4.21 fF             2.26 fF
-``top`` wiring to fixed nodes     4.32 fF             3.87 fF
-Wiring to nodes that ride         14.54 fF            6.01 fF
-Main and sample channels          40.4 fF             13.9 fF
-Helper devices on the gate        4.9 fF              3.0 fF
-Helper devices on ``top``         0.6 fF              0.6 fF
-Boost capacitor                   232 fF              74.4 fF
-================================  ==================  ===============
-
-The wiring is that of ``sizes/switch_wiring.tcl`` as committed before and
-after this change, the one before from the placeholder array's layout with
-fingers of 1.98 um. The device capacitance is from the tables at ss, with the
-channels at the common mode. The wiring to fixed nodes grew from 19 % to 35 %
-of the device capacitance of the node.
-
-On the extracted switch the boost reads below the prediction. In the third
-tracking phase of the step run, with the input at vdd, the gate stands 0.065 V
-to 0.165 V below the predicted gate over input at vdd (table below), where the
-placeholder array's switch stood 0.06 V to 0.14 V below it. For that switch
-the loss was about 0.045 V evenly over the input, and its schematic read
-0.02 V below the prediction. We have not found where that charge goes. The
-first tracking phase after power-down boosts 2.5 % to 3.5 % higher than the
-later ones, so a loss at turn-on is the likely place. The tracking error grows
-about with the square of the on-resistance, so at ss the bench read 0.356 LSB
-rms on the placeholder array's design sized for the full 0.25 LSB, where the
-sizer predicted 0.236. The main device is therefore sized for 0.6 of the
-allocation (``error_guard``), from that measured ratio of 1.5.
-
-On the sized array the bench reads 1.7 times the prediction at ss, above the
-ratio the guard was set from. The switch still holds its allocation because
-the sizer's secant on the main width, which aims at 0.95 of the guarded
-0.15 LSB rms, overshoots and ends at 0.117 LSB rms, 0.78 of it. A main device
-of about 5.6 um would predict 0.15 LSB rms and, at the ratio of 1.7, read about
-0.26 LSB rms on the bench, over the allocation. The guard is unchanged.
+The extracted layout adds capacitance on the island. ``make wiring`` extracts
+it into ``sizes/switch_wiring.tcl``, one entry for each island node and each
+node outside it. A new layout changes the wiring and the wiring changes the
+sizes, so after a change we run ``make resize views layouts wiring`` until the
+sizes repeat. With the island model the loop started from the committed
+switch of commit bfada55 (4 x 1.64 um, 74.4 fF) and went to 2 x 1.39 um and
+68.2 fF, then 2 x 1.41 um, then 2 x 1.42 um and 67.7 fF. The next round left
+the devices alone and moved the predictions in the fourth digit, and the one
+after wrote the sizes file unchanged.
 
 Predicted and measured
 ----------------------
 
 The prediction is the sizing report of ``make sized``. The bench figures are
-from ``signoff sim signoff/sar10.toml switch_tracking --corner CORNER -j 2``
-at tt, ss and ff, and with ``--corner ff --at temp=85`` for ff at 85 C, on the
-extracted layout of the committed sizes driving 1.354 pF a side, in the work
-tree of this change on top of commit db8fa64. The bench has no noise source,
-so the figures repeat.
+from ``signoff run signoff/sar10.toml --only spec`` on the extracted layout of
+the sizes of commit 10138c0, driving 1.354 pF a side. ff at 85 C is the
+``switch_tracking`` run at ff with 85 C that the row ``switch_droop_ff_hot``
+adds. The bench has no noise source, so the figures repeat.
 
-=========  =========  =========  ========  ========  ========  =========
-Case       Predicted  Bench      Predicted Bench     Predicted Bench
-           error      error      HD3       HD3       Vgs at    Vgs at
-           LSB rms    LSB rms    dBc       dBc       vdd (V)   vdd (V)
-=========  =========  =========  ========  ========  ========  =========
-tt         0.052      0.173      -75.9     -65.5     0.869     0.756
-ss         0.117      0.201      -68.9     -64.2     0.821     0.756
-ff         0.025      0.181      -82.4     -65.2     0.917     0.753
-ff, 85 C   0.026      0.154      -82.0     -66.6     0.894     0.729
-=========  =========  =========  ========  ========  ========  =========
+=========  =========  =========  =====  ========  ========
+Case       Predicted  Bench      Ratio  Predicted Bench
+           error      error             HD3       HD3
+           LSB rms    LSB rms           dBc       dBc
+=========  =========  =========  =====  ========  ========
+tt         0.192      0.167      1.15   -64.6     -65.8
+ss         0.247      0.220      1.12   -62.4     -63.4
+ff         0.176      0.139      1.26   -65.4     -67.4
+ff, 85 C   0.158      0.142      1.11   -66.3     -67.3
+=========  =========  =========  =====  ========  ========
 
-The predicted Vgs is ``gate_top`` of the sizes less vdd, and the bench's is
-that of the third tracking phase of the step run. Every row of the bench holds
-at every case:
+The prediction is within 15 % of the bench at tt, ss and ff at 85 C and
+within 2.0 dB in HD3 at every case. At ff it reads 26 % high, over the 20 %
+we hold the prediction to, and that row stays open in ``signoff/pending``. The
+switch is sized at ss, so the excess at ff costs no width.
+
+The gate voltage was compared once with a second simulation: a transient of
+the extracted switch (``signoff extract signoff/sar10.toml bootstrap_switch``)
+with a DC input, the array's 1.354 pF reset to vdd / 2 in hold, a 0 V source
+in series with every device terminal and the boost capacitor on the island,
+and the gate read at the end of the second tracking phase. The source
+currents integrated from the end of hold to that instant give each term's
+charge, and they summed to within 0.005 fC of zero. At the top of the swing
+(0.95 vdd) it reads:
+
+=========  =========  =========  ==========
+Case       Predicted  Extracted  Difference
+           Vgs (V)    Vgs (V)    (mV)
+=========  =========  =========  ==========
+tt         0.8428     0.8427     +0.1
+ss         0.8306     0.8302     +0.4
+ff         0.8490     0.8485     +0.5
+ff, 85 C   0.8185     0.8249     -6.4
+=========  =========  =========  ==========
+
+On the switch of commit bfada55 the same run at 0.05, 0.5 and 0.95 of vdd
+put the terms side by side. At tt and 0.95 vdd the terms in fC were:
+
+=====================  =========  =========
+Term                   Predicted  Extracted
+=====================  =========  =========
+main device            13.10      13.74
+sample                 0.72       0.76
+connect                0.65       1.12
+guard                  6.66       6.51
+discharge              3.49       2.49
+charge and block       0.18       -0.11
+wiring                 6.58       6.99
+boost capacitor        -31.52     -31.51
+=====================  =========  =========
+
+The model is taken at the extracted Vg for this comparison. The main device
+reads 0.64 fC and ``connect`` 0.47 fC low, ``discharge`` leaves 1.0 fC less on
+``shunt`` than half its channel, and ``charge`` and ``block`` give the island
+0.29 fC more than the model. At the top of the swing these cancel to within
+3 mV of the gate. At the bottom of the swing, where ``top`` sits below vdd,
+``feed`` leaks charge into ``top`` through ``charge``, 1.6 fC at tt and 5.2 fC
+at ff and 85 C, and the model's gate there is 22 to 31 mV low (71 mV at ff and
+85 C). The error depends on the gate drive where the on-resistance is highest,
+at the top of the swing, so the bottom residual moves the tracking figure
+little. The transient decks are not part of the project's tests.
+
+Every row of the bench holds at every case:
 
 ======================  ==========  ==========================================
 Row                     Limit       Bench (tt, ss, ff, ff at 85 C)
 ======================  ==========  ==========================================
-``switch_error``        0.25 LSB    0.173, 0.201, 0.181, 0.154 LSB rms
-``switch_hd3``          -62 dBc     -65.5, -64.2, -65.2, -66.6 dBc
-``switch_step``         0.25 LSB    5.3e-6, 7.4e-6, 7.5e-6, 3.6e-4 LSB
-``switch_droop``        0.25 LSB    0.0009, 0.0036, 0.0008, 0.0106 LSB
-``switch_first_boost``  0.99        1.028, 1.025, 1.035, 1.032
-``switch_oxide``        1.95 V      1.49, 1.42, 1.54, 1.53 V
+``switch_error``        0.25 LSB    0.167, 0.220, 0.139, 0.142 LSB rms
+``switch_hd3``          -62 dBc     -65.8, -63.4, -67.4, -67.3 dBc
+``switch_step``         0.25 LSB    9.5e-6, 5.5e-7, 3.2e-6 LSB (tt, ss, ff)
+``switch_droop``        0.25 LSB    0.0004, 0.0013, 0.0, 0.0045 LSB
+``switch_first_boost``  0.99        1.014, 1.011, 1.017 (tt, ss, ff)
+``switch_oxide``        1.95 V      1.48, 1.41, 1.53 V (tt, ss, ff)
 ======================  ==========  ==========================================
 
-``switch_droop_ff_hot`` is the droop at ff and 85 C, 0.0106 LSB. The
-prediction reads low at every case, by 1.7 times at ss, where the switch is
-sized, and by up to 7 times at ff, where the error is small. The error of the
-placeholder array's switch read 0.149, 0.204, 0.121 and 0.111 LSB rms, so the
-sized array's smaller load hardly moved the bench at ss and raised it at tt
-and ff, where most of the error is not the on-resistance. Beside the boost,
-the sizer leaves out the charge that the channel returns to ``out`` at
-turn-off and the clock that couples through the overlaps. In plain ngspice
-runs of an earlier design (a 6.42 um main device, schematic, ff), an ideal
-gate drive read 0.014 LSB rms and the whole switch 0.131 LSB rms, so at ff
-most of the error comes from the gate drive's own dynamics, which the model
-does not hold.
+On the switch of commit bfada55 the old model, which counted the wiring as
+two lumps and no junction, read 1.7 to 7 times low, and the width was held by
+a factor of 0.6 on the allocation fitted to the bench. That factor is gone.
 
 ``tests/switch.test`` compares the predicted on-resistance with a direct
 operating point of the committed main device at ss and 85 C, with the gate 1 V
 above the source at 0.1 V and 1.0 V. The tables read 5 % above the device at
 0.1 V and 7 % at 1.0 V, and the test holds them within 15 %, which the same
 device with its bulk on the source misses by 36 %. It also checks the boost
-against a capacitor divider worked out apart from the module in the test's
-comment, the tracking model against the gain of an RC low-pass, the DFT against
+against hand calculations of three capacitors, once with the third on vss and
+once on ``bot``, the lower gate at the lower MIM density of two corners in both
+orders, the tracking model against the gain of an RC low-pass, the DFT against
 a record of known harmonics, the worse case sized for in both orders, and the
 failures of a sizes dict without a boost capacitor, with a negative width, with
 a device or capacitor the kit lacks (``nokit``) and with a MIM side just
@@ -319,6 +331,9 @@ the SPICE models are valid), which is the row's limit.
 
 Layout
 ------
+
+The figures of this section are from the switch of commit bfada55 (4 x 1.64 um,
+74.4 fF) and were not measured again on the resized switch.
 
 ``layout/bootstrap_switch.tcl`` draws the cell in rows of kit transistors with
 the MIM bank on the right. From the bottom: the boost row (``charge``,
@@ -358,6 +373,9 @@ gate and 4.6 fF on ``out``, and the first layout, for 5.97 um, 3.5 fF and
 
 Simulation cost
 ---------------
+
+The figures of this section are from the switch of commit bfada55 (4 x 1.64 um,
+74.4 fF) and were not measured again on the resized switch.
 
 The extracted switch holds 17 transistor instances, because Magic extracts
 each of the four fingers of the main device as its own device. ``tclsh

@@ -52,8 +52,8 @@ Devices
 =============  =============  ======  ======  =====  =================================
 Position       Device         W (um)  L (um)  Count  Nets (per side)
 =============  =============  ======  ======  =====  =================================
-tail           nfet_01v8_lvt  2.05    0.35    1      tail, clk, vss
-input          nfet_01v8_lvt  1.47    0.35    2      mid_p, inp, tail
+tail           nfet_01v8_lvt  1.15    0.35    1      tail, clk, vss
+input          nfet_01v8_lvt  1.64    0.35    2      mid_p, inp, tail
 latch_n        nfet_01v8_lvt  0.42    0.35    1      lat_p, lat_n, mid_p
 latch_p        pfet_01v8_lvt  0.42    0.35    1      lat_p, lat_n, vdd
 reset          pfet_01v8_lvt  0.42    0.35    1      lat_p, clk, vdd
@@ -217,14 +217,18 @@ has not been traced.
 The prediction of the hand-sized comparator read 4 % to 10 % above its bench
 with the same noise model. We have not traced the rest of the difference.
 ``tests/sizer.test`` also compares the node, gm/ID, current and Vth from the
-tables with a simulation of the whole cell at the start of evaluation. Note
-that the tables are swept at a width of 2 um. At tt and the same bias a
-1.41 um input device carried 7.6 % less current a um, because the kit's
-models are binned by width, and for the 1.47 um devices that simulation gives
-6.47 uA a side against 6.93 uA from the tables. The comparison holds the current within 5 % and is
-listed as a known miss in ``tests/misses.tcl``. The noise formula hardly
-depends on the current, but the decision time does, which is part of why it
-reads low.
+tables with a simulation of the whole cell at the start of evaluation. Every
+device is read at its own finger width (``doc/gmid.rst``). On the 2 um tables
+the 1.47 um input devices read 6.93 uA a side against 6.47 uA in that
+simulation, 7 % high. At their own width the committed sizes read 6.62 uA, and
+the resized 1.64 um devices read 1.3 % above the simulation, inside the 5 % the
+test holds.
+
+Read at their own widths the devices moved the search from a tail ratio of 0.7
+(2.05 um tail, 1.47 um pair) to 0.35 (1.15 um tail, 1.64 um pair). The seven
+ratios lie within 6 % of each other in energy a decision, so the choice is
+close. The figures of the sections below that name commit 34b0125 or earlier
+are from the earlier sizes.
 
 ``make noise`` still writes ``build/noise/report.txt``. It simulates the
 start of evaluation of the sized cell and applies the plain formula, without

@@ -357,3 +357,66 @@ side only read 14.56 ns at ss, but the extracted comparator's offset of about
 the comparator sized with it reads 9.64, 14.2, 7.2 and 3.2 ns at tt, ss, ff
 and ff at 85 C (``signoff run signoff/sar10.toml`` in the work tree of the
 change that sized the array, on top of commit 34b0125).
+
+Measured after the switch and the array
+---------------------------------------
+
+Cases 11 and 12 were measured on a clean clone at commit bfada55, and cases 15
+and 18 came from reading the plan revised for them. The runs named below are
+on commit 10138c0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 46
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix, and the test or run that covers it
+   * - 11
+     - Every device was looked up in tables swept at a 2 um finger, while the
+       kit's models are binned in width. The 0.42 um nMOS of a bottom-plate
+       driver settled in 24.8 ns where 19.6 ns was predicted, the pMOS of
+       plate 1l took 25.4 ns of its 25 ns window, and the 1.47 um input pair
+       read 7 % off its direct deck.
+     - fixed
+     - The tables have a finger-width axis (``doc/gmid.rst``) and every lookup
+       is at the device's own width. ``gmid-width-least`` and
+       ``gmid-width-between`` in ``tests/gmid.test`` compare lookups at 0.42 um
+       and 1.47 um with direct decks (within 0.13 %), ``sizer-against-deck``
+       now reads the pair's current 1.3 % off, and ``tests/cdac_driver.test``
+       holds every driver's prediction within 2 % of its transient at ss and
+       every driver inside its window.
+   * - 12
+     - The switch's boosted gate sat 0.093 V (tt) and 0.143 V (ff) below the
+       model at the top of the swing, the model took the nominal MIM density
+       at every corner, and the bench read 1.7 to 7 times the prediction. The
+       row was held by ``error_guard``, fitted to the bench.
+     - fixed at tt, ss and ff at 85 C; open at ff
+     - The boost is solved as the charge of an island of ``top``, the gate and
+       ``shunt`` with every extracted coupling, the junctions at the drawn
+       areas and each corner's MIM (``doc/bootstrap_switch.rst``), and
+       ``error_guard`` is gone. The bench reads 0.167, 0.220, 0.139 and
+       0.142 LSB rms against 0.192, 0.247, 0.176 and 0.158 predicted
+       (``signoff run signoff/sar10.toml --only spec``). ff is 26 % high and
+       stays in the pending row ``aquas:predict:switch_error_ff``.
+       ``switch-boost-divider``, ``switch-boost-riding`` and the two
+       ``switch-mim`` order tests in ``tests/switch.test`` check the charge
+       sharing and the MIM density.
+   * - 15
+     - The plan named only the locked corners and the 27 C cases, while the
+       comparator is sized at ff, 1.26 V and 85 C.
+     - fixed
+     - The tables hold ff at 85 C, and a case with no table is refused with a
+       message, which ``gmid-missing-empty`` in ``tests/gmid.test`` checks.
+       The 27 C cases of ss and ff are not swept, because no model reads them
+       before the standby bench is built (pending row ``sar10:spec:standby*``).
+   * - 18
+     - At the plan's own bounds CI took over its hour, and a width axis swept
+       as one deck a table would add about 20 CPU minutes of model loading.
+     - held, the sweep over its own share
+     - One ngspice run a device and case holds every length and width, eight
+       runs in all. The sweep takes 604 CPU-s, twice its 5 CPU minutes
+       (pending row ``aquas:runtime:gmid_sweep``), and the whole ``.ci/run``
+       took 17 minutes 39 s on two cores and 27.7 CPU minutes
+       (``doc/runtime.rst``).

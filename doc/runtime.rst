@@ -61,6 +61,14 @@ is table lookups: the search tries seven tail ratios, each with a bisection
 over the pair width, and every try looks up the operating point, the two drops
 and the latch gm at ss and at ff and 85 C.
 
+With every lookup at the device's own finger width and the switch's boost
+solved on its island, ``tclsh bin/aquas size specs/sar10.tcl`` took 86 s of
+wall time and 80 CPU-s (commit 10138c0, 8-core machine, other jobs running).
+Most of it is the switch: every main width that the search tries has its own
+finger width, so the charge tables of the main device are read again from the
+gm/ID tables, about 750 lookups a case, and each point of the 25-point curve
+solves the island's charge by bisection.
+
 gm/ID tables
 ------------
 
@@ -81,7 +89,8 @@ CPU time (user + system)    580 s + 24 s
 Peak resident memory        2.34 GB
 ==========================  ================
 
-That is twice the 5 CPU minutes the sweep is allowed. The sweep at the one
+That is twice the 5 CPU minutes the sweep is allowed, and the row
+``aquas:runtime:gmid_sweep`` in ``signoff/pending`` keeps it open. The sweep at the one
 width of 2 um took 150 CPU-s, with a noise bench running beside it (work tree
 of the sizer change on top of commit 755e24c), so the width axis costs four
 times the CPU time. To split the cost we ran the nFET deck at tt again by hand
@@ -207,3 +216,17 @@ conversions at one corner). With 4.1 iterations a timepoint that is about
 logic and drivers. A lone comparator decision already takes 34, so the SAR
 logic and the drivers must add few timepoints of their own. A converter of
 300 transistors would need about 1.8 CPU-s a conversion, twice the budget.
+
+Whole CI run with the width axis
+--------------------------------
+
+``.ci/run`` in a clean clone of commit 10138c0, held to two cores with
+``taskset -c 2,3``, an empty HOME and the Debian packages already installed,
+took 17 minutes 39 s of wall time and 1660 CPU-s (27.7 CPU minutes), with a
+peak of 2.34 GB. It printed 367 passed, 0 failed and ``SIGNOFF OPEN``. The
+parts were not timed one by one in that run. From the runs above, the sweep
+(604 CPU-s), the sizer (80 CPU-s) and the unit tests (``tclsh tests/all.tcl``,
+137 CPU-s on one core in the work tree of that commit) add up to about
+14 CPU minutes, so install, ``make`` and the unit tests come close to their
+15 CPU minutes. The rest is ``signoff run``.
+

@@ -23,7 +23,7 @@ and weights bench are still to come. The other cells and the converter are liste
 | `bin/aquas ramp sizes/sar10.tcl`, `make ramp` | converts a slow ramp with the ideal model of the sized array and its switching scheme, and fails unless every code comes once and in order (`doc/cdac.rst`) |
 | `make resize` | sizes into `build/sizes/` and copies the sizes over the committed `sizes/sar10.tcl` |
 | `make gmid` | sweeps the gm/ID tables of both LVT devices at every corner into `build/gmid/` when the models, the corners or the sweep changed, and plots them (`doc/gmid.rst`) |
-| `bin/aquas lookup DEVICE CORNER QUANTITY -l L -gm_id X` | one figure from the tables, for example `bin/aquas lookup nfet_01v8_lvt ss id_w -l 0.35 -gm_id 15` |
+| `bin/aquas lookup DEVICE CORNER QUANTITY -l L -w W -gm_id X` | one figure from the tables at a length and finger width, for example `bin/aquas lookup nfet_01v8_lvt ss id_w -l 0.35 -w 1.64 -gm_id 15` |
 | `make test` | runs the Tcl unit tests, then `signoff run signoff/sar10.toml` |
 | `make check` | the Tcl unit tests alone |
 | `make views` | copies the built netlists over the committed ones in `cells/` after a change of the sizes |
@@ -46,27 +46,26 @@ that every failing item is still listed in `signoff/pending`, so nothing is sign
 The comparator is sized for 0.45 mV rms at the noisier of ss and of ff at 1.26 V and 85 C, and for a
 decision on half an LSB within 0.85 of 15 ns at ss and at the lowest input common mode of a
 conversion, 0.877 of vdd/2, where the monotonic steps of the array leave the last decision. The
-prediction is the sizing report of `make sized`. The bench figures are the mean of three runs of
-`signoff sim signoff/sar10.toml comparator_noise -j 4` on the extracted layout, in the work tree of
-the change that sized the array, on top of commit 34b0125. The noise figure changes by about its
-standard error (1.6 %) from run to run, because `trnoise` does not repeat, and the decision times do
-not change.
+prediction is the sizing report of `make sized`, with every device read at its own finger width.
+The bench figures are from one run of `signoff run signoff/sar10.toml --only spec` on the extracted
+layout of the sizes of commit 10138c0. The noise figure changes by about its standard error (1.7 %)
+from run to run, because `trnoise` does not repeat, and the decision times do not change. Read at its
+own widths the comparator moved from a 2.05 um tail and a 1.47 um pair to a 1.15 um tail (ratio 0.35)
+and a 1.64 um pair; the seven tail ratios lie within 6 % in energy a decision.
 
 | Corner | Predicted noise | `sigma_mv` | Predicted decision, mid supply and lowest common mode | `decision_ns` (1 mV, mid supply) | `decision_low_ns` (half an LSB from the threshold, lowest common mode) | Limit |
 |---|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | 0.344 mV | 0.303 mV | 2.92 ns, 8.54 ns | 3.4 ns | 9.64 ns | 0.5 mV rms, 15 ns |
-| ss, 1.14 V, 85 C | 0.392 mV | 0.353 mV | 4.78 ns, 12.76 ns | 5.4 ns | 14.2 ns | 0.5 mV rms, 15 ns |
-| ff, 1.26 V, -40 C | 0.282 mV | 0.251 mV | 1.90 ns, 6.43 ns | 2.2 ns | 7.2 ns | 0.5 mV rms, 15 ns |
-| ff, 1.26 V, 85 C (project row) | 0.449 mV | 0.413 mV | 1.22 ns, 2.09 ns | 1.64 ns | 3.2 ns | 0.5 mV rms, 15 ns |
+| tt, 1.20 V, 27 C | 0.333 mV | 0.304 mV | 3.24 ns, 8.39 ns | 3.64 ns | 9.40 ns | 0.5 mV rms, 15 ns |
+| ss, 1.14 V, 85 C | 0.377 mV | 0.340 mV | 5.42 ns, 12.9 ns | 5.64 ns | 13.64 ns | 0.5 mV rms, 15 ns |
+| ff, 1.26 V, -40 C | 0.276 mV | 0.243 mV | 2.03 ns, 6.07 ns | 2.40 ns | 7.0 ns | 0.5 mV rms, 15 ns |
+| ff, 1.26 V, 85 C (project row) | 0.444 mV | 0.384 mV | 1.35 ns, 2.19 ns | not run | not run | 0.5 mV rms, 15 ns |
 
-`signoff run signoff/sar10.toml` in the same work tree read 0.311, 0.352, 0.254 and 0.416 mV and the
-same decision times. The noise prediction reads 9 % to 14 % above the bench, so the comparator sits
-about 8 % inside its allocation. At the lowest common mode the decision prediction reads 10 % to 11 %
-below the bench at tt, ss and ff, and at ss the bench leaves 0.8 ns of the window. The extracted
-comparator has an offset of about -0.6 mV at mid supply, and its threshold moves by up to 0.25 mV
-over a conversion at ff and 85 C (comparator note, section Predicted and measured). The comparator
-layout is 310.96 um2 (299.1 um2 at commit 34b0125, 370.6 um2 before it was sized), and it passes drc,
-lvs and pex in the same run. The proof fault `half_load_caps` is not caught. The added capacitance is
+The noise prediction reads 9 % to 16 % above the bench. At the lowest common mode the decision
+prediction reads 5 % to 13 % below the bench at tt, ss and ff, and at ss the bench leaves 1.4 ns of
+the window. The comparator of commit 34b0125, extracted, had an offset of about -0.6 mV at mid
+supply, and its threshold moved by up to 0.25 mV over a conversion at ff and 85 C (comparator note,
+section Predicted and measured). The comparator layout is 304.55 um2 (299.1 um2 at commit 34b0125,
+370.6 um2 before it was sized), and it passes drc, lvs and pex in the same run. The proof fault `half_load_caps` is not caught. The added capacitance is
 already below what the least load device gives, so the faulted sizer keeps the load, picks a wider
 tail, and the noise moves by -1 % to +3 %, to 0.349 mV at ss (comparator note, section Proof fault).
 The error budget of the allocations gives 9.00 bit against the 8.5 bit row, and 9.06 bit with the
@@ -81,28 +80,26 @@ and the fault `swapped_weights` is caught in `signoff run`.
 
 The bootstrapped switch is sized to drive one side of the sized array, 512 units of 2.645 fF (a
 1.0 x 1.0 um MIM unit), 1.354 pF, for a tracking error of a 0.484 MHz sine at 0.9 of full scale within
-0.6 of the 0.25 LSB rms allocation and a full-swing step within a quarter LSB. Its main device is
-4 x 1.64 um at L 0.35 um and its boost capacitor 74.4 fF, and the loop of extraction and sizing settled
-on these sizes in three rounds. The prediction is the sizing report of `make sized`, and the bench
-figures are from `signoff sim signoff/sar10.toml switch_tracking --corner CORNER -j 2` on the extracted
-switch (`--corner ff --at temp=85` for ff at 85 C), both in the work tree of the change that sized the
-switch for the array, on top of commit db8fa64:
+the 0.25 LSB rms allocation and a full-swing step within a quarter LSB. Its boost model conserves the
+charge of the boosted island with every extracted coupling, the junctions at the drawn areas and each
+corner's MIM density, and no factor fitted to the bench stays in it. The main device is 2 x 1.42 um at
+L 0.35 um and the boost capacitor 67.7 fF at tt. The prediction is the sizing report of `make sized`,
+the bench figures are from `signoff run signoff/sar10.toml --only spec` on the extracted switch, and
+the top-of-swing gate-source voltage (at 0.95 vdd) is from a transient of the extracted switch with a
+DC input, all on the sizes of commit 10138c0 (`doc/bootstrap_switch.rst`, Predicted and measured):
 
-| Corner | Predicted error | `error_lsb` | `hd3_dbc` | `step_lsb` | `droop_lsb` | `oxide_v` | Limit |
-|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | 0.052 LSB | 0.173 LSB | -65.5 dBc | 5.3e-6 | 0.0009 | 1.49 V | 0.25 LSB, -62 dBc, 1.95 V |
-| ss, 1.14 V, 85 C | 0.117 LSB | 0.201 LSB | -64.2 dBc | 7.4e-6 | 0.0036 | 1.42 V | |
-| ff, 1.26 V, -40 C | 0.025 LSB | 0.181 LSB | -65.2 dBc | 7.5e-6 | 0.0008 | 1.54 V | |
-| ff, 1.26 V, 85 C | 0.026 LSB | 0.154 LSB | -66.6 dBc | 3.6e-4 | 0.0106 | 1.53 V | 0.25 LSB droop |
+| Corner | Predicted error | `error_lsb` | Predicted HD3 | `hd3_dbc` | Predicted Vgs at top | Extracted Vgs at top |
+|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 0.192 LSB | 0.167 LSB | -64.6 dBc | -65.8 dBc | 0.8428 V | 0.8427 V |
+| ss, 1.14 V, 85 C | 0.247 LSB | 0.220 LSB | -62.4 dBc | -63.4 dBc | 0.8306 V | 0.8302 V |
+| ff, 1.26 V, -40 C | 0.176 LSB | 0.139 LSB | -65.4 dBc | -67.4 dBc | 0.8490 V | 0.8485 V |
+| ff, 1.26 V, 85 C | 0.158 LSB | 0.142 LSB | -66.3 dBc | -67.3 dBc | 0.8185 V | 0.8249 V |
 
-The prediction reads 1.7 times low at ss and up to 7 times low at ff. The guard of 0.6 was set from
-a ratio of 1.5 on the switch of the budget's placeholder array of 16.57 pF, so the switch holds its
-allocation at ss only because the sizer's search ended at 0.78 of the guarded target
-(`doc/bootstrap_switch.rst`). The first tracking phase after power-down boosts 2.5 % to 3.5 % more
-than the later ones. The switch layout is 341.35 um2 (594 um2 for the placeholder array) and passes
-drc, lvs and pex in `signoff run signoff/sar10.toml`, which read the same switch figures in the work
-tree of the change that sized the array. The verdict is `SIGNOFF OPEN`, because the rows of the
-converter benches are still open.
+The error is predicted within 15 % at tt, ss and ff at 85 C and 26 % high at ff, which stays open in
+`signoff/pending`. HD3 is within 2.0 dB and the gate within 7 mV at every corner. The first
+tracking phase after power-down boosts 1.1 % to 1.7 % more than the later ones (`switch_first_boost`).
+The switch passes drc, lvs and pex in `signoff run signoff/sar10.toml`. The verdict is
+`SIGNOFF OPEN`, because the rows of the converter benches are still open.
 
 ## Layout of the repository
 
