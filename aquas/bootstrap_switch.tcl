@@ -135,10 +135,10 @@ namespace eval ::aquas::bootstrap_switch {
     # leaks about a hundred times less than at 0.35 um.
     variable charge_length 1
 
-    # Widest finger of the main device, in um. The tables are swept at 2 um,
-    # and the kit's ngspice setting (ngbehavior hsa) bins a device by its
-    # finger width, with bin edges at 1, 3, 5 and 7 um, so fingers of at most
-    # this width keep the main device in the bin that the tables describe.
+    # Widest finger of the main device, in um. The kit's ngspice setting
+    # (ngbehavior hsa) bins a device by its finger width, and fingers of at
+    # most this width keep the main device below the bin edge at 3 um, past
+    # which the tables between 2 and 5 um read 3 % to 4 % off.
     variable finger_most 2.0
 
     # boost capacitor over the capacitance of the gate node
@@ -184,36 +184,25 @@ proc ::aquas::bootstrap_switch::snap {value {least 0}} {
     return [format %.6g [expr {max($least, $grid * ceil($value / $grid - 1e-6))}]]
 }
 
-# A single finger wider than the widest table is read there, where the
-# figures a um no longer change with the width
-proc ::aquas::bootstrap_switch::finger {device width} {
-    if {![dict exists $::aquas::gmid::widths $device]} {
-        return $width
-    }
-    return [expr {min($width, [lindex [dict get $::aquas::gmid::widths $device] end])}]
-}
-
-proc ::aquas::bootstrap_switch::get {case device quantity length width args} {
-    return [::aquas::gmid::lookup [dict get $case tables] $device [dict get $case name] $quantity \
-        -l $length -w $width {*}$args]
-}
-
 # Conductance a um of a device in deep triode, source at vsb above its bulk
 proc ::aquas::bootstrap_switch::conductance {case device length width vgs vsb} {
     variable probe
     set vdd [dict get $case vdd]
     set vgs [expr {min($vgs, $vdd)}]
-    return [get $case $device gds_w $length [finger $device $width] -vgs $vgs -vds $probe -vsb [expr {min($vsb, $vdd)}]]
+    return [::aquas::sizer::get $case $device gds_w $length $width -vgs $vgs -vds $probe -vsb [expr {min($vsb, $vdd)}]]
 }
 
-# Width at which a rail-driven device has the given on-resistance. The
-# conductance a um depends on the finger width, so the width is found again
-# at its own figure until it stays on the grid.
-proc ::aquas::bootstrap_switch::width_for {case device length resistance} {
+# Width at which a device has the given on-resistance, by default driven
+# from the rails. The conductance a um depends on the finger width, so the
+# width is found again at its own figure until it stays on the grid.
+proc ::aquas::bootstrap_switch::width_for {case device length resistance {vgs ""} {vsb 0}} {
     set least [dict get $::aquas::sizes::models $device wmin]
+    if {$vgs eq ""} {
+        set vgs [dict get $case vdd]
+    }
     set width $least
     for {set round 0} {$round < 8} {incr round} {
-        set unit [conductance $case $device $length [finger $device $width] [dict get $case vdd] 0]
+        set unit [conductance $case $device $length $width $vgs $vsb]
         set next [snap [expr {1.0 / ($unit * $resistance)}] $least]
         if {$next == $width} break
         set width $next
@@ -234,7 +223,7 @@ proc ::aquas::bootstrap_switch::resistance {case entry vgs vin} {
 proc ::aquas::bootstrap_switch::charge_table {case device length width} {
     variable charges
     variable probe
-    set width [finger $device $width]
+    set width $width
     set key [list [dict get $case tables] [dict get $case name] $device $length $width]
     if {[info exists charges($key)]} {
         return $charges($key)
@@ -249,12 +238,12 @@ proc ::aquas::bootstrap_switch::charge_table {case device length width} {
         set vsb [expr {$i * $step}]
         set row {0.0}
         set total 0.0
-        set previous [get {*}$at cgg_w $length $width -vgs 0 -vds $probe -vsb $vsb]
+        set previous [::aquas::sizer::get {*}$at cgg_w $length $width -vgs 0 -vds $probe -vsb $vsb]
         lappend off [dict create cgg $previous \
-            cgd [get {*}$at cgd_w $length $width -vgs 0 -vds $probe -vsb $vsb] \
-            cgs [get {*}$at cgs_w $length $width -vgs 0 -vds $probe -vsb $vsb]]
+            cgd [::aquas::sizer::get {*}$at cgd_w $length $width -vgs 0 -vds $probe -vsb $vsb] \
+            cgs [::aquas::sizer::get {*}$at cgs_w $length $width -vgs 0 -vds $probe -vsb $vsb]]
         for {set j 1} {$j <= $steps} {incr j} {
-            set here [get {*}$at cgg_w $length $width -vgs [expr {$j * $step}] -vds $probe -vsb $vsb]
+            set here [::aquas::sizer::get {*}$at cgg_w $length $width -vgs [expr {$j * $step}] -vds $probe -vsb $vsb]
             set total [expr {$total + ($previous + $here) / 2 * $step}]
             lappend row $total
             set previous $here
@@ -268,8 +257,8 @@ proc ::aquas::bootstrap_switch::charge_table {case device length width} {
     set previous ""
     for {set j 0} {$j <= $steps} {incr j} {
         set vds [expr {max($probe, $j * $step)}]
-        set here [expr {[get {*}$at cdd_w $length $width -vgs 0 -vds $vds -vsb 0]
-            - [get {*}$at cgd_w $length $width -vgs 0 -vds $vds -vsb 0]}]
+        set here [expr {[::aquas::sizer::get {*}$at cdd_w $length $width -vgs 0 -vds $vds -vsb 0]
+            - [::aquas::sizer::get {*}$at cgd_w $length $width -vgs 0 -vds $vds -vsb 0]}]
         if {$previous ne ""} {
             set total [expr {$total + ($previous + $here) / 2 * $step}]
             lappend junction $total
@@ -352,7 +341,7 @@ proc ::aquas::bootstrap_switch::shunt_level {case devices loads window} {
     set high $vdd
     for {set k 0} {$k < 20} {incr k} {
         set level [expr {($low + $high) / 2}]
-        set flowing [expr {[total_width $entry] * [get $case nfet_01v8_lvt id_w [dict get $entry l] [finger nfet_01v8_lvt [dict get $entry w]] \
+        set flowing [expr {[total_width $entry] * [::aquas::sizer::get $case nfet_01v8_lvt id_w [dict get $entry l] [dict get $entry w] \
             -vgs [expr {$vdd - $level}] -vds [expr {$vdd - $level}] -vsb $level]}]
         if {$flowing > $current} {
             set low $level
@@ -377,7 +366,7 @@ proc ::aquas::bootstrap_switch::loads {case devices} {
         }
     }
     set sums [dict create]
-    foreach node {top gate shunt} {
+    foreach node $::aquas::wiring::island {
         set sum 0.0
         if {[dict exists $wiring $node]} {
             dict for {other farads} [dict get $wiring $node] {
@@ -529,8 +518,8 @@ proc ::aquas::bootstrap_switch::fall_rate {case devices loads boost} {
     set currents {}
     foreach role {guard discharge} {
         set entry [dict get $devices $role]
-        lappend currents [expr {[total_width $entry] * [get $case nfet_01v8_lvt id_w [dict get $entry l] \
-            [finger nfet_01v8_lvt [dict get $entry w]] -vgs $vdd -vds [expr {$vdd / 2}] -vsb 0]}]
+        lappend currents [expr {[total_width $entry] * [::aquas::sizer::get $case nfet_01v8_lvt id_w [dict get $entry l] \
+            [dict get $entry w] -vgs $vdd -vds [expr {$vdd / 2}] -vsb 0]}]
     }
     lassign $currents guard discharge
     set current [expr {$guard * $discharge / ($guard + $discharge)}]
@@ -716,7 +705,7 @@ proc ::aquas::bootstrap_switch::evaluate {case devices boost spec load} {
     # droop over the hold half-period, each side with the sine's whole swing
     # across its off main device, the gate and the lower end at vss
     set main [dict get $devices switch]
-    set leak [expr {[total_width $main] * [get $case nfet_01v8_lvt ioff_w [dict get $main l] [dict get $main w] \
+    set leak [expr {[total_width $main] * [::aquas::sizer::get $case nfet_01v8_lvt ioff_w [dict get $main l] [dict get $main w] \
         -vgs 0 -vds [expr {2 * $amplitude}] -vsb 0]}]
     set droop [expr {2 * $leak * $period / 2 / $load / $lsb}]
 
@@ -816,14 +805,8 @@ proc ::aquas::bootstrap_switch::helpers {case devices boost spec} {
     dict set result connect [width_for $case pfet_01v8_lvt $connect_length [expr {$rise / $node}]]
     set high [expr {$vdd / 2 * (1 + [dict get $spec signal amplitude])}]
     set vgs [boosted $case $loads $boost $high]
-    set sample [dict get $devices sample]
-    for {set round 0} {$round < 8} {incr round} {
-        set unit [conductance $case nfet_01v8_lvt [dict get $sample l] [finger nfet_01v8_lvt [dict get $sample w]] $vgs $high]
-        set width [snap [expr {$boosted_node / ($rise * $unit)}] 0.42]
-        if {$width == [dict get $sample w]} break
-        dict set sample w $width
-    }
-    dict set result sample $width
+    dict set result sample [width_for $case nfet_01v8_lvt [dict get $devices sample l] \
+        [expr {$rise / $boosted_node}] $vgs $high]
 
     # hold: ground, charge and block in series restore the boost capacitor
     set restore [expr {$restore_share * $period / 2 / $constants / 3 / $boost}]
@@ -855,7 +838,7 @@ proc ::aquas::bootstrap_switch::helpers {case devices boost spec} {
     set gates 0.0
     foreach role {ground discharge} {
         set width [dict get $result $role]
-        set gates [expr {$gates + $width * [get $case nfet_01v8_lvt cgg_w $length [finger nfet_01v8_lvt $width] \
+        set gates [expr {$gates + $width * [::aquas::sizer::get $case nfet_01v8_lvt cgg_w $length $width \
             -vgs $vdd -vds 0.025 -vsb 0]}]
     }
     set digital [dict get $spec digital]

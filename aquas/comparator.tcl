@@ -92,15 +92,6 @@ proc ::aquas::comparator::devices {sizes} {
     return $result
 }
 
-# A quantity of a device of a finger width from the tables of a case. A
-# finger wider than the widest table is read at that table. The tails of the
-# wider-tail candidates get there, and up to 7 um a finger stays in the
-# kit's bin of the 5 um table.
-proc ::aquas::comparator::get {case device quantity length width args} {
-    set widths [lindex [::aquas::gmid::tables_of [dict get $case tables] $device [dict get $case name]] 1]
-    return [::aquas::sizer::get $case $device $quantity $length [expr {min($width, [lindex $widths end])}] {*}$args]
-}
-
 # Narrowest width on the grid, at least the given one, at which a function
 # that grows with the width reaches zero. The per-um figures of a device
 # change with its width, so each width is tried with its own.
@@ -147,7 +138,7 @@ proc ::aquas::comparator::operating {case devices} {
     set tail_finger [dict get $tail w]
 
     set balance [list apply {{case length vdd vcm side_width tail_width input_width tail_finger vt} {
-        set pair [::aquas::comparator::get $case nfet_01v8_lvt id_w $length $input_width \
+        set pair [::aquas::sizer::get $case nfet_01v8_lvt id_w $length $input_width \
             -vgs [expr {$vcm - $vt}] -vds [expr {$vdd - $vt}] -vsb $vt]
         set sink [::aquas::comparator::triode $case nfet_01v8_lvt $length $tail_finger $vdd $vt]
         expr {2 * $side_width * $pair - $tail_width * $sink}
@@ -155,7 +146,7 @@ proc ::aquas::comparator::operating {case devices} {
     set vt [::aquas::sizer::solve $balance 0.001 [expr {$vcm - 0.05}] "the tail node at [dict get $case name]"]
 
     set at [list -vgs [expr {$vcm - $vt}] -vds [expr {$vdd - $vt}] -vsb $vt]
-    set read [list ::aquas::comparator::get $case nfet_01v8_lvt]
+    set read [list ::aquas::sizer::get $case nfet_01v8_lvt]
     set current [expr {$side_width * [{*}$read id_w $length $input_width {*}$at]}]
     set gm_id [{*}$read gm_id $length $input_width {*}$at]
     return [dict create tail_v $vt current $current gm_id $gm_id \
@@ -168,9 +159,9 @@ proc ::aquas::comparator::operating {case devices} {
 proc ::aquas::comparator::triode {case device length width vgs vds} {
     set first [lindex $::aquas::gmid::vds_axis 0]
     if {$vds >= $first} {
-        return [get $case $device id_w $length $width -vgs $vgs -vds $vds -vsb 0]
+        return [::aquas::sizer::get $case $device id_w $length $width -vgs $vgs -vds $vds -vsb 0]
     }
-    return [expr {[get $case $device id_w $length $width -vgs $vgs -vds $first -vsb 0] * $vds / $first}]
+    return [expr {[::aquas::sizer::get $case $device id_w $length $width -vgs $vgs -vds $first -vsb 0] * $vds / $first}]
 }
 
 # Drop of a precharged node at which a device with its gate at vdd and its
@@ -182,7 +173,7 @@ proc ::aquas::comparator::drop {case device width current} {
     set body [expr {$device eq "nfet_01v8_lvt"}]
     set carried [list apply {{case device length vdd body width current v} {
         set vsb [expr {$body ? $vdd - $v : 0}]
-        set density [::aquas::comparator::get $case $device id_w $length $width -vgs $v -vds $v -vsb $vsb]
+        set density [::aquas::sizer::get $case $device id_w $length $width -vgs $v -vds $v -vsb $vsb]
         expr {$width * $density - $current}
     }} $case $device $length $vdd $body $width $current]
 
@@ -201,7 +192,7 @@ proc ::aquas::comparator::drop {case device width current} {
 # Capacitance of one load device with its gate at vdd and the rest on vss
 proc ::aquas::comparator::load_capacitance {case load} {
     set width [dict get $load w]
-    set per_width [get $case nfet_01v8_lvt cgg_w [dict get $load l] $width -vgs [dict get $case vdd] -vds 0.025 -vsb 0]
+    set per_width [::aquas::sizer::get $case nfet_01v8_lvt cgg_w [dict get $load l] $width -vgs [dict get $case vdd] -vds 0.025 -vsb 0]
     return [expr {$width * $per_width}]
 }
 
@@ -221,8 +212,8 @@ proc ::aquas::comparator::evaluate {case devices wiring {input ""}} {
     set reset [dict get $devices reset w]
     set load [dict get $devices load]
     set near_off [list -vgs 0 -vds 0.025]
-    set nmos [list get $case nfet_01v8_lvt]
-    set pmos [list get $case pfet_01v8_lvt]
+    set nmos [list ::aquas::sizer::get $case nfet_01v8_lvt]
+    set pmos [list ::aquas::sizer::get $case pfet_01v8_lvt]
     set core [expr {[dict get $op input_cdd]
         + $width_n * [{*}$nmos cdd_w $length $width_n {*}$near_off -vsb $vdd]
         + $precharge * [{*}$pmos cdd_w $length $precharge {*}$near_off -vsb 0]
@@ -308,13 +299,13 @@ proc ::aquas::comparator::id_gm {case device width density} {
     variable length
     set vdd [dict get $case vdd]
     set carried [list apply {{case device length width vdd density v} {
-        expr {[::aquas::comparator::get $case $device id_w $length $width -vgs $v -vds [expr {$vdd / 2}] -vsb 0] - $density}
+        expr {[::aquas::sizer::get $case $device id_w $length $width -vgs $v -vds [expr {$vdd / 2}] -vsb 0] - $density}
     }} $case $device $length $width $vdd $density]
 
     # past either end of the gate range the device is taken at that end
     set vgs [expr {[{*}$carried $vdd] < 0 ? $vdd : [{*}$carried 0.1] > 0 ? 0.1
         : [::aquas::sizer::solve $carried 0.1 $vdd "the gate voltage of $device at [format %.3g $density] A/um"]}]
-    return [get $case $device gm_id $length $width -vgs $vgs -vds [expr {$vdd / 2}] -vsb 0]
+    return [::aquas::sizer::get $case $device gm_id $length $width -vgs $vgs -vds [expr {$vdd / 2}] -vsb 0]
 }
 
 # Node capacitance that gives the target noise with the figures of a case
@@ -422,7 +413,7 @@ proc ::aquas::comparator::reset_width {case capacitance time bits} {
     set constants [expr {log(2.0 ** ($bits + 1))}]
     set needed [expr {$constants * $capacitance * $first / $time}]
     set shortfall [list apply {{case length first needed width} {
-        set density [::aquas::comparator::get $case pfet_01v8_lvt id_w $length $width \
+        set density [::aquas::sizer::get $case pfet_01v8_lvt id_w $length $width \
             -vgs [dict get $case vdd] -vds $first -vsb 0]
         expr {$width * $density - $needed}
     }} $case $length $first $needed]

@@ -4,10 +4,14 @@ namespace eval ::aquas::sizer {
 }
 
 # Quantity of a device of a length and finger width from the gm/ID tables at
-# one case
+# one case. A finger wider than the widest table is read at that table: up to
+# 7 um a finger stays in the kit's width bin of the 5 um table, and the wide
+# candidates of the searches (comparator tails, switch helpers) get there.
 proc ::aquas::sizer::get {case device quantity length width args} {
-    return [::aquas::gmid::lookup [dict get $case tables] $device [dict get $case name] $quantity \
-        -l $length -w $width {*}$args]
+    set folder [dict get $case tables]
+    set widths [lindex [::aquas::gmid::tables_of $folder $device [dict get $case name]] 1]
+    return [::aquas::gmid::lookup $folder $device [dict get $case name] $quantity \
+        -l $length -w [expr {min($width, [lindex $widths end])}] {*}$args]
 }
 
 proc ::aquas::sizer::snap {value {least 0}} {

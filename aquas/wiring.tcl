@@ -1,9 +1,7 @@
 namespace eval ::aquas::wiring {
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
 
-    # nodes of the bootstrapped switch, and those that keep their charge
-    # while it tracks
-    variable switch_nodes {clk clkb clkd in out vdd vss bot top gate pgate feed shunt}
+    # nodes of the bootstrapped switch that keep their charge while it tracks
     variable island {top gate shunt}
 }
 
@@ -174,7 +172,10 @@ proc ::aquas::wiring::write {totals path command {what "the comparator mid and l
 # capacitors to nodes outside the island
 proc ::aquas::wiring::switch_node {wiring} {
     variable island
-    variable switch_nodes
+    set switch_nodes $::aquas::bootstrap_switch::ports
+    dict for {role position} $::aquas::bootstrap_switch::topology {
+        lappend switch_nodes {*}[lindex $position 1]
+    }
     if {[catch {dict size $wiring}]} {
         error "wiring: the switch's table is not a dict"
     }

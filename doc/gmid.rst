@@ -101,15 +101,15 @@ that gap if a device of the converter ever needs it.
 The pFET is swept at 0.56 um in place of 0.55 um. At the ff corner the kit's
 0.55 um pFET stops ngspice with ``Fatal: Pclm = -0.00701244 is not positive``
 at any length of 1 um or more, and one such device would end the whole run of
-its corner. We ran a single 0.55 um pFET by hand at tt, ss, ff, fs and sf and
-27 C for lengths from 0.35 to 4 um, and only ff at 1 um and above failed. A
-0.55 um device sits on the upper edge of the 0.42 to 0.55 um bin, and 0.56 um
-falls into the next bin, which runs at every corner.
+its corner. An operating point of a single 0.55 um pFET at tt, ss, ff, fs
+and sf and 27 C, for lengths from 0.35 to 4 um, failed only at ff at 1 um and
+above. A 0.55 um device sits on the upper edge of the 0.42 to 0.55 um bin,
+and 0.56 um falls into the next bin, which runs at every case of the sweep.
 
 The pFET tables stop at 1 um of length because no pFET of the converter is
 longer, which saves a quarter of the pFET sweep. The kit's fault has nothing
 to do with that limit. A pFET 2 um long ran at every table width at tt, ss and
-ff in the same hand check.
+ff in the same check.
 
 How a sweep runs
 ----------------

@@ -184,8 +184,8 @@ test switch-gate-charge {the gate charge table lies within the bounds of its int
     set case [dict get [switch_cases] ss]
     set table [::aquas::bootstrap_switch::charge_table $case nfet_01v8_lvt 0.35 1.0]
     set charge [::aquas::bootstrap_switch::gate_charge $table 1.14 0.5]
-    set low [::aquas::bootstrap_switch::get $case nfet_01v8_lvt cgg_w 0.35 1.0 -vgs 0 -vds 0.025 -vsb 0.5]
-    set high [::aquas::bootstrap_switch::get $case nfet_01v8_lvt cgg_w 0.35 1.0 -vgs 1.14 -vds 0.025 -vsb 0.5]
+    set low [::aquas::sizer::get $case nfet_01v8_lvt cgg_w 0.35 1.0 -vgs 0 -vds 0.025 -vsb 0.5]
+    set high [::aquas::sizer::get $case nfet_01v8_lvt cgg_w 0.35 1.0 -vgs 1.14 -vds 0.025 -vsb 0.5]
     list [expr {$charge > $low * 1.14}] [expr {$charge < $high * 1.14}]
 } -result {1 1}
 
