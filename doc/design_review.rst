@@ -399,7 +399,7 @@ on commit 10138c0.
        ``error_guard`` is gone. The bench reads 0.167, 0.220, 0.139 and
        0.142 LSB rms against 0.192, 0.247, 0.176 and 0.158 predicted
        (``signoff run signoff/sar10.toml --only spec``). ff is 26 % high and
-       stays in the pending row ``aquas:predict:switch_error_ff``.
+       stays in the pending row ``aquas:size:bootstrap_switch:error_ff``.
        ``switch-boost-divider``, ``switch-boost-riding`` and the two
        ``switch-mim`` order tests in ``tests/switch.test`` check the charge
        sharing and the MIM density.
@@ -417,6 +417,6 @@ on commit 10138c0.
      - held, the sweep over its own share
      - One ngspice run a device and case holds every length and width, eight
        runs in all. The sweep takes 604 CPU-s, twice its 5 CPU minutes
-       (pending row ``aquas:runtime:gmid_sweep``), and the whole ``.ci/run``
+       (pending row ``aquas:gmid:sweep_runtime``), and the whole ``.ci/run``
        took 17 minutes 39 s on two cores and 27.7 CPU minutes
        (``doc/runtime.rst``).

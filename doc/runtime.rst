@@ -90,10 +90,10 @@ Peak resident memory        2.34 GB
 ==========================  ================
 
 That is twice the 5 CPU minutes the sweep is allowed, and the row
-``aquas:runtime:gmid_sweep`` in ``signoff/pending`` keeps it open. The sweep at the one
-width of 2 um took 150 CPU-s, with a noise bench running beside it (work tree
-of the sizer change on top of commit 755e24c), so the width axis costs four
-times the CPU time. To split the cost the nFET deck at tt was run again alone
+``aquas:gmid:sweep_runtime`` in ``signoff/pending`` keeps it open. The sweep
+at the one width of 2 um took 150 CPU-s, with a noise bench running beside it
+(work tree of the sizer change on top of commit 755e24c), so the width axis
+costs four times the CPU time. To split the cost the nFET deck at tt was run again alone
 on one core of the same machine. Its ngspice run took 68 CPU-s and 1.06 GB at
 most and wrote a raw file of 194 MB. Reading that file in Tcl
 (``::aquas::ngspice::raw``) took 11.6 s and parsing it into rows another 0.7 s,
