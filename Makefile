@@ -10,10 +10,12 @@ JOBS ?= 2
 CELLS = comparator bootstrap_switch cdac
 NETLISTS = $(CELLS)
 BENCHES = comparator_noise switch_tracking cdac_weights
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+WIRING = $(addprefix build/wiring/,comparator_wiring.tcl switch_wiring.tcl cdac_wiring.tcl)
 
-.PHONY: all netlists views benches layouts gmid sized resize budget noise wiring ramp check test clean
+.PHONY: all netlists views benches layouts extracted gmid sized resize budget noise wiring ramp check test clean
 
-all: gmid sized budget netlists benches layouts noise
+all: gmid sized budget netlists benches layouts extracted noise
 
 netlists: $(NETLISTS:%=build/cells/%.spice)
 
@@ -36,6 +38,21 @@ layouts: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: $(SIZES) layout/%.tcl layout/build.tcl layout/devices.tcl $(wildcard aquas/*.tcl)
 	mkdir -p build/gds
 	cd build/gds && CELL=$* SIZES=$(SIZES) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl </dev/null
+
+# Magic's extraction of the built layouts and the wiring tables read from it.
+# CI compares the committed sizes/*_wiring.tcl with build/wiring/.
+extracted: $(WIRING)
+
+$(EXTRACTED) &: $(CELLS:%=build/gds/%.gds) $(CELLS:%=cells/%.spice) signoff/sar10.toml
+	signoff extract signoff/sar10.toml $(CELLS)
+
+build/wiring/comparator_wiring.tcl: build/extracted/comparator.spice
+build/wiring/switch_wiring.tcl: build/extracted/bootstrap_switch.spice
+build/wiring/cdac_wiring.tcl: build/extracted/cdac.spice
+
+$(WIRING): bin/aquas $(wildcard aquas/*.tcl)
+	mkdir -p build/wiring
+	$(TCLSH) bin/aquas wiring $(filter %.spice,$^) -o $@
 
 # gm/ID tables of both devices at every corner, and the datasheet plots.
 # aquas gmid sweeps only the tables whose models, corner or sweep changed.
@@ -66,10 +83,8 @@ build/noise/report.txt: $(SIZES) sizes/comparator_wiring.tcl signoff/sar10.limit
 	mv $@.new $@
 
 # refresh the committed wiring capacitance after a change of the layout
-wiring: layouts
-	signoff extract signoff/sar10.toml comparator bootstrap_switch
-	$(TCLSH) bin/aquas wiring build/extracted/comparator.spice
-	$(TCLSH) bin/aquas wiring build/extracted/bootstrap_switch.spice
+wiring: $(WIRING)
+	cp $(WIRING) sizes/
 
 # every code of the committed array's ideal model once over a slow ramp
 ramp:

@@ -300,6 +300,206 @@ proc ::aquas::cdac::mean_energy {model} {
     return [list [expr {$conversion / $codes}] [expr {$reset / $codes}]]
 }
 
+# The array with its wiring as a network of capacitors, node -> {other ->
+# F}, both directions listed. Each unit joins its side's top plate to its
+# plate's bottom-plate wire, the dummy's to vss. The wiring table and the
+# extra load on each top plate, {p F n F} to vss and between F from one top
+# plate to the other, add to it.
+proc ::aquas::cdac::network {model wiring extra} {
+    set network [dict create]
+    set add [list apply {{network first second farads} {
+        set network [::aquas::wiring::add $network $first $second $farads]
+        ::aquas::wiring::add $network $second $first $farads
+    }}]
+    foreach side {p n} {
+        dict for {plate farads} [dict get $model capacitance $side] {
+            set network [{*}$add $network top$side [wire $side $plate] $farads]
+        }
+        set network [{*}$add $network top$side vss [dict get $extra $side]]
+    }
+    if {[dict exists $extra between]} {
+        set network [{*}$add $network topp topn [dict get $extra between]]
+    }
+    dict for {node others} $wiring {
+        dict for {other farads} $others {
+            if {$other ne "vss" && [string compare $node $other] > 0} continue
+            set network [{*}$add $network $node $other $farads]
+        }
+    }
+    return $network
+}
+
+proc ::aquas::cdac::wire {side plate} {
+    return [expr {$plate eq "dummy" ? "vss" : "bot${side}_$plate"}]
+}
+
+proc ::aquas::cdac::node_total {network node} {
+    return [::tcl::mathop::+ 0.0 {*}[dict values [dict get $network $node]]]
+}
+
+# Step of both floating top plates for a bottom-plate wire that moves by
+# one volt while every other wire holds, from charge conservation on the
+# two top plates: {p dV n dV}
+proc ::aquas::cdac::network_step {network node} {
+    set cpp [node_total $network topp]
+    set cnn [node_total $network topn]
+    set cpn [expr {[dict exists $network topp topn] ? [dict get $network topp topn] : 0.0}]
+    set bp [expr {[dict exists $network topp $node] ? [dict get $network topp $node] : 0.0}]
+    set bn [expr {[dict exists $network topn $node] ? [dict get $network topn $node] : 0.0}]
+    set determinant [expr {$cpp * $cnn - $cpn ** 2}]
+    return [dict create p [expr {($bp * $cnn + $cpn * $bn) / $determinant}] \
+        n [expr {($bn * $cpp + $cpn * $bp) / $determinant}]]
+}
+
+# Steps of both top plates for every plate moving up by vref, side ->
+# plate -> {p dV n dV}, the form that scheme_steps takes
+proc ::aquas::cdac::network_plates {model network} {
+    set vref [dict get $model vref]
+    set plates [dict create]
+    foreach side {p n} {
+        foreach plate [dict keys [dict get $model capacitance $side]] {
+            if {$plate eq "dummy"} continue
+            set step [network_step $network [wire $side $plate]]
+            dict set plates $side $plate [dict map {top value} $step {expr {$vref * $value}}]
+        }
+    }
+    return $plates
+}
+
+# Gain of each side: its own steps over vref against the share of its
+# units that move, as the weights bench reads it
+proc ::aquas::cdac::network_gain {model plates} {
+    set gains [dict create]
+    foreach side {p n} {
+        set total 0
+        set moved 0
+        set sum 0.0
+        dict for {plate units} [dict get $model units] {
+            incr total $units
+            if {$plate eq "dummy"} continue
+            incr moved $units
+            set sum [expr {$sum + [dict get $plates $side $plate $side]}]
+        }
+        dict set gains $side [expr {$sum / [dict get $model vref] * $total / $moved}]
+    }
+    return $gains
+}
+
+# Charge that each bottom-plate wire takes from its driver when one wire
+# moves up by one volt, node -> moving node -> C. The moving wire's own
+# entry is its driver's load.
+proc ::aquas::cdac::network_charges {network nodes} {
+    set steps [dict create]
+    foreach node $nodes {
+        dict set steps $node [network_step $network $node]
+    }
+    set charges [dict create]
+    foreach node $nodes {
+        foreach moving $nodes {
+            set step [dict get $steps $moving]
+            set charge [expr {$node eq $moving ? [node_total $network $node] : 0.0}]
+            foreach top {p n} {
+                if {[dict exists $network $node top$top]} {
+                    set charge [expr {$charge - [dict get $network $node top$top] * [dict get $step $top]}]
+                }
+            }
+            if {$node ne $moving && [dict exists $network $node $moving]} {
+                set charge [expr {$charge - [dict get $network $node $moving]}]
+            }
+            dict set charges $node $moving $charge
+        }
+    }
+    return $charges
+}
+
+# Load of each plate's driver: its wire's charge for a move of one volt
+# while the other wires hold and the top plates float, plate -> F
+proc ::aquas::cdac::network_loads {model network side} {
+    set loads [dict create]
+    foreach plate [dict keys [dict get $model capacitance $side]] {
+        if {$plate eq "dummy"} continue
+        set node [wire $side $plate]
+        dict set loads $plate [dict get [network_charges $network [list $node]] $node $node]
+    }
+    return $loads
+}
+
+# Energy that the reference delivers in one conversion of an input and in
+# the return of the plates to their tracking states, {conversion reset},
+# from the network's steps and charges. Every wire at vref after a move
+# takes its charge from the reference.
+proc ::aquas::cdac::network_energy {model steps charges vd} {
+    set vref [dict get $model vref]
+    set bits [dict get $model bits]
+    set code [lindex [convert $model $steps $vd] 0]
+    set states [dict create]
+    foreach side {p n} {
+        dict for {plate state} [dict get $model initial] {
+            if {$plate ne "dummy"} {
+                dict set states [wire $side $plate] $state
+            }
+        }
+    }
+    set energy [list apply {{charges vref states targets} {
+        set total 0.0
+        dict for {node state} $states {
+            set after [expr {[dict exists $targets $node] ? [dict get $targets $node] : $state}]
+            if {!$after} continue
+            dict for {moving target} $targets {
+                set sign [expr {$target - [dict get $states $moving]}]
+                set total [expr {$total + $sign * $vref ** 2 * [dict get $charges $node $moving]}]
+            }
+        }
+        return $total
+    }}]
+
+    set conversion 0.0
+    for {set decision 1} {$decision <= $bits} {incr decision} {
+        set outcome [expr {($code >> ($bits - $decision)) & 1 ? "p" : "n"}]
+        set targets [dict create]
+        foreach move [dict get $model scheme $decision $outcome] {
+            lassign $move side plate direction
+            dict set targets [wire $side $plate] [expr {$direction eq "up"}]
+        }
+        set conversion [expr {$conversion + [{*}$energy $charges $vref $states $targets]}]
+        set states [dict merge $states $targets]
+    }
+    set targets [dict create]
+    foreach side {p n} {
+        dict for {plate state} [dict get $model initial] {
+            set node [wire $side $plate]
+            if {$plate ne "dummy" && [dict get $states $node] != $state} {
+                dict set targets $node $state
+            }
+        }
+    }
+    return [list $conversion [{*}$energy $charges $vref $states $targets]]
+}
+
+# Mean energy a conversion over the middle of every code, {conversion reset}
+proc ::aquas::cdac::network_mean_energy {model network} {
+    set nodes {}
+    foreach side {p n} {
+        foreach plate [dict keys [dict get $model capacitance $side]] {
+            if {$plate ne "dummy"} {
+                lappend nodes [wire $side $plate]
+            }
+        }
+    }
+    set charges [network_charges $network $nodes]
+    set steps [scheme_steps [dict get $model scheme] [network_plates $model $network]]
+    set codes [expr {2 ** [dict get $model bits]}]
+    set vref [dict get $model vref]
+    set conversion 0.0
+    set reset 0.0
+    for {set code 0} {$code < $codes} {incr code} {
+        lassign [network_energy $model $steps $charges [expr {$vref * (2.0 * $code + 1 - $codes) / $codes}]] one two
+        set conversion [expr {$conversion + $one}]
+        set reset [expr {$reset + $two}]
+    }
+    return [list [expr {$conversion / $codes}] [expr {$reset / $codes}]]
+}
+
 # Codes of a slow ramp over the whole differential range
 proc ::aquas::cdac::ramp {model {points ""}} {
     variable ramp_points
@@ -654,12 +854,13 @@ proc ::aquas::cdac::driver_width {case moving length widths load residual window
 }
 
 # Drivers of the bottom plates. The device that makes the plate's move in a
-# conversion takes its capacitor, in series with the rest of the side, to
+# conversion takes its load, by default its capacitor in series with the
+# rest of the side, to
 # within 2^-(N+1) of the supply, ln(2^(N+1)) time constants, in the part of
 # the bit window left after the decision and the logic, at the slow corner.
 # It gets the least width that does so. The other device returns the plate
 # while the input is tracked and is taken at the least width.
-proc ::aquas::cdac::drivers {spec case model} {
+proc ::aquas::cdac::drivers {spec case model {loads ""}} {
     variable driver_models
     set bits [dict get $spec resolution]
     set timing [dict get $spec timing]
@@ -671,7 +872,11 @@ proc ::aquas::cdac::drivers {spec case model} {
     set drivers [dict create]
     dict for {plate value} [dict get $model capacitance p] {
         if {$plate eq "dummy"} continue
-        set load [expr {$value * ($total - $value) / $total}]
+        if {$loads eq ""} {
+            set load [expr {$value * ($total - $value) / $total}]
+        } else {
+            set load [dict get $loads $plate]
+        }
         set moving [expr {[dict get $model initial $plate] ? "n" : "p"}]
         set widths $least
         dict set widths $moving [driver_width $case $moving $length $widths $load $residual $window]
@@ -686,35 +891,182 @@ proc ::aquas::cdac::drivers {spec case model} {
     return [dict create drivers $drivers window_ns [expr {1e9 * $window}]]
 }
 
-# Input capacitance that hangs on one top plate: the comparator's input
-# devices at the common mode and the drain of the sampling switch, off
-proc ::aquas::cdac::parasitic {case comparator switch} {
+# Tail voltage of the comparator in reset, with the tail device off and the
+# mid nodes precharged: the pair's current from vdd equals the tail device's
+# leakage to vss.
+proc ::aquas::cdac::reset_tail {case input tail} {
     set vdd [dict get $case vdd]
     set vcm [expr {$vdd / 2}]
+    set first [lindex $::aquas::gmid::vds_axis 0]
+    set balance [list apply {{case input tail vdd vcm first vtail} {
+        set pair [expr {2 * [::aquas::bootstrap_switch::total_width $input] * [::aquas::sizer::get $case \
+            nfet_01v8_lvt id_w [dict get $input l] [dict get $input w] \
+            -vgs [expr {$vcm - $vtail}] -vds [expr {$vdd - $vtail}] -vsb $vtail]}]
+        set leak [expr {[::aquas::bootstrap_switch::total_width $tail] * [::aquas::sizer::get $case \
+            nfet_01v8_lvt id_w [dict get $tail l] [dict get $tail w] -vgs 0 -vds [expr {max($first, $vtail)}] -vsb 0]}]
+        expr {log($pair) - log($leak)}
+    }} $case $input $tail $vdd $vcm $first]
+    return [::aquas::sizer::solve $balance $first [expr {$vcm - 1e-3}] \
+        "the comparator's tail voltage in reset at [dict get $case name]"]
+}
+
+# Loads of the comparator and the sampling switch on the top plates while
+# the array settles, the comparator in reset and the switch in hold:
+# {comparator {p F n F} between F switch F}. Each input gate sees its
+# channel to bulk and drain, its wiring, and its source on the floating
+# tail, which is resolved into a load to ground and a coupling between the
+# inputs. The pair's source junctions are read as their drains with no
+# current through them.
+proc ::aquas::cdac::top_loads {case comparator switch wiring} {
+    set inputs [::aquas::wiring::inputs $wiring]
+    set vdd [dict get $case vdd]
+    set vcm [expr {$vdd / 2}]
+    set first [lindex $::aquas::gmid::vds_axis 0]
     set input [dict get $comparator input]
-    set gate [expr {[::aquas::bootstrap_switch::total_width $input] * [::aquas::sizer::get $case nfet_01v8_lvt cgg_w \
-        [dict get $input l] [dict get $input w] -vgs $vcm -vds $vcm -vsb 0]}]
+    set tail [dict get $comparator tail]
+    set pair_width [::aquas::bootstrap_switch::total_width $input]
+    set vtail [reset_tail $case $input $tail]
+
+    set read [list apply {{case device quantity args} {
+        ::aquas::sizer::get $case nfet_01v8_lvt $quantity [dict get $device l] [dict get $device w] {*}$args
+    }}]
+    set gate [list -vgs [expr {$vcm - $vtail}] -vds [expr {$vdd - $vtail}] -vsb $vtail]
+    set cgg [expr {$pair_width * [{*}$read $case $input cgg_w {*}$gate]}]
+    set cgs [expr {$pair_width * [{*}$read $case $input cgs_w {*}$gate]}]
+    set still [list -vgs [expr {$vcm - $vtail}] -vds $first -vsb $vtail]
+    set source [expr {$pair_width * ([{*}$read $case $input cdd_w {*}$still] - [{*}$read $case $input cgd_w {*}$still])}]
+    set tail_drain [expr {[::aquas::bootstrap_switch::total_width $tail] \
+        * [{*}$read $case $tail cdd_w -vgs 0 -vds [expr {max($first, $vtail)}] -vsb 0]}]
+
+    # star of the tail node to delta
+    set ground [expr {[dict get $inputs tail] + $tail_drain + 2 * $source}]
+    set sum [expr {2 * $cgs + $ground}]
+    set comparator_loads [dict create]
+    foreach side {p n} node {inp inn} {
+        dict set comparator_loads $side [expr {$cgg - $cgs + $cgs * $ground / $sum
+            + [dict get $inputs $node] - [dict get $inputs in_pair]}]
+    }
+
     set main [dict get $switch switch]
     set drain [expr {[::aquas::bootstrap_switch::total_width $main] * [::aquas::sizer::get $case nfet_01v8_lvt cdd_w \
         [dict get $main l] [dict get $main w] -vgs 0 -vds $vcm -vsb 0]}]
-    return [expr {$gate + $drain}]
+    return [dict create comparator $comparator_loads between [expr {[dict get $inputs in_pair] + $cgs ** 2 / $sum}] \
+        switch $drain tail_V $vtail]
 }
 
-# Every figure of the sized array after the switch is known: the top-plate
-# parasitics against the array, the drivers, the common mode at the last
-# decision and the switching energy at every case
-proc ::aquas::cdac::finish {spec cases unit comparator switch} {
+# Largest load of the comparator and switch on one top plate, the coupling
+# to the other counted as to ground
+proc ::aquas::cdac::parasitic {case comparator switch wiring} {
+    set loads [top_loads $case $comparator $switch $wiring]
+    return [expr {max([dict get $loads comparator p], [dict get $loads comparator n])
+        + [dict get $loads between] + [dict get $loads switch]}]
+}
+
+# Wiring of a top plate that does not move with its own plates: to vss,
+# to the other top plate and to the other side's wires
+proc ::aquas::cdac::top_wiring {wiring side} {
+    set sum 0.0
+    if {[dict exists $wiring top$side]} {
+        dict for {other farads} [dict get $wiring top$side] {
+            if {![string match bot${side}_* $other]} {
+                set sum [expr {$sum + $farads}]
+            }
+        }
+    }
+    return $sum
+}
+
+# The array of one case with the wiring and the loads on its top plates:
+# the steps, gain, DNL, energy with and without the wiring, and the loads of
+# the drivers
+proc ::aquas::cdac::predict {spec case side wiring loads} {
+    set bits [dict get $spec resolution]
+    set vdd [dict get $case vdd]
+    set unit [unit_capacitance [dict get $case mim] $side]
+    set model [model $bits [dict get $spec cdac split] $unit $vdd]
+    set tops [dict create between [dict get $loads between]]
+    foreach side {p n} {
+        dict set tops $side [expr {[dict get $loads comparator $side] + [dict get $loads switch]}]
+    }
+    set network [network $model $wiring $tops]
+    set plates [network_plates $model $network]
+    set steps [scheme_steps [dict get $model scheme] $plates]
+    set gains [network_gain $model $plates]
+    set linearity [linearity $model $steps]
+    lassign [network_mean_energy $model $network] conversion reset
+    set bare [network $model {} $tops]
+    lassign [network_mean_energy $model $bare] bare_conversion bare_reset
+    set energy [expr {$conversion + $reset}]
+
+    # drivers of both sides alike, on the heavier side's load
+    set wired_loads [network_loads $model $network p]
+    dict for {plate farads} [network_loads $model $network n] {
+        dict set wired_loads $plate [expr {max($farads, [dict get $wired_loads $plate])}]
+    }
+    return [dict create unit $unit model $model plates $plates gain [expr {min([dict get $gains p], [dict get $gains n])}] \
+        gains $gains dnl [dict get $linearity worst] energy $energy bare_energy [expr {$bare_conversion + $bare_reset}] \
+        power [expr {$energy * [dict get $spec sample_rate]}] loads $wired_loads \
+        bare_loads [network_loads $model $bare p] \
+        terms [dict create wiring [top_wiring $wiring p] comparator [expr {max([dict get $loads comparator p],
+            [dict get $loads comparator n]) + [dict get $loads between]}] switch [dict get $loads switch]]]
+}
+
+# A case whose gain leaves too little range fails, naming the load on the
+# top plate that takes the most of it
+proc ::aquas::cdac::check_gain {name predicted least} {
+    set gain [dict get $predicted gain]
+    if {$gain >= $least} {
+        return $gain
+    }
+    set terms [dict get $predicted terms]
+    set largest [::aquas::greatest $terms]
+    set words {wiring "the top plate's wiring to vss and the other side" comparator "the comparator's input"
+        switch "the sampling switch's drain"}
+    set others {}
+    dict for {term farads} $terms {
+        if {$term ne $largest} {
+            lappend others [format "%.3g fF of %s" [expr {1e15 * $farads}] [dict get $words $term]]
+        }
+    }
+    error [format "cdac: the array's gain at %s is %.4f, below the least gain of %.4f that the test signal\
+        needs; %s takes the most of the range with %.3g fF, against %s" $name $gain $least \
+        [dict get $words $largest] [expr {1e15 * [dict get $terms $largest]}] [join $others " and "]]
+}
+
+# Case of the lowest gain, {name gain}; the first of equal ones
+proc ::aquas::cdac::lowest_gain {corners} {
+    set lowest ""
+    dict for {name figures} $corners {
+        set gain [dict get $figures gain]
+        if {![string is double -strict $gain]} {
+            error "cdac: the gain '$gain' of case $name is not a number"
+        }
+        if {$lowest eq "" || $gain < [lindex $lowest 1]} {
+            set lowest [list $name $gain]
+        }
+    }
+    if {$lowest eq ""} {
+        error "cdac: no case gives a gain"
+    }
+    return $lowest
+}
+
+# Every figure of the sized array after the switch is known: the floor of
+# the unit that the fixed top-plate loads set, the figures of every case
+# with the wiring, and the drivers
+proc ::aquas::cdac::finish {spec cases unit comparator switch wiring comparator_wiring} {
     variable range_margin
     set bits [dict get $spec resolution]
     set split [dict get $spec cdac split]
     set mim [dict get $unit mim]
     set capacitance [dict get $unit capacitance]
     set side [expr {2 ** ($bits - 1) * $capacitance}]
+    set least_gain [dict get $spec signal least_gain]
 
-    # the sampled sine stays inside the range that the parasitics leave
+    # the sampled sine stays inside the range that the fixed loads leave
     set parasitic 0.0
     dict for {name case} $cases {
-        set parasitic [expr {max($parasitic, [parasitic $case $comparator $switch])}]
+        set parasitic [expr {max($parasitic, [parasitic $case $comparator $switch $comparator_wiring])}]
     }
     set reach [expr {[dict get $spec signal amplitude] + $range_margin * 2.0 ** (1 - $bits)}]
     set least [expr {$parasitic * $reach / (1 - $reach) / 2 ** ($bits - 1)}]
@@ -726,25 +1078,31 @@ proc ::aquas::cdac::finish {spec cases unit comparator switch} {
     dict set unit floors parasitic $floor
 
     set model [model $bits $split $capacitance 1.0 $parasitic]
+    set corners [dict create]
+    dict for {name case} $cases {
+        set loads [top_loads $case $comparator $switch $comparator_wiring]
+        set predicted [predict $spec $case [dict get $unit side] $wiring $loads]
+        dict set predicted tail_V [dict get $loads tail_V]
+        check_gain $name $predicted $least_gain
+        set vcm [expr {[dict get $case vdd] / 2}]
+        dict set predicted vcm $vcm
+        dict set predicted low [common_mode $vcm {*}[monotonic_steps $bits $split]]
+        dict unset predicted model
+        dict set corners $name $predicted
+    }
 
     # The drivers are sized at ss, where the kit's MIM runs high.
     set slow [dict get $cases ss]
-    set slow_unit [unit_capacitance [dict get $slow mim] [dict get $unit side]]
-    set drivers [drivers $spec $slow [model $bits $split $slow_unit 1.0 $parasitic]]
-    dict set drivers driver_unit $slow_unit
+    set drivers [drivers $spec $slow $model [dict get $corners ss loads]]
+    dict for {plate farads} [dict get $corners ss bare_loads] {
+        dict set drivers drivers $plate bare_fF [expr {1e15 * $farads}]
+    }
+    dict set drivers driver_unit [dict get $corners ss unit]
 
     set ideal [model $bits $split 1.0 1.0]
     lassign [mean_energy $ideal] conversion reset
-    set corners [dict create]
-    dict for {name case} $cases {
-        set vdd [dict get $case vdd]
-        set energy [expr {($conversion + $reset) * $capacitance * $vdd ** 2}]
-        set vcm [expr {$vdd / 2}]
-        dict set corners $name [dict create vcm $vcm low [common_mode $vcm {*}[monotonic_steps $bits $split]] \
-            energy_pJ [expr {1e12 * $energy}] power_uW [expr {1e6 * $energy * [dict get $spec sample_rate]}]]
-    }
     return [dict merge $unit [dict create bits $bits split $split array $side parasitic $parasitic \
-        attenuation [expr {$side / ($side + $parasitic)}] plates [dict get $model units] \
+        least_gain $least_gain plates [dict get $model units] \
         initial [dict get $model initial] scheme [dict get $model scheme] \
         energy_units [expr {$conversion + $reset}] conversion_units $conversion reset_units $reset \
         corners $corners] $drivers]
@@ -769,8 +1127,10 @@ proc ::aquas::cdac::sizes_text {sized} {
         [expr {1e15 * [dict get $sized capacitance]}] [expr {1e12 * [dict get $sized array]}] \
         [expr {1e15 * [dict get $sized parasitic]}] [dict get $sized dnl] [dict get $sized error] [dict get $sized energy_units]]
     dict for {name figures} [dict get $sized corners] {
-        lappend lines [format "        %-7s {low_mode_V %.4g energy_pJ %.4g power_uW %.4g}" $name \
-            [dict get $figures low] [dict get $figures energy_pJ] [dict get $figures power_uW]]
+        lappend lines [format "        %-7s {unit_fF %.4g gain %.4f dnl_lsb %.3f low_mode_V %.4g energy_pJ %.4g bare_energy_pJ %.4g power_uW %.4g}" \
+            $name [expr {1e15 * [dict get $figures unit]}] [dict get $figures gain] [dict get $figures dnl] \
+            [dict get $figures low] [expr {1e12 * [dict get $figures energy]}] \
+            [expr {1e12 * [dict get $figures bare_energy]}] [expr {1e6 * [dict get $figures power]}]]
     }
     lappend lines "    \}" "\}" ""
     return [join $lines \n]
@@ -788,26 +1148,51 @@ proc ::aquas::cdac::report {sized comparator_predicted spec} {
     lappend lines "" [format "matching: %d arrays, seed %d, largest abs(DNL) %.3f LSB (%.3f LSB at %.2f um), CDAC error %.4f LSB rms" \
         [dict get $sized samples] [dict get $sized seed] [dict get $sized dnl] [dict get $sized dnl_smaller] \
         [expr {[dict get $sized side] - $::aquas::sizer::grid}] [dict get $sized error]]
-    lappend lines [format "array: %.4g pF a side, top-plate parasitics %.3g fF, range %.4f of full scale" \
-        [expr {1e12 * [dict get $sized array]}] [expr {1e15 * [dict get $sized parasitic]}] [dict get $sized attenuation]]
+    lappend lines [format "array: %.4g pF a side at the nominal unit, comparator and switch %.3g fF on each top plate at most" \
+        [expr {1e12 * [dict get $sized array]}] [expr {1e15 * [dict get $sized parasitic]}]]
     lappend lines [format "switching: %.2f C_u Vref^2 a conversion (%.2f converting, %.2f returning the plates)" \
         [dict get $sized energy_units] [dict get $sized conversion_units] [dict get $sized reset_units]]
     lassign [monotonic_steps $bits [dict get $sized split]] first last
     lappend lines "" "common mode at the last decision, v'cm = vcm (1 - sum of 2^-i, i = $first to $last):"
-    lappend lines [format "%-7s %8s %10s %9s %11s %8s %9s %9s" case vcm_V low_mode_V drop_mV decide_ns window energy_pJ power_uW]
+    lappend lines [format "%-7s %8s %10s %9s %11s %8s" case vcm_V low_mode_V drop_mV decide_ns window]
     set window [expr {1e9 * [dict get $spec timing decision]}]
     dict for {name figures} [dict get $sized corners] {
         set time [expr {1e9 * [dict get $comparator_predicted $name low_decision time]}]
-        lappend lines [format "%-7s %8.4f %10.4f %9.1f %11.2f %8s %9.3f %9.3f" $name [dict get $figures vcm] \
+        lappend lines [format "%-7s %8.4f %10.4f %9.1f %11.2f %8s" $name [dict get $figures vcm] \
             [dict get $figures low] [expr {1e3 * ([dict get $figures vcm] - [dict get $figures low])}] $time \
-            [expr {$time <= $window ? "met" : "MISSED"}] [dict get $figures energy_pJ] [dict get $figures power_uW]]
+            [expr {$time <= $window ? "met" : "MISSED"}]]
+    }
+
+    lappend lines "" [format "array with its extracted wiring, the comparator's input and the switch's drain on each top plate,\
+        lowest gain %.4f at %s against the least %.4f:" [lindex [lowest_gain [dict get $sized corners]] 1] \
+        [lindex [lowest_gain [dict get $sized corners]] 0] [dict get $sized least_gain]]
+    lappend lines [format "%-7s %8s %10s %10s %10s %8s %9s %10s %10s %9s" case unit_fF wiring_fF input_fF switch_fF \
+        gain dnl_lsb energy_pJ bare_pJ power_uW]
+    dict for {name figures} [dict get $sized corners] {
+        set terms [dict get $figures terms]
+        lappend lines [format "%-7s %8.4f %10.2f %10.2f %10.2f %8.4f %9.3f %10.3f %10.3f %9.3f" $name \
+            [expr {1e15 * [dict get $figures unit]}] [expr {1e15 * [dict get $terms wiring]}] \
+            [expr {1e15 * [dict get $terms comparator]}] [expr {1e15 * [dict get $terms switch]}] \
+            [dict get $figures gain] [dict get $figures dnl] [expr {1e12 * [dict get $figures energy]}] \
+            [expr {1e12 * [dict get $figures bare_energy]}] [expr {1e6 * [dict get $figures power]}]]
+    }
+
+    set names [dict keys [dict get $sized corners]]
+    lappend lines "" "step of the own top plate for each plate of side p moving up by vdd, mV:"
+    lappend lines [format "%-6s[string repeat { %9s} [llength $names]]" plate {*}$names]
+    foreach plate [dict keys [dict get $sized corners [lindex $names 0] plates p]] {
+        set row [format %-6s $plate]
+        foreach name $names {
+            append row [format " %9.4f" [expr {1e3 * [dict get $sized corners $name plates p $plate p]}]]
+        }
+        lappend lines $row
     }
     lappend lines "" [format "drivers at ss, unit %.4g fF: each plate to 2^-%d of the supply within %.3g ns" \
         [expr {1e15 * [dict get $sized driver_unit]}] [expr {$bits + 1}] [dict get $sized window_ns]]
-    lappend lines [format "%-6s %8s %8s %8s %9s" plate load_fF wn_um wp_um settle_ns]
+    lappend lines [format "%-6s %8s %8s %8s %8s %9s" plate load_fF bare_fF wn_um wp_um settle_ns]
     dict for {plate entry} [dict get $sized drivers] {
-        lappend lines [format "%-6s %8.1f %8.2f %8.2f %9.2f" $plate [dict get $entry load_fF] \
-            [dict get $entry n w] [dict get $entry p w] [dict get $entry settle_ns]]
+        lappend lines [format "%-6s %8.1f %8.1f %8.2f %8.2f %9.2f" $plate [dict get $entry load_fF] \
+            [dict get $entry bare_fF] [dict get $entry n w] [dict get $entry p w] [dict get $entry settle_ns]]
     }
     return [join $lines \n]
 }
@@ -895,7 +1280,11 @@ proc ::aquas::cdac::sized_model {sizes} {
 # Ports of the array cell: both top plates, the bottom plates of the
 # positive side, those of the negative side, and vss for the dummies
 proc ::aquas::cdac::ports {sizes} {
-    set plates [dict keys [dict get [entry $sizes] plates p]]
+    return [plate_ports [dict get [entry $sizes] plates p]]
+}
+
+proc ::aquas::cdac::plate_ports {units} {
+    set plates [dict keys $units]
     set ports {topp topn}
     foreach side {p n} {
         foreach plate $plates {

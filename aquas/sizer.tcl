@@ -60,13 +60,18 @@ proc ::aquas::sizer::cases {spec tables} {
 }
 
 # Size every block that the sizer knows from a specification: {sizes report}
-proc ::aquas::sizer::run {spec_path tables wiring_path command {switch_wiring_path sizes/switch_wiring.tcl}} {
+proc ::aquas::sizer::run {spec_path tables wiring_path command {switch_wiring_path sizes/switch_wiring.tcl}
+        {cdac_wiring_path sizes/cdac_wiring.tcl}} {
     set spec [::aquas::spec::read $spec_path]
     set budget [::aquas::budget::compute $spec]
     set wiring [::aquas::sizes::read $wiring_path]
     foreach pair {mid lat} {
         ::aquas::wiring::node $wiring $pair
     }
+    ::aquas::wiring::inputs $wiring
+    set bits [dict get $spec resolution]
+    set cdac_wiring [::aquas::wiring::cdac_node [::aquas::sizes::read $cdac_wiring_path] \
+        [::aquas::cdac::plate_ports [::aquas::cdac::plates $bits [dict get $spec cdac split]]]]
     set cases [cases $spec $tables]
 
     set sized [::aquas::comparator::size $spec $cases $wiring]
@@ -74,7 +79,6 @@ proc ::aquas::sizer::run {spec_path tables wiring_path command {switch_wiring_pa
     set text [::aquas::comparator::sizes_text $command [dict get $sized devices] $predicted]
 
     # unit capacitor, then the sampling switch that drives one side of the array
-    set bits [dict get $spec resolution]
     set unit [::aquas::cdac::unit $spec [dict get $budget mim]]
     set load [expr {2 ** ($bits - 1) * [dict get $unit capacitance]}]
     ::aquas::bootstrap_switch::use_wiring [::aquas::sizes::read $switch_wiring_path]
@@ -82,13 +86,14 @@ proc ::aquas::sizer::run {spec_path tables wiring_path command {switch_wiring_pa
     set switch_predicted [::aquas::bootstrap_switch::predict $spec $cases $switch $load]
     append text [::aquas::bootstrap_switch::sizes_text $switch $switch_predicted $load]
 
-    set cdac [::aquas::cdac::finish $spec $cases $unit [dict get $sized devices] [dict get $switch devices]]
+    set cdac [::aquas::cdac::finish $spec $cases $unit [dict get $sized devices] [dict get $switch devices] $cdac_wiring \
+        $wiring]
     append text [::aquas::cdac::sizes_text $cdac]
 
     # the budget again with the array's own kT/C, error and power
     set power [dict create]
     foreach name {tt ff} {
-        dict set power $name [dict get $cdac corners $name power_uW]
+        dict set power $name [expr {1e6 * [dict get $cdac corners $name power]}]
     }
     set array [dict create side_F $load unit_F [dict get $unit capacitance] error_lsb [dict get $cdac error] power_uw $power]
     set sized_budget [::aquas::budget::compute $spec $array]

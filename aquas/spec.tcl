@@ -5,7 +5,7 @@ namespace eval ::aquas::spec {
         resolution bits
         supply positive
         sample_rate positive
-        signal {amplitude fraction}
+        signal {amplitude fraction least_gain fraction}
         budget {comparator_noise positive switch_distortion positive settling_tau positive kt_c positive cdac_error positive}
         timing {bit_window positive decision positive logic positive reset positive}
         digital {wn positive wp positive l positive}
@@ -92,6 +92,12 @@ proc ::aquas::spec::read {path} {
         error "specification $path: timing.reset [dict get $timing reset] s is longer than the\
             [format %.3g $settling] s in which the array settles"
     }
+    # the array's range holds the test signal
+    if {[dict get $body signal least_gain] <= [dict get $body signal amplitude]} {
+        error "specification $path: signal.least_gain [dict get $body signal least_gain] is not above\
+            the amplitude [dict get $body signal amplitude] of the test signal"
+    }
+
     # each split capacitor must halve into whole units
     if {[dict get $body cdac split] > $bits - 2} {
         error "specification $path: cdac.split [dict get $body cdac split] leaves no whole unit in\

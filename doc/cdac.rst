@@ -16,8 +16,10 @@ vdd to vss, and the common mode decreases (SAR ADC in 22 nm FDSOI, sections
 ``bin/aquas size specs/sar10.tcl`` sizes the array after the comparator and
 before the sampling switch, which it loads. ``bin/aquas netlist`` writes
 ``cells/cdac.spice`` from the sizes, one ``cap_mim_m3_1`` instance for every
-unit. The layout and the ``cdac_weights`` bench are not built yet
-(``aquas:cell:cdac`` and ``sar10:spec:dnl*`` in ``signoff/pending``).
+unit. ``make`` lays the array out, extracts it and reads its wiring into
+``build/wiring/cdac_wiring.tcl``, and the sizer predicts the steps, the gain,
+the energy and the drivers' loads from the committed copy of that table,
+``sizes/cdac_wiring.tcl``.
 
 Ports
 -----
@@ -153,7 +155,8 @@ array, both sides           1024 units, 2.709 pF
 largest abs(DNL), 16 arrays 0.231 LSB (0.233 LSB at 0.99 um)
 CDAC error                  0.056 LSB rms
 kT/C of both sides          78.2 uV rms at 27 C
-top-plate parasitics        10.8 fF a side, 0.992 of full scale left
+unit at ss and ff           3.457 fF and 1.981 fF
+comparator and switch       8.54 fF on each top plate at most
 ==========================  ===========================================
 
 The MIM rule sets the unit, so matching and kT/C both sit inside their
@@ -196,20 +199,50 @@ slices before the switch closes. Returned with the top plates already held at
 the input, the ``sar10`` array would take 287 instead of 251.69 C_u Vref^2.
 The order is the logic's, and the ``dynamic`` bench measures the power.
 
-With the 2.645 fF unit this is 1.61 pJ a conversion at tt (1.2 V), 1.45 pJ at
-ss and 1.78 pJ at ff (1.26 V), so 1.6 uW and 1.8 uW at 1 MS/s at tt and ff.
+Every MIM takes its corner's area density and width bias, so the unit is
+2.645 fF at tt, 3.457 fF at ss and 1.981 fF at ff. The array alone then takes
+1.61 pJ a conversion at tt (1.2 V), 1.90 pJ at ss (1.14 V) and 1.33 pJ at ff
+(1.26 V).
+
+The extracted wiring adds more than the top plates see. Each bottom-plate wire
+of a side has 450 fF to ``vss`` in all (the MIM's metal3 bottom plate over the
+substrate, the metal1 tracks and the metal2 buses), and the wires couple to
+each other by 156 fF, mostly between neighbouring buses. A wire that rises
+charges its own capacitance to ``vss``, and a wire held at vdd is charged
+through its coupling when a neighbour falls. The sizer counts both by solving
+the whole network of units and wiring for every move (next section):
+
+======  ========  =============  ==========  ===========
+Case    Unit      Without        With        With wiring
+                  wiring         wiring      at 1 MS/s
+======  ========  =============  ==========  ===========
+tt      2.645 fF  1.611 pJ       2.802 pJ    2.80 uW
+ss      3.457 fF  1.901 pJ       2.976 pJ    2.98 uW
+ff      1.981 fF  1.331 pJ       2.642 pJ    2.64 uW
+======  ========  =============  ==========  ===========
+
+These are the means over the middle of every code, from ``bin/aquas size
+specs/sar10.tcl`` in the work tree of the array wiring change on top of
+commit 8b0d632. ``cdac-energy-3bit-wiring`` in ``tests/cdac.test`` checks the
+network's energy against a hand sum for a 3 bit array with wiring, and
+``cdac-energy-network-bare`` checks that without wiring it gives the ideal
+model's 423.06 C_u Vref^2.
 
 Bottom-plate drivers
 --------------------
 
 Each plate is driven by an inverter at L = 0.35 um. The device that makes the
 plate's move in a conversion (the nMOS of an ``h`` or monotonic plate, the
-pMOS of an ``l`` plate) must take the plate's capacitor, in series with the
-rest of its side and the top-plate parasitics, to within 2^-11 of the supply,
-ln(2^11) time constants, in the 25 ns left of the 45 ns bit window after the
-decision and the logic, at ss. At ss the kit's MIM runs high (2.23 fF/um^2 on
-sides 0.245 um wider), so the loads are taken with the 3.457 fF unit of that
-corner and not the nominal 2.645 fF.
+pMOS of an ``l`` plate) must take the plate's load to within 2^-11 of the
+supply, ln(2^11) time constants, in the 25 ns left of the 45 ns bit window
+after the decision and the logic, at ss. The load is the charge that the wire
+takes for a move of one volt while every other wire holds and the top plates
+float: the plate's capacitor in series with the rest of its side, the
+comparator and the switch, plus the wire's own capacitance to ``vss`` and to
+the other wires. At ss the kit's MIM runs high (2.23 fF/um^2 on sides
+0.245 um wider), so the loads are taken with the 3.457 fF unit of that
+corner and not the nominal 2.645 fF. The drivers of both sides are alike and
+sized on the heavier side's load.
 
 The sizer integrates (C + Cdd) dV / (I - Ileak) over the plate's swing. I is
 the driving device's current at full gate drive, Cdd the drain capacitance of
@@ -227,46 +260,41 @@ least width.
 ``tests/cdac_driver.test`` builds each plate's inverter at the sizer's widths,
 with the drain areas of the tables, on an ideal capacitor of the plate's load
 and runs it in ngspice at ss (1.14 V, 85 C). The widths are those of
-``::aquas::cdac::drivers`` for the committed array, comparator and switch. The
-figures below are from its deck and model, run alone in the work tree on top
-of commit bfada55:
+``::aquas::cdac::drivers`` on the loads that the sizer finds for the committed
+array with its wiring, comparator and switch. The figures below are from its
+deck and model, in the work tree of the array wiring change on top of commit
+8b0d632. The load without wiring is the plate's series load alone, on which
+the drivers were sized before.
 
-=======  ========  ========  ========  ==========  ==========
-Plate    Load      nMOS      pMOS      Model       ngspice
-=======  ========  ========  ========  ==========  ==========
-``1h``   332.5 fF  0.52 um   0.42 um   24.98 ns    24.51 ns
-``1l``   332.5 fF  0.42 um   1.20 um   24.79 ns    24.45 ns
-``2h``   193.7 fF  0.42 um   0.42 um   19.32 ns    18.96 ns
-``2l``   193.7 fF  0.42 um   0.71 um   24.79 ns    24.40 ns
-``3h``   103.7 fF  0.42 um   0.42 um   10.39 ns    10.20 ns
-``3l``   103.7 fF  0.42 um   0.42 um   24.52 ns    24.17 ns
-``4``    103.7 fF  0.42 um   0.42 um   10.39 ns    10.20 ns
-``5``    53.6 fF   0.42 um   0.42 um   5.41 ns     5.33 ns
-``6``    27.2 fF   0.42 um   0.42 um   2.79 ns     2.77 ns
-``7``    13.7 fF   0.42 um   0.42 um   1.45 ns     1.46 ns
-``8``    6.9 fF    0.42 um   0.42 um   0.77 ns     0.80 ns
-``9``    3.4 fF    0.42 um   0.42 um   0.43 ns     0.46 ns
-=======  ========  ========  ========  ==========  ==========
+=======  =========  =========  ========  ========  ==========  ==========
+Plate    Load       Without    nMOS      pMOS      Model       ngspice
+                    wiring
+=======  =========  =========  ========  ========  ==========  ==========
+``1h``   499.8 fF   332.4 fF   0.73 um   0.42 um   24.95 ns    24.45 ns
+``1l``   500.0 fF   332.4 fF   0.42 um   1.77 um   24.87 ns    24.50 ns
+``2h``   280.8 fF   193.7 fF   0.46 um   0.42 um   24.75 ns    24.28 ns
+``2l``   280.4 fF   193.7 fF   0.42 um   1.02 um   24.81 ns    24.52 ns
+``3h``   162.7 fF   103.7 fF   0.42 um   0.42 um   16.24 ns    15.94 ns
+``3l``   162.3 fF   103.7 fF   0.42 um   0.60 um   24.68 ns    24.30 ns
+``4``    178.4 fF   103.7 fF   0.42 um   0.42 um   17.80 ns    17.47 ns
+``5``    109.6 fF   53.6 fF    0.42 um   0.42 um   10.97 ns    10.77 ns
+``6``    70.9 fF    27.2 fF    0.42 um   0.42 um   7.12 ns     7.01 ns
+``7``    46.2 fF    13.7 fF    0.42 um   0.42 um   4.67 ns     4.61 ns
+``8``    23.9 fF    6.9 fF     0.42 um   0.42 um   2.46 ns     2.45 ns
+``9``    19.9 fF    3.4 fF     0.42 um   0.42 um   2.06 ns     2.06 ns
+=======  =========  =========  ========  ========  ==========  ==========
 
-Every driver settles inside its 25 ns. The test compares the model with
-ngspice within 10 % for plates 1h, 1l and 2l, and the model reads 1.4 % to
-1.9 % long on them. Most of that is the tables' VDS grid. The current is
-interpolated linearly between 0.2 V and 0.4 V, and a DC sweep of the 0.52 um
-nMOS at ss gives 5 % more current at 0.3 V than the interpolation. With the
-swept current in place of the tables' the model of ``1h`` without the two
-added terms falls from 24.83 ns to 24.54 ns. Of those terms, the drain
-capacitance (1.3 fF on ``1h`` and 2.9 fF on ``1l`` at the end of the swing)
-adds 0.08 ns to 0.19 ns, and the leakage of the 0.42 um pMOS against the
-nMOS of ``1h`` adds 0.07 ns. The smallest plates read a little short in the
-model, by up to 0.03 ns (7 % on plate 9). We have not traced that, and those
-plates settle within 2 ns.
-
-The drivers of the committed sizes file (0.42 um nMOS on ``1h``, 0.89 um and
-0.52 um pMOS on ``1l`` and ``2l``) were sized on the 2 um tables and the
-nominal unit. In a deck of the same form at the ss loads they take 32.5 ns,
-33.2 ns and 34.3 ns, so the sizes file must be written again by ``bin/aquas
-size``. The drivers get their own cell and bench with
-``aquas:cell:dac_drivers``.
+The wiring adds half again to the largest loads and more than the plate
+itself to the smallest ones, whose wires run as far as the others. Every
+driver settles inside its 25 ns in ngspice, and the model reads 0 % to 2 %
+long. Most of that is the tables' VDS grid: the current is interpolated
+linearly between 0.2 V and 0.4 V, and a DC sweep of a 0.52 um nMOS at ss gave
+5 % more current at 0.3 V than the interpolation. The drain capacitance of
+both devices adds 0.1 ns to 0.2 ns and the leakage of the other device under
+0.1 ns. The test compares the model with ngspice within 10 % for plates 1h and
+1l and every plate whose driving device is wider than the least width, and
+holds every driver inside its window. The drivers get their own cell and bench
+with ``aquas:cell:dac_drivers``.
 
 Layout
 ------
@@ -307,53 +335,142 @@ Port                       Layer   Place
 ``vss``                      met2    centre strip, over the substrate tap
 =========================  ======  ==========================================
 
-Wiring of the top plate
------------------------
+Wiring of the array
+-------------------
 
-From the extracted netlist of ``signoff run signoff/sar10.toml`` (work tree of
-commit fe865f5, parasitics "c"), each top plate carries 1354 fF of units and
-188.7 fF of wiring. Of that, 73.9 fF goes to ``vss``, 3.5 fF to the other top
-plate and 111.2 fF to its own bottom plates, about 0.217 fF a unit. The
-coupling a unit lies between 0.215 and 0.221 fF for the plates of 16 units
-and more, and is larger for the smallest plates (plate 7 0.243, plate 8 0.264
-and plate 9 0.229 fF a unit). We have not traced which shapes make the
-difference.
+``make`` extracts the built array with ``signoff extract`` (parasitics "c")
+and ``bin/aquas wiring`` writes every capacitor of the extraction between two
+different nets into ``build/wiring/cdac_wiring.tcl``: for each top plate and
+each bottom-plate wire, its capacitance to ``vss`` and to every other net.
+``make wiring`` copies it to ``sizes/cdac_wiring.tcl``, and the ``rebuilt``
+check of ``signoff run`` holds the committed table equal to the one just
+extracted, so a layout change without a new table fails CI. The sizer refuses
+a table with a plate missing, a value that is not a number of farads at or
+above zero, a net that is not a port, or a pair whose two directions differ.
+
+Each top plate carries 1354 fF of units and 188.7 fF of wiring at the nominal
+unit:
+
+=============================  ========  ========================================
+Coupling of ``topp``           Value     What it does
+=============================  ========  ========================================
+own bottom-plate wires         111.2 fF  moves with its plate, adds to its weight
+``vss``                        73.9 fF   attenuates every step
+``topn``                       3.5 fF    attenuates, and moves the other side
+other side's wires             0.05 fF   moves the other top plate
+=============================  ========  ========================================
+
+The coupling to a plate's own wire is 0.215 to 0.221 fF a unit for the plates
+of 16 units and more, and 0.229 to 0.264 fF a unit for plates 7, 8 and 9.
+The sizer builds the whole network from the units at the corner's MIM, the
+wiring table, and the comparator's input and the switch's drain on each top
+plate (next section). A move of one wire by one
+volt, with every other wire held and both top plates floating, gives both
+top-plate steps from the charge of the two top plates. The steps of every
+decision, the DNL through the decision tree, the gain, the energy and the
+drivers' loads all come from it. The gain is each side's own steps over vdd
+against the 511 of 512 units that move, as the bench reads it.
+
+The converter's range is the gain times vdd each way. The project row
+``cdac_gain`` holds it at every corner above ``signal.least_gain`` of
+``specs/sar10.tcl``, 0.9215: the 0.9 test sine, the comparator's offset
+(three sigma of the input pair's threshold mismatch by the kit's vth0 slope,
+21.6 mV, and the 0.8 mV of the extracted comparator) and four sigma of the
+0.5 mV noise row, at the lowest supply of 1.14 V. The sizer refuses an array
+whose predicted gain falls below it at any case, and names the load that
+takes the most of the range (the top plate's wiring to ``vss`` and the other
+side, the comparator's input or the switch's drain).
 
 Weights bench
 -------------
 
-``cdac_weights`` (``xschem/cdac_weights.sch``) holds both top plates at half
-the supply with a bench switch, lets them float, and steps the 24 bottom
-plates from 0 to the supply one at a time. The post script
+``cdac_weights`` (``xschem/cdac_weights.sch``) has the extracted comparator
+(in reset, ``clk`` low) and both extracted bootstrapped switches (in hold,
+input at half the supply) on the top plates, as the converter has them. Bench
+switches hold both top plates at half the supply before every slot and let
+them float, and the 24 bottom plates step from 0 to the supply one a slot.
+Each step is read from half the supply, as in a conversion. The post script
 ``benches/cdac_weights.tcl`` reads each step of both top plates, builds the
 step of every decision and outcome from the scheme table of the sizes file,
 and finds every code transition through the decision tree with the sizer's
 ``ranges`` and ``linearity``. It prints the largest DNL and INL magnitudes and
-the gain, the sum of the steps over the ideal share of the stepped units.
+the gain.
 
-Measured in ``signoff run signoff/sar10.toml`` (work tree of commit fe865f5):
+Predicted (``bin/aquas size specs/sar10.tcl``) and measured (``signoff sim
+signoff/sar10.toml cdac_weights --corner C``), both in the work tree of the
+array wiring change on top of commit 8b0d632:
 
-======  =========  =========  =======
-Corner  DNL (LSB)  INL (LSB)  Gain
-======  =========  =========  =======
-tt      0.098      0.184      0.9499
-ss      0.076      0.143      0.9605
-ff      0.127      0.240      0.9358
-======  =========  =========  =======
+======  ==========  ==========  =========  =========  =========  ==========
+Corner  Gain        Gain        DNL        DNL        INL        Worst own
+        predicted   measured    predicted  measured   measured   step
+======  ==========  ==========  =========  =========  =========  ==========
+tt      0.9448      0.9447      0.099      0.119      0.193      0.027 unit
+ss      0.9564      0.9563      0.077      0.091      0.149      0.014 unit
+ff      0.9295      0.9292      0.129      0.167      0.256      0.054 unit
+======  ==========  ==========  =========  =========  =========  ==========
 
-The worst code is 64 at every corner, where plate 3h reads 0.07 units more
-than 3l and plate 4. In the 16 mismatch samples at tt the largest DNL runs from
-0.097 to 0.237 LSB (mean 0.163). Both rows hold with a wide margin.
+Step of ``topp`` for each plate of side p, in mV:
 
-The steps at tt agree within 0.01 % with the units and the hand sum of the
-extracted capacitance on the top plate (``tests/cdac_weights.test``). Against
-the sizer's weights, n C_u over the units and the top-plate parasitic, they
-read 8.1 % to 10.0 % high, because the sizer does not count the unit's own
-coupling of about 0.217 fF. That comparison is the listed miss
-``cdac-weights-expected-tt``. The gain of 0.95 at tt, against the sizer's
-range check with 10.8 fF of parasitic, comes from the 77 fF of the top plate
-to ``vss`` and the other side, and the comparator and switches add more in
-the converter.
+=======  =========  =========  =========  =========  =========  =========
+Plate    tt         tt         ss         ss         ff         ff
+         predicted  measured   predicted  measured   predicted  measured
+=======  =========  =========  =========  =========  =========  =========
+``1h``   283.411    283.352    272.541    272.511    292.751    292.627
+``1l``   283.420    283.363    272.548    272.519    292.763    292.643
+``2h``   141.724    141.704    136.285    136.276    146.400    146.355
+``2l``   141.709    141.689    136.273    136.264    146.380    146.335
+``3h``   70.960     70.951     68.216     68.212     73.332     73.312
+``3l``   70.805     70.796     68.099     68.096     73.123     73.103
+``4``    70.795     70.787     68.092     68.089     73.111     73.090
+``5``    35.416     35.412     34.060     34.058     36.580     36.570
+``6``    17.719     17.717     17.038     17.037     18.305     18.300
+``7``    8.937      8.936      8.577      8.576      9.256      9.254
+``8``    4.501      4.501      4.313      4.313      4.672      4.671
+``9``    2.224      2.223      2.136      2.136      2.300      2.299
+=======  =========  =========  =========  =========  =========  =========
+
+A unit step is vdd times the gain over 512, 2.21 mV at tt. Every own step
+lands within 0.06 unit of the prediction, every step onto the other top
+plate within 0.015 unit, the gain within 0.0003 and the DNL within 0.04 LSB,
+so the model's weights, with each plate's own coupling, hold the codes. The
+tests in ``tests/cdac_weights.test`` hold every step within 0.1 unit, the
+gain within 0.01 and the DNL within 0.1 LSB at tt, ss and ff. The array alone
+(the bench before the comparator and switches were attached,
+``sar10_extracted_tt.run``) agrees within 0.001 unit on every step.
+
+The comparator's load is taken in reset, as the bench and the converter hold
+it while the array settles. Its tail device is off and its mid nodes sit at
+vdd, so the tail floats up until the pair's current from vdd equals the tail
+device's leakage, 0.557 V at tt in the tables. ngspice's operating point of
+the extracted comparator puts the tail at 0.503, 0.512 and 0.436 V at tt, ss
+and ff, against 0.557, 0.558 and 0.594 V from the tables, and
+``cdac-reset-tail-ngspice`` in ``tests/cdac.test`` holds the two within
+0.2 V. We have not traced the difference. With ngspice's voltage the loads
+move by at most 0.11 fF and the gain by 0.00013. The pair then sits well
+below threshold, and its gate capacitance is 3.3 fF a side instead of the 6.9 fF
+that a pair with its source on ``vss`` would have at the common mode. Each
+gate's channel to the bulk and drain goes to ground, and its source
+capacitance reaches the floating tail, which also holds its wiring, the tail
+device's drain and the pair's source junctions. That star is resolved into a
+load to ground on each input and 0.11 fF between them. The comparator's
+extracted wiring on its inputs adds 3.2 fF a side, of which 0.85 fF runs from
+one input to the other (``sizes/comparator_wiring.tcl``). In all the
+comparator gives 5.4 fF to ground on each top plate and 0.96 fF between
+them. The bench's cross steps read 0.94 fF more coupling between the top
+plates than the array alone, against the 0.96 fF predicted. The first model,
+with the pair at the common mode and no wiring, read 3.6 fF too much device
+and 3.2 fF too little wiring. Its gain agreed as well, but its cross steps
+missed by up to 0.116 unit at ff.
+
+The MSB steps read a little low at ff, by up to 0.054 unit, because the
+pair's gate capacitance grows as the top plate rises above the tail, and the
+bench steps only upwards. The switch's own wiring on its output, 0.64 fF (mostly 0.46 fF to
+its input), is not in the model, which is about 0.05 % of the gain.
+
+The worst code is 511 at every corner, where the 128 unit plates read
+0.005 unit light against the small ones. In the 16 mismatch samples the
+largest DNL runs from 0.109 to 0.261 LSB at tt, 0.087 to 0.224 at ss and
+0.142 to 0.318 at ff. Both rows hold with a wide margin.
 
 The fault ``short_bit`` (``tests/faults/short_bit.patch``) gives plate 2h of
 side n 63 units in the sizes. Netlist and layout are both built from them and
@@ -365,9 +482,12 @@ Known weaknesses
 - The 1024 MIM instances are one instance a unit, as the kit's mismatch model
   needs. Each is a linear capacitor in ngspice, but they add to every
   transient of the converter.
-- The bottom-plate wiring and the MIM's bottom plate to substrate are not in
-  the drivers' loads yet. The extracted array gives them now.
-- The sizer's top-plate parasitic of 10.8 fF and its unit leave out the
-  188.7 fF of extracted wiring on each top plate.
+- The comparator's load is taken at the tail voltage that a long reset
+  reaches. In a conversion the tail starts each reset from ``vss``, so the
+  load then differs, and the rise of the load as the top plate rises is not
+  modelled (``Weights bench``). The ``conversion`` bench will show it.
+- The switch's wiring on its output node is not in the model.
+- The sampling switch is still sized on the 1.354 pF of units. The top
+  plate's wiring to ``vss`` and the other side, 77.5 fF, is not in its load.
 - The switching energy disagrees with the figure of SAR ADC in 22 nm FDSOI,
   section 2.4.3, as described above.

@@ -420,3 +420,78 @@ on commit 10138c0.
        (pending row ``aquas:gmid:sweep_runtime``), and the whole ``.ci/run``
        took 17 minutes 39 s on two cores and 27.7 CPU minutes
        (``doc/runtime.rst``).
+
+The array's wiring and the closed loop
+--------------------------------------
+
+Case 7 came with the measurements after the sized comparator, case 13 from a
+clean clone at commit bfada55, and cases 16, 17 and 19 from the review of the
+plan revised for cases 11 to 13. The runs named below are ``bin/aquas size specs/sar10.tcl``
+and ``signoff sim signoff/sar10.toml cdac_weights`` in the work tree of the
+array wiring change on top of commit 8b0d632.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 46
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix, and the test or run that covers it
+   * - 7
+     - The plan took 2.8 % over the square root of the area as the MIM
+       mismatch, which is the global spread of the area capacitance. A
+       15 um2 unit would have spent about 21 uW in the array.
+     - fixed
+     - The matching floor comes from a Monte Carlo with the kit's 0.47 % of
+       ``sw_mm_cmim`` (section Unit capacitor and the kit's mismatch above),
+       and the unit is set by the MIM rule. ``cdac-matching-against-budget``
+       and ``cdac-unit-smaller-worse`` in ``tests/cdac.test`` check it, and
+       ``dnl_mismatch`` holds 16 samples of the kit's own mismatch.
+   * - 13
+     - Each extracted top plate carried 188.7 fF where the sizer assumed
+       10.8 fF. The steps read 8 to 10 % above the prediction, and the
+       energy and the drivers' loads were understated.
+     - fixed
+     - ``sizes/cdac_wiring.tcl`` comes from the extraction, and the sizer
+       solves the array with it. Gain predicted 0.9448, 0.9564 and 0.9295
+       against 0.9447, 0.9563 and 0.9292 measured with the comparator and the
+       switches attached at tt, ss and ff. The project row ``cdac_gain``
+       (0.9215) is met at every corner. ``cdac-range-past`` and
+       ``cdac-range-inside`` in ``tests/cdac.test`` hold the sizer's range
+       condition, and ``cdac-gain-4bit-hand`` and ``cdac-energy-3bit-wiring``
+       check the gain and energy against hand sums. The drivers are sized on
+       loads of up to 500 fF instead of 332 fF (``doc/cdac.rst``).
+   * - 16
+     - Only the boosted node took the corner's MIM density. Drivers sized on
+       the nominal unit got too few time constants at ss.
+     - fixed
+     - Every MIM of the array model takes the corner's density and width
+       bias, 2.645, 3.457 and 1.981 fF for the 1 um unit at tt, ss and ff
+       (``cdac-unit-corners``). The drivers are sized at ss on the high unit
+       with the wiring, and ``tests/cdac_driver.test`` runs each at ss in
+       ngspice: every one settles inside its 25 ns.
+   * - 17
+     - Steps within 2 % would accept five units of error on the MSB, while
+       the DNL row allows half a unit at any transition.
+     - fixed
+     - The sizer's DNL comes from weights with each plate's own coupling.
+       Every own step lands within 0.06 unit of the bench, every step onto
+       the other top plate within 0.015 unit, and the DNL within 0.04 LSB
+       (0.099, 0.077 and 0.129 LSB predicted against 0.119, 0.091 and 0.167).
+       The cross steps needed the comparator's coupling between its inputs,
+       0.85 fF of wiring and 0.11 fF through its floating tail in reset.
+       ``cdac-weights-loaded-tt``, ``-ss`` and ``-ff`` in
+       ``tests/cdac_weights.test`` hold every step within 0.1 unit.
+   * - 19
+     - The wiring tables came from an earlier layout, and the sizes check
+       reran the sizer on those same tables, so a layout change with a stale
+       table passed.
+     - fixed
+     - ``make`` extracts the built layouts into ``build/extracted/`` and
+       writes ``build/wiring/``, and three ``[[rebuilt]]`` entries hold the
+       comparator, switch and array tables equal to them. One digit changed
+       in ``sizes/cdac_wiring.tcl`` fails ``rebuilt``. The loop of size, lay
+       out, extract and read the wiring reached its fixed point in one round:
+       the new array model moved only the drivers, which the array's layout
+       does not hold, so the layouts and the tables stayed the same.

@@ -199,11 +199,14 @@ of the 16 arrays in the bisections of two floors and at the chosen unit.
 
 The ``cdac_weights`` bench on the extracted array (1224 MIM units with the
 dummy ring, 185 wiring capacitors) steps 24 bottom plates in a 1.25 us
-transient. One run takes about 0.35 CPU-s at any corner or sample, and
-``signoff sim signoff/sar10.toml cdac_weights -j 4`` runs the three corners and
-16 samples in 6.6 s of wall time (work tree of commit fe865f5). The
-extraction of the array with ``signoff extract`` takes about 2 s, and its DRC
-about 6 s of the 8 s that the drc check takes for all three cells.
+transient. With the extracted comparator and both sampling switches on the
+top plates, one run takes about 1.0 CPU-s at any corner, against 0.42 CPU-s
+for the array alone. ``signoff sim signoff/sar10.toml cdac_weights --corner C
+-j 1`` runs one corner and its 16 samples in 20 to 22 CPU-s, against about
+9.5 CPU-s before (work tree of the array wiring change on top of commit
+8b0d632). The extraction of all three cells with ``signoff extract``, which
+``make`` now runs for the wiring tables, takes about 2 s, and the DRC of the
+array about 6 s of the 8 s that the drc check takes for all three cells.
 
 What this means for the converter
 ---------------------------------

@@ -66,12 +66,12 @@ cdac {
         10 {p {} n {}}
     }
     drivers {
-        1h    {n {model nfet_01v8_lvt w 0.52 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
-        1l    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 1.19 l 0.35 fingers 1 count 1}}
-        2h    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
-        2l    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.71 l 0.35 fingers 1 count 1}}
+        1h    {n {model nfet_01v8_lvt w 0.73 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
+        1l    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 1.77 l 0.35 fingers 1 count 1}}
+        2h    {n {model nfet_01v8_lvt w 0.46 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
+        2l    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 1.02 l 0.35 fingers 1 count 1}}
         3h    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
-        3l    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
+        3l    {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.6 l 0.35 fingers 1 count 1}}
         4     {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
         5     {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
         6     {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
@@ -80,10 +80,10 @@ cdac {
         9     {n {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1} p {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}}
     }
     predicted {
-        unit_fF 2.645 side_pF 1.354 parasitic_fF 8.95 dnl_lsb 0.231 error_lsb 0.0562 energy_cu_v2 423.06
-        tt      {low_mode_V 0.5262 energy_pJ 1.611 power_uW 1.611}
-        ss      {low_mode_V 0.4999 energy_pJ 1.454 power_uW 1.454}
-        ff      {low_mode_V 0.5525 energy_pJ 1.777 power_uW 1.777}
-        ff_hot  {low_mode_V 0.5525 energy_pJ 1.777 power_uW 1.777}
+        unit_fF 2.645 side_pF 1.354 parasitic_fF 8.54 dnl_lsb 0.231 error_lsb 0.0562 energy_cu_v2 423.06
+        tt      {unit_fF 2.645 gain 0.9448 dnl_lsb 0.099 low_mode_V 0.5262 energy_pJ 2.802 bare_energy_pJ 1.611 power_uW 2.802}
+        ss      {unit_fF 3.457 gain 0.9564 dnl_lsb 0.077 low_mode_V 0.4999 energy_pJ 2.976 bare_energy_pJ 1.901 power_uW 2.976}
+        ff      {unit_fF 1.981 gain 0.9295 dnl_lsb 0.129 low_mode_V 0.5525 energy_pJ 2.642 bare_energy_pJ 1.331 power_uW 2.642}
+        ff_hot  {unit_fF 1.981 gain 0.9293 dnl_lsb 0.129 low_mode_V 0.5525 energy_pJ 2.642 bare_energy_pJ 1.331 power_uW 2.642}
     }
 }

@@ -4,8 +4,16 @@ resolution 10
 supply 1.2
 sample_rate 1e6
 
-# test sine, as a fraction of the differential full scale of 2 vdd
-signal {amplitude 0.9}
+# Test sine, as a fraction of the differential full scale of 2 vdd, and the
+# least gain of the array with its wiring, the comparator and the switches.
+# The range, gain times vdd each way, must hold the sine's peak, the
+# comparator's offset and four sigma of its noise at the lowest supply:
+#   0.9 + (22.4 mV + 4 x 0.5 mV) / 1.14 V = 0.92140, rounded up to 0.9215
+# The offset is three sigma of the input pair's threshold mismatch, 21.6 mV
+# from the kit's vth0 slope of 5.456 mV um over the root of 2 x 1.64 um x
+# 0.35 um, times the root of 2, plus the 0.8 mV that the extracted comparator
+# reads at ff and 85 C. The latch's own mismatch is left out.
+signal {amplitude 0.9 least_gain 0.9215}
 
 # allocations of the error budget
 budget {

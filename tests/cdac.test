@@ -459,15 +459,17 @@ proc cdac_slow_drivers {} {
 
 # At ss the kit's MIM runs high, 2.23 fF/um2 on sides 0.245 um wider, so the
 # 1 um unit is 2.23 x 1.245^2 = 3.4566 fF. Plate 1h, 128 units or 442.44 fF,
-# lies in series with the other 384 units (1327.32 fF) and the top-plate
-# parasitic.
+# lies in series with the other 384 units (1327.32 fF) and the comparator
+# and switch on the top plate at ss.
 test cdac-driver-load-ss {the drivers are sized on the unit of the high MIM at ss} -body {
     set spec [::aquas::spec::read $cdac_spec]
     set sizes [cdac_committed]
     set cdac [::aquas::cdac::finish $spec [::aquas::sizer::cases $spec [file join $root build gmid]] \
         [::aquas::cdac::unit $spec [::aquas::budget::mim sky130]] [dict get $sizes comparator devices] \
-        [dict get $sizes bootstrap_switch devices]]
-    set rest [expr {1327.318 + 1e15 * [dict get $cdac parasitic]}]
+        [dict get $sizes bootstrap_switch devices] {} [::aquas::sizes::read [file join $root sizes comparator_wiring.tcl]]]
+    set ss [dict get [::aquas::sizer::cases $spec [file join $root build gmid]] ss]
+    set rest [expr {1327.318 + 1e15 * [::aquas::cdac::parasitic $ss [dict get $sizes comparator devices] \
+        [dict get $sizes bootstrap_switch devices] [::aquas::sizes::read [file join $root sizes comparator_wiring.tcl]]]}]
     list [near [dict get $cdac driver_unit] 3.45656e-15 1e-5] \
         [near [dict get $cdac drivers 1h load_fF] [expr {442.439 * $rest / (442.439 + $rest)}] 1e-5]
 } -result {1 1}
@@ -489,6 +491,181 @@ test cdac-driver-too-wide {a load that the widest device of the tables cannot se
     lassign [cdac_slow_drivers] ss
     ::aquas::cdac::driver_width $ss n 0.35 {n 0.42 p 0.42} 5e-12 [expr {[dict get $ss vdd] / 2048}] 25e-9
 } -returnCodes error -result {cdac: a nfet_01v8_lvt of 5 um, the widest of the tables, takes 5000 fF to the residual in more than 25 ns at ss}
+
+# Array with its wiring
+
+# The kit's MIM area density and width bias (nominal, high, low) are 2.00,
+# 2.23 and 1.78 fF/um2 and 0.15, 0.245 and 0.055 um, so the 1 um unit is
+# 2.00 x 1.15^2 = 2.645, 2.23 x 1.245^2 = 3.45656 and 1.78 x 1.055^2 =
+# 1.98118 fF at tt, ss and ff.
+test cdac-unit-corners {the 1 um unit at tt, ss and ff against the kit's density and width bias} -body {
+    set cases [::aquas::sizer::cases [::aquas::spec::read $cdac_spec] [file join $root build gmid]]
+    lmap name {tt ss ff ff_hot} {
+        near [::aquas::cdac::unit_capacitance [dict get $cases $name mim] 1.0] \
+            [dict get {tt 2.645e-15 ss 3.45656e-15 ff 1.98118e-15 ff_hot 1.98118e-15} $name] 1e-5
+    }
+} -result {1 1 1 1}
+
+# a 4 bit array of 1 fF units, one side's wiring mirrored on the other
+proc cdac_wired_4bit {loads} {
+    set spec {resolution 4 cdac {split 0} sample_rate 1e6}
+    set case {vdd 1.0 mim {density 1e-15 dw 0.0}}
+    set wiring {}
+    foreach side {p n} {
+        dict set wiring top$side [dict create bot${side}_1 0.4e-15 bot${side}_2 0.2e-15 bot${side}_3 0.1e-15 vss 2e-15]
+        foreach {plate farads} {1 0.4e-15 2 0.2e-15 3 0.1e-15} {
+            dict set wiring bot${side}_$plate [dict create top$side $farads vss 1e-15]
+        }
+    }
+    ::aquas::cdac::predict $spec $case 1.0 $wiring $loads
+}
+
+# Each plate moves its units and its own coupling, 7 + 0.7 fF, against the
+# 8 fF of units, 0.7 fF of own coupling, 2 fF to vss and the 0.8 fF of the
+# comparator and switch: 7.7 / 11.5 = 0.669565, over the 7 of 8 units that
+# move, 0.765217.
+test cdac-gain-4bit-hand {the gain of a 4 bit array with wiring is its weights over the whole top plate} -body {
+    set predicted [cdac_wired_4bit {comparator {p 0.5e-15 n 0.5e-15} between 0.0 switch 0.3e-15}]
+    list [near [dict get $predicted gain] 0.765217 1e-5] [near [dict get $predicted plates p 1 p] [expr {4.4 / 11.5}] 1e-9] \
+        [near [dict get $predicted terms wiring] 2e-15 1e-9]
+} -result {1 1 1}
+
+test cdac-gain-lowest-second {of two cases the one with the lower gain is reported, second in order} -body {
+    ::aquas::cdac::lowest_gain {tt {gain 0.95} ff {gain 0.93}}
+} -result {ff 0.93}
+
+test cdac-gain-lowest-first {of two cases the one with the lower gain is reported, first in order} -body {
+    ::aquas::cdac::lowest_gain {ff {gain 0.93} tt {gain 0.95}}
+} -result {ff 0.93}
+
+test cdac-gain-lowest-garbled {a gain that is not a number fails} -body {
+    ::aquas::cdac::lowest_gain {tt {gain 0.95} ff {gain 0,93}}
+} -returnCodes error -result {cdac: the gain '0,93' of case ff is not a number}
+
+# The committed array at ff with more wiring from each top plate to vss,
+# chosen so that the gain lands 1e-4 below or above the specification's
+# least gain
+proc cdac_range {ratio loads} {
+    set spec [::aquas::spec::read $::cdac_spec]
+    set ff [dict get [::aquas::sizer::cases $spec [file join $::root build gmid]] ff]
+    set wiring [::aquas::sizes::read [file join $::root sizes cdac_wiring.tcl]]
+    set least [dict get $spec signal least_gain]
+    set predicted [::aquas::cdac::predict $spec $ff 1.0 $wiring $loads]
+    set model [::aquas::cdac::model 10 3 [dict get $predicted unit] [dict get $ff vdd]]
+    set total [::aquas::cdac::node_total [::aquas::cdac::network $model $wiring \
+        [dict create p [expr {[dict get $loads comparator p] + [dict get $loads switch]}] n 0.0 \
+            between [dict get $loads between]]] topp]
+    set more [expr {$total * ([dict get $predicted gain] / ($least * $ratio) - 1)}]
+    foreach top {topp topn} {
+        dict set wiring $top vss [expr {[dict get $wiring $top vss] + $more}]
+    }
+    ::aquas::cdac::check_gain ff [::aquas::cdac::predict $spec $ff 1.0 $wiring $loads] $least
+}
+
+test cdac-range-inside {wiring that leaves the gain just above the least gain is accepted} -body {
+    expr {[cdac_range 1.0001 {comparator {p 7e-15 n 7e-15} between 1e-15 switch 2e-15}] > 0.92}
+} -result 1
+
+test cdac-range-past {wiring that takes the gain just below the least gain is refused, naming the wiring} -body {
+    cdac_range 0.9999 {comparator {p 7e-15 n 7e-15} between 1e-15 switch 2e-15}
+} -returnCodes error -match regexp -result {^cdac: the array's gain at ff is 0\.921\d, below the least gain of 0\.9215 that the test signal needs; the top plate's wiring to vss and the other side takes the most of the range}
+
+test cdac-range-comparator {a comparator whose input takes the range is named} -body {
+    cdac_range 0.9999 {comparator {p 90e-15 n 90e-15} between 0.0 switch 2e-15}
+} -returnCodes error -match regexp -result {the comparator's input takes the most of the range with 90 fF}
+
+# Three bits, no split, 1 F units at 1 V: code 0 moves plates 1 and 2 of
+# side n down. Plate 1 (2 of 4 units) takes top n down 0.5 V, and plate 2,
+# still high, takes 1 x 0.5 through its unit and 0.05 x 1 through its
+# coupling to plate 1's wire, 0.55. Plate 2 then moves with no plate high on
+# its side. The return lifts both together by 0.75 V on top: 2 x 0.25 +
+# 1 x 0.25 through the units, and their wires' 0.1 and 0.2 to vss, 1.05.
+test cdac-energy-3bit-wiring {conversion and return energy of code 0 of a 3 bit array with wiring} -body {
+    set model [::aquas::cdac::model 3 0 1.0 1.0]
+    set wiring {botn_1 {vss 0.1 botn_2 0.05} botn_2 {vss 0.2 botn_1 0.05}}
+    set network [::aquas::cdac::network $model $wiring {p 0.0 n 0.0}]
+    set nodes {botp_1 botp_2 botn_1 botn_2}
+    set steps [::aquas::cdac::scheme_steps [dict get $model scheme] [::aquas::cdac::network_plates $model $network]]
+    lassign [::aquas::cdac::convert $model $steps -0.9] code
+    lassign [::aquas::cdac::network_energy $model $steps [::aquas::cdac::network_charges $network $nodes] -0.9] \
+        conversion reset
+    list $code [near $conversion 0.55 1e-9] [near $reset 1.05 1e-9]
+} -result {0 1 1}
+
+# Plate 1 of side n, 2 of 4 units, in series with the other 2, plus its 0.1
+# to vss and 0.05 to plate 2's wire, which holds, 1.15. Plate 2, 1 of 4
+# units, gives 0.75 and its wiring 0.2 and 0.05, 1.0.
+test cdac-load-3bit-hand {a driver's load is its plate in series with the side and its own wiring} -body {
+    set model [::aquas::cdac::model 3 0 1.0 1.0]
+    set network [::aquas::cdac::network $model {botn_1 {vss 0.1 botn_2 0.05} botn_2 {vss 0.2 botn_1 0.05}} {p 0.0 n 0.0}]
+    dict map {plate farads} [::aquas::cdac::network_loads $model $network n] {format %.6f $farads}
+} -result {1 1.150000 2 1.000000}
+
+test cdac-energy-network-bare {the network without wiring gives the energy of the ideal model} -body {
+    set model [::aquas::cdac::model 10 3 1.0 1.0]
+    lassign [::aquas::cdac::network_mean_energy $model [::aquas::cdac::network $model {} {p 0.0 n 0.0}]] conversion reset
+    list [format %.2f $conversion] [format %.2f $reset]
+} -result {171.38 251.69}
+
+# The extracted comparator in reset, inputs at half the supply: ngspice's
+# operating point against the tables' balance of the pair's current and the
+# tail device's leakage. A tail at half or twice its voltage misses 0.2 V.
+test cdac-reset-tail-ngspice {the comparator's tail in reset lies within 0.2 V of ngspice's operating point at tt, ss and ff} -body {
+    set spec [::aquas::spec::read $cdac_spec]
+    set cases [::aquas::sizer::cases $spec [file join $root build gmid]]
+    set devices [dict get [cdac_committed] comparator devices]
+    set extracted [file join $root build extracted comparator.spice]
+    set decks [dict create]
+    foreach name {tt ss ff} {
+        set case [dict get $cases $name]
+        set vdd [dict get $case vdd]
+        dict set decks tail_$name [join [list "* comparator tail in reset at $name" \
+            ".lib [::aquas::ngspice::library] [dict get $case process]" ".include $extracted" \
+            ".temp [dict get $case temp]" "vdd vdd 0 $vdd" "vin in 0 [expr {$vdd / 2}]" \
+            "xc 0 in in outp outn vdd 0 comparator" ".control" "set num_threads=1" "op" \
+            "print v(xc.tail)" ".endc" ".end"] \n]
+    }
+    set logs [::aquas::ngspice::batch $decks [file join $::scratch reset_tail] 1]
+    set far {}
+    foreach name {tt ss ff} {
+        if {![regexp -line {^v\(xc\.tail\)\s*=\s*(\S+)} [dict get $logs tail_$name] -> simulated]} {
+            error "no tail voltage in the ngspice log of $name"
+        }
+        set modelled [::aquas::cdac::reset_tail [dict get $cases $name] [dict get $devices input] [dict get $devices tail]]
+        if {abs($modelled - $simulated) > 0.2} {
+            lappend far $name [format "%.3f against %.3f" $modelled $simulated]
+        }
+    }
+    set far
+} -cleanup {
+    file delete -force [file join $::scratch reset_tail]
+} -result {}
+
+test cdac-spec-least-gain-row {the cdac_gain row of the sign-off configuration holds the specification's least gain} -body {
+    set channel [open [file join $root signoff sar10.toml] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {name = "cdac_gain"\nfigure = "cdac_weights.gain"\nmin = ([0-9.]+)\n} $text -> least]} {
+        error "signoff/sar10.toml has no cdac_gain row on cdac_weights.gain with a min"
+    }
+    expr {$least == [dict get [::aquas::spec::read $cdac_spec] signal least_gain]}
+} -result 1
+
+test cdac-spec-least-gain-missing {a signal entry without least_gain fails} -body {
+    ::aquas::spec::read [spec_variant least_gain_missing {^signal \{amplitude 0.9 least_gain 0.9215\}$} {signal {amplitude 0.9}}]
+} -returnCodes error -match glob -result {specification *: no entry signal.least_gain}
+
+test cdac-spec-least-gain-below {a least gain not above the amplitude fails} -body {
+    ::aquas::spec::read [spec_variant least_gain_below {^signal \{amplitude 0.9 least_gain 0.9215\}$} {signal {amplitude 0.9 least_gain 0.9}}]
+} -returnCodes error -match glob -result {specification *: signal.least_gain 0.9 is not above the amplitude 0.9 of the test signal}
+
+test cdac-spec-least-gain-garbled {a least gain that is not a number fails} -body {
+    ::aquas::spec::read [spec_variant least_gain_garbled {^signal \{amplitude 0.9 least_gain 0.9215\}$} {signal {amplitude 0.9 least_gain 0.92x}}]
+} -returnCodes error -match glob -result {specification *: signal.least_gain '0.92x' is not a fraction of full scale above 0 and at most 1}
+
+test cdac-spec-least-gain-over-one {a least gain above 1 fails} -body {
+    ::aquas::spec::read [spec_variant least_gain_over {^signal \{amplitude 0.9 least_gain 0.9215\}$} {signal {amplitude 0.9 least_gain 1.02}}]
+} -returnCodes error -match glob -result {specification *: signal.least_gain '1.02' is not a fraction*}
 
 spec_variants_cleanup
 cleanupTests

@@ -6,20 +6,19 @@ namespace import -force ::tcltest::*
 # and with the drain areas of the gm/ID tables, drives an ideal capacitor of
 # the plate's series load from one rail to within 2^-11 of the other.
 
-# The sizer's drivers for the committed array, comparator and switch
+# The sizer's drivers for the committed array with its wiring, comparator
+# and switch, as the sizer finds them
 proc driver_cases {} {
     set spec [::aquas::spec::read [file join $::root specs sar10.tcl]]
     set cases [::aquas::sizer::cases $spec [file join $::root build gmid]]
     set ss [dict get $cases ss]
     set sizes [::aquas::sizes::read [file join $::root sizes sar10.tcl]]
-    set parasitic 0.0
-    dict for {name case} $cases {
-        set parasitic [expr {max($parasitic, [::aquas::cdac::parasitic $case \
-            [dict get $sizes comparator devices] [dict get $sizes bootstrap_switch devices]])}]
-    }
-    set unit [::aquas::cdac::unit_capacitance [dict get $ss mim] [dict get $sizes cdac unit w]]
-    set model [::aquas::cdac::model [dict get $spec resolution] [dict get $spec cdac split] $unit 1.0 $parasitic]
-    return [list $spec $ss [::aquas::cdac::drivers $spec $ss $model]]
+    set wiring [::aquas::sizes::read [file join $::root sizes cdac_wiring.tcl]]
+    set loads [::aquas::cdac::top_loads $ss [dict get $sizes comparator devices] [dict get $sizes bootstrap_switch devices] \
+        [::aquas::sizes::read [file join $::root sizes comparator_wiring.tcl]]]
+    set predicted [::aquas::cdac::predict $spec $ss [dict get $sizes cdac unit w] $wiring $loads]
+    set model [::aquas::cdac::model [dict get $spec resolution] [dict get $spec cdac split] [dict get $predicted unit] 1.0]
+    return [list $spec $ss [::aquas::cdac::drivers $spec $ss $model [dict get $predicted loads]]]
 }
 
 # Runs name -> {moving widths load}, where moving names the device that

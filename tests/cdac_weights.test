@@ -466,6 +466,59 @@ test cdac-weights-hand-sum {the tt steps agree within 1 % with the units and the
     weights_against 1
 } -result {}
 
-test cdac-weights-expected-tt {the tt steps agree within 1 % with the sizer's units with the top-plate parasitic of the extraction included} -body {
-    weights_against 0
+# The sizer's steps for the array of that run: its committed wiring at tt
+# and nothing else on the top plates. Each step of the fixture, own and
+# across, in units of the tt array, vdd gain / 512 a unit
+proc weights_predicted_far {log loads corner} {
+    set spec [::aquas::spec::read [file join $::root specs sar10.tcl]]
+    set case [dict get [::aquas::sizer::cases $spec [file join $::root build gmid]] $corner]
+    set wiring [::aquas::sizes::read [file join $::root sizes cdac_wiring.tcl]]
+    set predicted [::aquas::cdac::predict $spec $case 1.0 $wiring $loads]
+    set sizes [::aquas::sizes::read $::weights_sar10]
+    set entry [::aquas::cdac::entry $sizes]
+    set measured [::cdac_weights::read_log $log $entry]
+    set vstep [dict get $measured vstep]
+    set unit [expr {$vstep * [dict get $predicted gain] / 512}]
+    set far {}
+    foreach side {p n} {
+        foreach plate [::cdac_weights::stepped $entry] {
+            foreach top {p n} {
+                set step [expr {[dict get $predicted plates $side $plate $top] * $vstep / [dict get $case vdd]}]
+                set units [expr {([dict get $measured change $top $side $plate] - $step) / $unit}]
+                if {abs($units) > 0.1} {
+                    lappend far $top$side$plate [format %.3f $units]
+                }
+            }
+        }
+    }
+    set gains [::cdac_weights::gains $entry $measured]
+    set gain [expr {min([dict get $gains p], [dict get $gains n])}]
+    if {abs($gain - [dict get $predicted gain]) > 0.01} {
+        lappend far gain [format "%.4f against %.4f" $gain [dict get $predicted gain]]
+    }
+    set dnl [dict get [::cdac_weights::figures $sizes $measured] dnl_lsb]
+    if {abs($dnl - [dict get $predicted dnl]) > 0.1} {
+        lappend far dnl [format "%.4f against %.4f" $dnl [dict get $predicted dnl]]
+    }
+    return $far
+}
+
+# the comparator and switches of the committed sizes at a corner
+proc weights_loads {corner} {
+    set spec [::aquas::spec::read [file join $::root specs sar10.tcl]]
+    set case [dict get [::aquas::sizer::cases $spec [file join $::root build gmid]] $corner]
+    set sizes [::aquas::sizes::read $::weights_sar10]
+    ::aquas::cdac::top_loads $case [dict get $sizes comparator devices] [dict get $sizes bootstrap_switch devices] \
+        [::aquas::sizes::read [file join $::root sizes comparator_wiring.tcl]]
+}
+
+test cdac-weights-expected-tt {the tt steps agree within 0.1 unit and the gain within 0.01 with the sizer's, wiring included} -body {
+    weights_predicted_far [file join $weights_cases sar10_extracted_tt.run] {comparator {p 0.0 n 0.0} between 0.0 switch 0.0} tt
 } -result {}
+
+foreach corner {tt ss ff} {
+    test cdac-weights-loaded-$corner "with the comparator and switches on the top plates, the $corner steps agree\
+            within 0.1 unit, the gain within 0.01 and the DNL within 0.1 LSB with the sizer's" -body {
+        weights_predicted_far [file join $weights_cases sar10_loaded_$corner.run] [weights_loads $corner] $corner
+    } -result {}
+}

@@ -108,6 +108,28 @@ test wiring-read {capacitors on the mid nodes add up, the pair counted on both} 
         [near [dict get $totals mid_pair] 0.5e-15 1e-9]
 } -result {1 1 1}
 
+test wiring-read-inputs {the inputs add up with their pair, and the tail leaves out its coupling to them} -body {
+    set totals [::aquas::wiring::read [file join $wiring_cases extracted.spice]]
+    list [near [dict get $totals inp] 1.1e-15 1e-9] [near [dict get $totals inn] 1.1e-15 1e-9] \
+        [near [dict get $totals in_pair] 0.8e-15 1e-9] [near [dict get $totals tail] 0.4e-15 1e-9]
+} -result {1 1 1 1}
+
+test wiring-inputs-missing {a table without the tail fails} -body {
+    ::aquas::wiring::inputs {inp 1e-15 inn 1e-15 in_pair 0.5e-15}
+} -returnCodes error -result {wiring: no entry 'tail'}
+
+test wiring-inputs-negative {a negative input entry fails} -body {
+    ::aquas::wiring::inputs {inp 1e-15 inn -1e-15 in_pair 0.5e-15 tail 1e-15}
+} -returnCodes error -result {wiring: inn '-1e-15' is not a number of farads at or above zero}
+
+test wiring-inputs-garbled {a garbled input entry fails} -body {
+    ::aquas::wiring::inputs {inp 1e-15x inn 1e-15 in_pair 0.5e-15 tail 1e-15}
+} -returnCodes error -result {wiring: inp '1e-15x' is not a number of farads at or above zero}
+
+test wiring-inputs-pair-larger {a pair larger than one of its nodes fails} -body {
+    ::aquas::wiring::inputs {inp 1e-15 inn 0.4e-15 in_pair 0.5e-15 tail 1e-15}
+} -returnCodes error -result {wiring: in_pair 0.5e-15 is more than all of inn, 0.4e-15}
+
 test wiring-garbled {a capacitor line without a value fails with its line number} -body {
     ::aquas::wiring::read [file join $wiring_cases garbled.spice]
 } -returnCodes error -match glob -result {*garbled.spice:4: cannot read capacitor line 'C1 clk mid_p'}

@@ -4,8 +4,15 @@ K {}
 V {}
 S {}
 E {}
+N 1000 -320 1060 -320 {lab=outp}
+N 1000 -280 1060 -280 {lab=outn}
 T {cdac_weights: the step of each top plate for every bottom plate of the array} -1100 -900 0 0 0.6 0.6 {}
-T {top plates held at vdd/2 for the first half slot, floating afterwards} -1100 -560 0 0 0.3 0.3 {}
+T {supply, and the top plates held at vdd/2 from 0.6 to 0.8 of every slot, floating across each step} -1100 -560 0 0 0.3 0.3 {}
+T {The hold starts closed, so the operating point finds the top plates at vdd/2
+and the comparator's floating tail at rest. With the hold open at the start,
+the top plates sit near 70 mV in the operating point, the tail is still
+settling during the first step, and plate 1h of side p reads about 0.06 unit
+heavy at tt.} -1100 -690 0 0 0.25 0.25 {}
 T {bottom plates of the positive side, each stepped from 0 to vdd in its own slot} -1100 -260 0 0 0.3 0.3 {}
 T {bottom plates of the negative side, stepped after the positive side} -1100 200 0 0 0.3 0.3 {}
 T {The dummy unit of each side sits on vss inside the cell and never moves.} 160 220 0 0 0.25 0.25 {}
@@ -13,9 +20,16 @@ T {rshunt puts 1e15 ohm from every node to ground. It keeps the operating
 point regular where the extracted array has a net that only capacitors
 reach, such as a substrate without a tap, which KLU cannot solve. Within a
 slot it moves a floating top plate by less than 0.1 nV.} -500 -780 0 0 0.25 0.25 {}
-T {The control section reads each top plate just before every edge and
-again one slot later, and prints the change as dp_ (topp) or dn_ (topn)
-with the side and plate that moved, for benches/cdac_weights.tcl.} 160 -540 0 0 0.25 0.25 {}
+T {The control section reads each top plate an edge before every step and
+again half a slot after it, both while the top plates float, and prints
+the change as dp_ (topp) or dn_ (topn) with the side and plate that
+moved, for benches/cdac_weights.tcl.} 160 -560 0 0 0.25 0.25 {}
+T {comparator in reset and both sampling switches in hold, all clocks low} 760 -460 0 0 0.3 0.3 {}
+T {The top plates carry the comparator's inputs and the switches' outputs
+as in a conversion. The bottom plates stay at vdd after their step, so the
+hold returns the top plates to vdd/2 before each step, and their
+voltage-dependent capacitance is taken from vdd/2 upwards. The down moves
+of a conversion, below vdd/2, are not measured here.} 760 340 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} -1100 -800 0 0 {name=SETUP only_toplevel=true value=".options klu rshunt=1e15
 .param slot=50n edge=1n
 .csparam slot=\{slot\}
@@ -23,9 +37,12 @@ C {devices/code_shown.sym} -1100 -800 0 0 {name=SETUP only_toplevel=true value="
 C {devices/vsource.sym} -1060 -440 0 0 {name=vmid value=\{vdd/2\} savecurrent=false}
 C {devices/lab_pin.sym} -1060 -470 0 0 {name=p1 lab=mid}
 C {devices/lab_pin.sym} -1060 -410 0 0 {name=p2 lab=0}
-C {devices/vsource.sym} -900 -440 0 0 {name=vhold value="pwl(0 1 \{slot/2\} 1 \{slot/2+edge\} 0)" savecurrent=false}
+C {devices/vsource.sym} -900 -440 0 0 {name=vhold value="pulse(1 0 \{0.8*slot+edge\} \{edge\} \{edge\} \{0.8*slot-2*edge\} \{slot\})" savecurrent=false}
 C {devices/lab_pin.sym} -900 -470 0 0 {name=p3 lab=hold}
 C {devices/lab_pin.sym} -900 -410 0 0 {name=p4 lab=0}
+C {devices/vsource.sym} -740 -440 0 0 {name=vdd value=\{vdd\} savecurrent=false}
+C {devices/lab_pin.sym} -740 -470 0 0 {name=p87 lab=vdd}
+C {devices/lab_pin.sym} -740 -410 0 0 {name=p88 lab=0}
 C {devices/switch_ngspice.sym} -560 -440 0 0 {name=sholdp model=swhold device_model=".model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e16"}
 C {devices/lab_pin.sym} -560 -470 0 0 {name=p5 lab=topp}
 C {devices/lab_pin.sym} -560 -410 0 0 {name=p6 lab=mid}
@@ -136,6 +153,28 @@ C {devices/lab_pin.sym} 540 90 0 1 {name=p84 lab=botn_8}
 C {devices/lab_pin.sym} 260 110 0 0 {name=p85 lab=botp_9}
 C {devices/lab_pin.sym} 540 110 0 1 {name=p86 lab=botn_9}
 C {devices/gnd.sym} 400 160 0 0 {name=l1 lab=0}
+C {comparator.sym} 900 -300 0 0 {name=xcomparator}
+C {devices/lab_pin.sym} 800 -330 0 0 {name=p89 lab=topp}
+C {devices/lab_pin.sym} 800 -310 0 0 {name=p90 lab=topn}
+C {devices/lab_pin.sym} 800 -270 0 0 {name=p91 lab=0}
+C {devices/lab_pin.sym} 900 -370 0 0 {name=p92 lab=vdd}
+C {devices/lab_pin.sym} 900 -230 0 0 {name=p93 lab=0}
+C {devices/lab_wire.sym} 1050 -320 0 0 {name=p94 lab=outp}
+C {devices/noconn.sym} 1060 -320 0 1 {name=l2}
+C {devices/lab_wire.sym} 1050 -280 0 0 {name=p95 lab=outn}
+C {devices/noconn.sym} 1060 -280 0 1 {name=l3}
+C {bootstrap_switch.sym} 900 -40 0 0 {name=xswp}
+C {devices/lab_pin.sym} 800 -60 0 0 {name=p96 lab=mid}
+C {devices/lab_pin.sym} 800 -20 0 0 {name=p97 lab=0}
+C {devices/lab_pin.sym} 1000 -60 0 1 {name=p98 lab=topp}
+C {devices/lab_pin.sym} 900 -110 0 0 {name=p99 lab=vdd}
+C {devices/lab_pin.sym} 900 30 0 0 {name=p100 lab=0}
+C {bootstrap_switch.sym} 900 200 0 0 {name=xswn}
+C {devices/lab_pin.sym} 800 180 0 0 {name=p101 lab=mid}
+C {devices/lab_pin.sym} 800 220 0 0 {name=p102 lab=0}
+C {devices/lab_pin.sym} 1000 180 0 1 {name=p103 lab=topn}
+C {devices/lab_pin.sym} 900 130 0 0 {name=p104 lab=vdd}
+C {devices/lab_pin.sym} 900 270 0 0 {name=p105 lab=0}
 C {devices/code.sym} 160 -440 0 0 {name=CONTROL only_toplevel=true value=".control
 set num_threads=1
 define exponent(x) floor(log10(abs(x) + (x eq 0)))
@@ -150,14 +189,15 @@ let mantissa = vstep / 10^power
 echo \\"vstep = \{$&mantissa\}e\{$&power\}\\"
 
 * change of both top plates across every step
-* The plates are read at the last time point of the solution before each
-* reading time, and not with meas, which rounds its result to seven digits,
-* a microvolt at the top plates.
+* The plates are read an edge before the step and half a slot after it, at
+* the last time point of the solution before each reading time. The hold
+* closes again at 0.6 of the slot. We read the points and not with meas,
+* which rounds its result to seven digits, a microvolt at the top plates.
 let index = 1
 foreach side p n
   foreach plate 1h 1l 2h 2l 3h 3l 4 5 6 7 8 9
     let before = floor(mean(time le index * slot - edge) * length(time) - 0.5)
-    let after = floor(mean(time le (index + 1) * slot - edge) * length(time) - 0.5)
+    let after = floor(mean(time le index * slot + slot / 2) * length(time) - 0.5)
     foreach top p n
       let change = v(top$top)[after] - v(top$top)[before]
       let power = exponent(change)

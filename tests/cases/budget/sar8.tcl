@@ -3,7 +3,7 @@ limits tests/cases/budget/sar8.limits.toml
 resolution 8
 supply 1.8
 sample_rate 1e6
-signal {amplitude 0.8}
+signal {amplitude 0.8 least_gain 0.82}
 budget {
     comparator_noise 1.5e-3
     switch_distortion 0.15

@@ -17,7 +17,7 @@ and weights bench are still to come. The other cells and the converter are liste
 
 | Command | Does |
 |---|---|
-| `make` | sweeps the gm/ID tables into `build/gmid/`, sizes `specs/sar10.tcl` into `build/sizes/` with its report, writes the error budget into `build/budget/`, writes the netlists from `sizes/sar10.tcl` into `build/cells/`, netlists the testbenches from `xschem/` into `build/benches/`, draws the layouts into `build/gds/` and writes the plain-formula comparator noise into `build/noise/report.txt` |
+| `make` | sweeps the gm/ID tables into `build/gmid/`, sizes `specs/sar10.tcl` into `build/sizes/` with its report, writes the error budget into `build/budget/`, writes the netlists from `sizes/sar10.tcl` into `build/cells/`, netlists the testbenches from `xschem/` into `build/benches/`, draws the layouts into `build/gds/`, extracts them into `build/extracted/` and reads their wiring tables into `build/wiring/`, and writes the plain-formula comparator noise into `build/noise/report.txt` |
 | `bin/aquas budget specs/sar10.tcl` | prints the error budget and writes it as a Tcl dict (`doc/budget.rst`) |
 | `bin/aquas size specs/sar10.tcl` | sizes the comparator, the capacitor array and the bootstrapped switch from the specification, the tables and the extracted wiring, writes `sizes/sar10.tcl` and prints the sizing report (`doc/comparator.rst`, `doc/cdac.rst`, `doc/bootstrap_switch.rst`) |
 | `bin/aquas ramp sizes/sar10.tcl`, `make ramp` | converts a slow ramp with the ideal model of the sized array and its switching scheme, and fails unless every code comes once and in order (`doc/cdac.rst`) |
@@ -27,7 +27,7 @@ and weights bench are still to come. The other cells and the converter are liste
 | `make test` | runs the Tcl unit tests, then `signoff run signoff/sar10.toml` |
 | `make check` | the Tcl unit tests alone |
 | `make views` | copies the built netlists over the committed ones in `cells/` after a change of the sizes |
-| `make wiring` | extracts the comparator and switch layouts and renews the wiring capacitance of the comparator's mid and latch nodes in `sizes/comparator_wiring.tcl` and of the switch's boosted node in `sizes/switch_wiring.tcl` |
+| `make wiring` | copies the wiring tables that `make` reads from the extracted layouts (`build/wiring/`) into `sizes/`: the comparator's mid and latch nodes in `sizes/comparator_wiring.tcl`, the switch's boosted node in `sizes/switch_wiring.tcl` and the array's plates and wires in `sizes/cdac_wiring.tcl`. `signoff run` holds each committed table equal to the one just extracted |
 
 `make test` is the test command, and `.ci/run` runs it after installing what it needs.
 
@@ -74,9 +74,16 @@ sized array's own kT/C and CDAC error (`doc/budget.rst`).
 The capacitor array is sized from a 1.0 x 1.0 um MIM unit of 2.645 fF, set by the kit's least MIM
 width, with 512 units a side (1.354 pF). Its matching Monte Carlo of 16 arrays gives a largest
 abs(DNL) of 0.231 LSB and a CDAC error of 0.056 LSB rms, and its switching, split-monotonic on the
-three MSBs, takes 423 C_u Vref^2 a conversion, 1.6 uW at tt and 1.8 uW at ff at 1 MS/s (`make sized`
-in the same work tree, `doc/cdac.rst`). `bin/aquas ramp` gives every code of its ideal model once,
-and the fault `swapped_weights` is caught in `signoff run`.
+three MSBs, takes 423 C_u Vref^2 a conversion without wiring. The sizer reads the array's extracted
+wiring (`sizes/cdac_wiring.tcl`), which adds 111 fF from each top plate to its own bottom plates,
+74 fF to `vss`, 450 fF from the bottom-plate wires to `vss` and 156 fF between those wires on each side. With it, the
+comparator's input in reset and the switch's drain, the predicted gain is 0.9448, 0.9564 and 0.9295
+at tt, ss and ff against 0.9447, 0.9563 and 0.9292 on the `cdac_weights` bench, every step agrees
+within 0.06 unit, and the project row `cdac_gain` (at least 0.9215) is met at every corner. The switching
+energy is 2.80 pJ a conversion at tt with the wiring against 1.61 pJ without it, 2.8 uW at 1 MS/s
+(`make sized` and `signoff sim signoff/sar10.toml cdac_weights` in the work tree of the array wiring
+change on top of commit 8b0d632, `doc/cdac.rst`). `bin/aquas ramp` gives every code of its ideal
+model once, and the fault `swapped_weights` is caught in `signoff run`.
 
 The bootstrapped switch is sized to drive one side of the sized array, 512 units of 2.645 fF (a
 1.0 x 1.0 um MIM unit), 1.354 pF, for a tracking error of a 0.484 MHz sine at 0.9 of full scale within
