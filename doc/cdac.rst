@@ -204,10 +204,10 @@ Every MIM takes its corner's area density and width bias, so the unit is
 1.61 pJ a conversion at tt (1.2 V), 1.90 pJ at ss (1.14 V) and 1.33 pJ at ff
 (1.26 V).
 
-The extracted wiring adds more than the top plates see. Each bottom-plate wire
-of a side has 450 fF to ``vss`` in all (the MIM's metal3 bottom plate over the
-substrate, the metal1 tracks and the metal2 buses), and the wires couple to
-each other by 156 fF, mostly between neighbouring buses. A wire that rises
+The extracted wiring adds more than the top plates see. The bottom-plate
+wires of a side have 450 fF to ``vss`` in all, and they couple to each other
+by 156 fF, most of it between a few pairs such as 1h and 1l (29.8 fF) and 4
+and 5 (17.1 fF). A wire that rises
 charges its own capacitance to ``vss``, and a wire held at vdd is charged
 through its coupling when a neighbour falls. The sizer counts both by solving
 the whole network of units and wiring for every move (next section):
@@ -223,7 +223,32 @@ ff      1.981 fF  1.331 pJ       2.642 pJ    2.64 uW
 
 These are the means over the middle of every code, from ``bin/aquas size
 specs/sar10.tcl`` in the work tree of the array wiring change on top of
-commit 8b0d632. ``cdac-energy-3bit-wiring`` in ``tests/cdac.test`` checks the
+commit 8b0d632.
+
+The energy of single conversions was checked in ngspice on the extracted
+array at tt. Each bottom-plate wire was switched between a 1.2 V reference
+and ground through a pair of 50 ohm switches, following the model's moves
+for three inputs, with the top plates sampled and then left floating, and a
+charge counter on the reference (decks written for the check in a scratch
+folder, not committed):
+
+=====  ======  ==========  ============  ============  ============  ============
+Input  Code    Network     Conversion    Conversion    Return        Return
+                           predicted     measured      predicted     measured
+=====  ======  ==========  ============  ============  ============  ============
+0.3    647     wired       1.2890 pJ     1.2881 pJ     1.6685 pJ     1.6675 pJ
+-0.9   106     wired       0.9867 pJ     0.9862 pJ     1.6685 pJ     1.6675 pJ
+0.01   516     wired       1.2840 pJ     1.2832 pJ     1.6685 pJ     1.6675 pJ
+0.3    639     bare        0.7853 pJ     0.7844 pJ     0.9586 pJ     0.9576 pJ
+-0.9   127     bare        0.5396 pJ     0.5390 pJ     0.9586 pJ     0.9576 pJ
+0.01   516     bare        0.8152 pJ     0.8144 pJ     0.9586 pJ     0.9576 pJ
+=====  ======  ==========  ============  ============  ============  ============
+
+Every figure lands within 0.11 % of the prediction. The rest is the unit.
+The check read the kit's library in ``libs.tech/ngspice``, whose MIM model
+has a perimeter term and gives 2.642 fF for the 1 um unit at tt, while the
+combined library that the sizer and signoff read gives 2.645 fF, and the
+bare array reads exactly that ratio low. ``cdac-energy-3bit-wiring`` in ``tests/cdac.test`` checks the
 network's energy against a hand sum for a 3 bit array with wiring, and
 ``cdac-energy-network-bare`` checks that without wiring it gives the ideal
 model's 423.06 C_u Vref^2.

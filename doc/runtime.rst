@@ -69,6 +69,12 @@ finger width, so the charge tables of the main device are read again from the
 gm/ID tables, about 750 lookups a case, and each point of the 25-point curve
 solves the island's charge by bisection.
 
+With the array solved as a network with its extracted wiring at every case,
+``taskset -c 2 tclsh bin/aquas size specs/sar10.tcl`` took 100 s of wall time
+and 92.6 CPU-s on one core with no other job running (commit 2f070a0). The
+network's mean energy over 1024 codes takes about 0.25 s a case and network,
+eight in all.
+
 gm/ID tables
 ------------
 

@@ -191,7 +191,7 @@ echo \\"vstep = \{$&mantissa\}e\{$&power\}\\"
 * change of both top plates across every step
 * The plates are read an edge before the step and half a slot after it, at
 * the last time point of the solution before each reading time. The hold
-* closes again at 0.6 of the slot. We read the points and not with meas,
+* closes again at 0.6 of the slot. The points are read directly, not with meas,
 * which rounds its result to seven digits, a microvolt at the top plates.
 let index = 1
 foreach side p n
