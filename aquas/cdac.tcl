@@ -333,6 +333,17 @@ proc ::aquas::cdac::wire {side plate} {
     return [expr {$plate eq "dummy" ? "vss" : "bot${side}_$plate"}]
 }
 
+# Bottom-plate wires of one side that a driver moves, plate -> node
+proc ::aquas::cdac::wires {model side} {
+    set wires [dict create]
+    foreach plate [dict keys [dict get $model capacitance $side]] {
+        if {$plate ne "dummy"} {
+            dict set wires $plate [wire $side $plate]
+        }
+    }
+    return $wires
+}
+
 proc ::aquas::cdac::node_total {network node} {
     return [::tcl::mathop::+ 0.0 {*}[dict values [dict get $network $node]]]
 }
@@ -357,9 +368,8 @@ proc ::aquas::cdac::network_plates {model network} {
     set vref [dict get $model vref]
     set plates [dict create]
     foreach side {p n} {
-        foreach plate [dict keys [dict get $model capacitance $side]] {
-            if {$plate eq "dummy"} continue
-            set step [network_step $network [wire $side $plate]]
+        dict for {plate node} [wires $model $side] {
+            set step [network_step $network $node]
             dict set plates $side $plate [dict map {top value} $step {expr {$vref * $value}}]
         }
     }
@@ -415,13 +425,9 @@ proc ::aquas::cdac::network_charges {network nodes} {
 # Load of each plate's driver: its wire's charge for a move of one volt
 # while the other wires hold and the top plates float, plate -> F
 proc ::aquas::cdac::network_loads {model network side} {
-    set loads [dict create]
-    foreach plate [dict keys [dict get $model capacitance $side]] {
-        if {$plate eq "dummy"} continue
-        set node [wire $side $plate]
-        dict set loads $plate [dict get [network_charges $network [list $node]] $node $node]
+    dict map {plate node} [wires $model $side] {
+        dict get [network_charges $network [list $node]] $node $node
     }
-    return $loads
 }
 
 # Energy that the reference delivers in one conversion of an input and in
@@ -434,10 +440,8 @@ proc ::aquas::cdac::network_energy {model steps charges vd} {
     set code [lindex [convert $model $steps $vd] 0]
     set states [dict create]
     foreach side {p n} {
-        dict for {plate state} [dict get $model initial] {
-            if {$plate ne "dummy"} {
-                dict set states [wire $side $plate] $state
-            }
+        dict for {plate node} [wires $model $side] {
+            dict set states $node [dict get $model initial $plate]
         }
     }
     set energy [list apply {{charges vref states targets} {
@@ -466,10 +470,9 @@ proc ::aquas::cdac::network_energy {model steps charges vd} {
     }
     set targets [dict create]
     foreach side {p n} {
-        dict for {plate state} [dict get $model initial] {
-            set node [wire $side $plate]
-            if {$plate ne "dummy" && [dict get $states $node] != $state} {
-                dict set targets $node $state
+        dict for {plate node} [wires $model $side] {
+            if {[dict get $states $node] != [dict get $model initial $plate]} {
+                dict set targets $node [dict get $model initial $plate]
             }
         }
     }
@@ -478,14 +481,7 @@ proc ::aquas::cdac::network_energy {model steps charges vd} {
 
 # Mean energy a conversion over the middle of every code, {conversion reset}
 proc ::aquas::cdac::network_mean_energy {model network} {
-    set nodes {}
-    foreach side {p n} {
-        foreach plate [dict keys [dict get $model capacitance $side]] {
-            if {$plate ne "dummy"} {
-                lappend nodes [wire $side $plate]
-            }
-        }
-    }
+    set nodes [concat [dict values [wires $model p]] [dict values [wires $model n]]]
     set charges [network_charges $network $nodes]
     set steps [scheme_steps [dict get $model scheme] [network_plates $model $network]]
     set codes [expr {2 ** [dict get $model bits]}]
@@ -891,25 +887,6 @@ proc ::aquas::cdac::drivers {spec case model {loads ""}} {
     return [dict create drivers $drivers window_ns [expr {1e9 * $window}]]
 }
 
-# Tail voltage of the comparator in reset, with the tail device off and the
-# mid nodes precharged: the pair's current from vdd equals the tail device's
-# leakage to vss.
-proc ::aquas::cdac::reset_tail {case input tail} {
-    set vdd [dict get $case vdd]
-    set vcm [expr {$vdd / 2}]
-    set first [lindex $::aquas::gmid::vds_axis 0]
-    set balance [list apply {{case input tail vdd vcm first vtail} {
-        set pair [expr {2 * [::aquas::bootstrap_switch::total_width $input] * [::aquas::sizer::get $case \
-            nfet_01v8_lvt id_w [dict get $input l] [dict get $input w] \
-            -vgs [expr {$vcm - $vtail}] -vds [expr {$vdd - $vtail}] -vsb $vtail]}]
-        set leak [expr {[::aquas::bootstrap_switch::total_width $tail] * [::aquas::sizer::get $case \
-            nfet_01v8_lvt id_w [dict get $tail l] [dict get $tail w] -vgs 0 -vds [expr {max($first, $vtail)}] -vsb 0]}]
-        expr {log($pair) - log($leak)}
-    }} $case $input $tail $vdd $vcm $first]
-    return [::aquas::sizer::solve $balance $first [expr {$vcm - 1e-3}] \
-        "the comparator's tail voltage in reset at [dict get $case name]"]
-}
-
 # Loads of the comparator and the sampling switch on the top plates while
 # the array settles, the comparator in reset and the switch in hold:
 # {comparator {p F n F} between F switch F}. Each input gate sees its
@@ -925,7 +902,7 @@ proc ::aquas::cdac::top_loads {case comparator switch wiring} {
     set input [dict get $comparator input]
     set tail [dict get $comparator tail]
     set pair_width [::aquas::bootstrap_switch::total_width $input]
-    set vtail [reset_tail $case $input $tail]
+    set vtail [::aquas::comparator::tail_voltage $case $comparator 0]
 
     set read [list apply {{case device quantity args} {
         ::aquas::sizer::get $case nfet_01v8_lvt $quantity [dict get $device l] [dict get $device w] {*}$args
@@ -951,15 +928,13 @@ proc ::aquas::cdac::top_loads {case comparator switch wiring} {
     set drain [expr {[::aquas::bootstrap_switch::total_width $main] * [::aquas::sizer::get $case nfet_01v8_lvt cdd_w \
         [dict get $main l] [dict get $main w] -vgs 0 -vds $vcm -vsb 0]}]
     return [dict create comparator $comparator_loads between [expr {[dict get $inputs in_pair] + $cgs ** 2 / $sum}] \
-        switch $drain tail_V $vtail]
+        switch $drain]
 }
 
-# Largest load of the comparator and switch on one top plate, the coupling
-# to the other counted as to ground
-proc ::aquas::cdac::parasitic {case comparator switch wiring} {
-    set loads [top_loads $case $comparator $switch $wiring]
-    return [expr {max([dict get $loads comparator p], [dict get $loads comparator n])
-        + [dict get $loads between] + [dict get $loads switch]}]
+# The comparator's load on the heavier top plate, with its coupling to the
+# other counted as to ground
+proc ::aquas::cdac::comparator_load {loads} {
+    return [expr {max([dict get $loads comparator p], [dict get $loads comparator n]) + [dict get $loads between]}]
 }
 
 # Wiring of a top plate that does not move with its own plates: to vss,
@@ -1007,8 +982,8 @@ proc ::aquas::cdac::predict {spec case side wiring loads} {
         gains $gains dnl [dict get $linearity worst] energy $energy bare_energy [expr {$bare_conversion + $bare_reset}] \
         power [expr {$energy * [dict get $spec sample_rate]}] loads $wired_loads \
         bare_loads [network_loads $model $bare p] \
-        terms [dict create wiring [top_wiring $wiring p] comparator [expr {max([dict get $loads comparator p],
-            [dict get $loads comparator n]) + [dict get $loads between]}] switch [dict get $loads switch]]]
+        terms [dict create wiring [top_wiring $wiring p] comparator [comparator_load $loads] \
+            switch [dict get $loads switch]]]
 }
 
 # A case whose gain leaves too little range fails, naming the load on the
@@ -1064,9 +1039,11 @@ proc ::aquas::cdac::finish {spec cases unit comparator switch wiring comparator_
     set least_gain [dict get $spec signal least_gain]
 
     # the sampled sine stays inside the range that the fixed loads leave
+    set loads [dict create]
     set parasitic 0.0
     dict for {name case} $cases {
-        set parasitic [expr {max($parasitic, [parasitic $case $comparator $switch $comparator_wiring])}]
+        dict set loads $name [top_loads $case $comparator $switch $comparator_wiring]
+        set parasitic [expr {max($parasitic, [comparator_load [dict get $loads $name]] + [dict get $loads $name switch])}]
     }
     set reach [expr {[dict get $spec signal amplitude] + $range_margin * 2.0 ** (1 - $bits)}]
     set least [expr {$parasitic * $reach / (1 - $reach) / 2 ** ($bits - 1)}]
@@ -1080,9 +1057,7 @@ proc ::aquas::cdac::finish {spec cases unit comparator switch wiring comparator_
     set model [model $bits $split $capacitance 1.0 $parasitic]
     set corners [dict create]
     dict for {name case} $cases {
-        set loads [top_loads $case $comparator $switch $comparator_wiring]
-        set predicted [predict $spec $case [dict get $unit side] $wiring $loads]
-        dict set predicted tail_V [dict get $loads tail_V]
+        set predicted [predict $spec $case [dict get $unit side] $wiring [dict get $loads $name]]
         check_gain $name $predicted $least_gain
         set vcm [expr {[dict get $case vdd] / 2}]
         dict set predicted vcm $vcm

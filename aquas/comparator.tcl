@@ -122,10 +122,12 @@ proc ::aquas::comparator::least_width {function least what} {
     return [expr {$high / $steps}]
 }
 
-# Start of evaluation: clk high, both inputs at the common mode and the mid
-# nodes at vdd. The tail node settles where the tail in triode carries the
-# current of both halves of the pair.
-proc ::aquas::comparator::operating {case devices} {
+# Tail node with both inputs at the common mode and the mid nodes at vdd:
+# it settles where the tail device, its gate at a voltage, carries the
+# current of both halves of the pair. With the gate at vdd (evaluation) the
+# tail is in triode, and with it at 0 (reset) the tail only leaks and the
+# node floats up nearly to the common mode.
+proc ::aquas::comparator::tail_voltage {case devices gate} {
     variable length
     set vdd [dict get $case vdd]
     set vcm [expr {$vdd * [dict get $case common_mode]}]
@@ -133,17 +135,29 @@ proc ::aquas::comparator::operating {case devices} {
     set tail [dict get $devices tail]
     set side_width [expr {[dict get $input w] * [dict get $input count]}]
     set tail_width [expr {[dict get $tail w] * [dict get $tail count]}]
-
     set input_width [dict get $input w]
     set tail_finger [dict get $tail w]
 
-    set balance [list apply {{case length vdd vcm side_width tail_width input_width tail_finger vt} {
+    set balance [list apply {{case length vdd vcm gate side_width tail_width input_width tail_finger vt} {
         set pair [::aquas::sizer::get $case nfet_01v8_lvt id_w $length $input_width \
             -vgs [expr {$vcm - $vt}] -vds [expr {$vdd - $vt}] -vsb $vt]
-        set sink [::aquas::comparator::triode $case nfet_01v8_lvt $length $tail_finger $vdd $vt]
+        set sink [::aquas::comparator::triode $case nfet_01v8_lvt $length $tail_finger $gate $vt]
         expr {2 * $side_width * $pair - $tail_width * $sink}
-    }} $case $length $vdd $vcm $side_width $tail_width $input_width $tail_finger]
-    set vt [::aquas::sizer::solve $balance 0.001 [expr {$vcm - 0.05}] "the tail node at [dict get $case name]"]
+    }} $case $length $vdd $vcm $gate $side_width $tail_width $input_width $tail_finger]
+    # in reset the node rises to within tens of mV of the common mode
+    set high [expr {$gate > 0 ? $vcm - 0.05 : $vcm - 0.001}]
+    return [::aquas::sizer::solve $balance 0.001 $high "the tail node at [dict get $case name]"]
+}
+
+# Start of evaluation: clk high
+proc ::aquas::comparator::operating {case devices} {
+    variable length
+    set vdd [dict get $case vdd]
+    set vcm [expr {$vdd * [dict get $case common_mode]}]
+    set input [dict get $devices input]
+    set side_width [expr {[dict get $input w] * [dict get $input count]}]
+    set input_width [dict get $input w]
+    set vt [tail_voltage $case $devices $vdd]
 
     set at [list -vgs [expr {$vcm - $vt}] -vds [expr {$vdd - $vt}] -vsb $vt]
     set read [list ::aquas::sizer::get $case nfet_01v8_lvt]

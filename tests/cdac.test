@@ -468,8 +468,9 @@ test cdac-driver-load-ss {the drivers are sized on the unit of the high MIM at s
         [::aquas::cdac::unit $spec [::aquas::budget::mim sky130]] [dict get $sizes comparator devices] \
         [dict get $sizes bootstrap_switch devices] {} [::aquas::sizes::read [file join $root sizes comparator_wiring.tcl]]]
     set ss [dict get [::aquas::sizer::cases $spec [file join $root build gmid]] ss]
-    set rest [expr {1327.318 + 1e15 * [::aquas::cdac::parasitic $ss [dict get $sizes comparator devices] \
-        [dict get $sizes bootstrap_switch devices] [::aquas::sizes::read [file join $root sizes comparator_wiring.tcl]]]}]
+    set loads [::aquas::cdac::top_loads $ss [dict get $sizes comparator devices] [dict get $sizes bootstrap_switch devices] \
+        [::aquas::sizes::read [file join $root sizes comparator_wiring.tcl]]]
+    set rest [expr {1327.318 + 1e15 * ([::aquas::cdac::comparator_load $loads] + [dict get $loads switch])}]
     list [near [dict get $cdac driver_unit] 3.45656e-15 1e-5] \
         [near [dict get $cdac drivers 1h load_fF] [expr {442.439 * $rest / (442.439 + $rest)}] 1e-5]
 } -result {1 1}
@@ -631,7 +632,7 @@ test cdac-reset-tail-ngspice {the comparator's tail in reset lies within 0.2 V o
         if {![regexp -line {^v\(xc\.tail\)\s*=\s*(\S+)} [dict get $logs tail_$name] -> simulated]} {
             error "no tail voltage in the ngspice log of $name"
         }
-        set modelled [::aquas::cdac::reset_tail [dict get $cases $name] [dict get $devices input] [dict get $devices tail]]
+        set modelled [::aquas::comparator::tail_voltage [dict get $cases $name] $devices 0]
         if {abs($modelled - $simulated) > 0.2} {
             lappend far $name [format "%.3f against %.3f" $modelled $simulated]
         }

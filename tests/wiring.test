@@ -14,7 +14,7 @@ set wiring_cases [file join $root tests cases wiring]
 set wiring_scratch [file join $root build tests wiring]
 file mkdir $wiring_scratch
 
-# ports of tests/cases/wiring/cdac.spice, and its capacitors summed by hand
+# ports of tests/cases/wiring/cdac.spice, and the sums of its C lines by node pair
 set array_ports {topp topn botp_1 botp_2 botn_1 botn_2 vss}
 set array_table {
     topp {botp_1 3.5e-15 topn 0.3e-15 vss 40e-15}
