@@ -8,8 +8,9 @@ SIZES = sizes/sar10.tcl
 LIMITS = signoff/sar10.limits.toml
 JOBS ?= 2
 CELLS = comparator bootstrap_switch cdac
-NETLISTS = $(CELLS)
-BENCHES = comparator_noise switch_tracking cdac_weights
+# cells without a layout yet
+NETLISTS = $(CELLS) sar_logic dac_drivers sar10
+BENCHES = comparator_noise switch_tracking cdac_weights conversion powerdown
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 WIRING = $(addprefix build/wiring/,comparator_wiring.tcl switch_wiring.tcl cdac_wiring.tcl)
 

@@ -76,6 +76,26 @@ proc ::aquas::corners::cases {corners} {
     return $cases
 }
 
+# Cases of the power-down leakage, which is judged at 27 C at every corner: a
+# corner at that temperature keeps its name, any other gets a copy named
+# NAME_27. The sizer does not size over these.
+proc ::aquas::corners::leakage_cases {corners {temp 27}} {
+    set cases [dict create]
+    dict for {name corner} $corners {
+        if {[dict get $corner temp] == $temp} {
+            dict set cases $name $corner
+        } else {
+            dict set cases ${name}_[format %g $temp] [dict replace $corner temp $temp]
+        }
+    }
+    return $cases
+}
+
+# Every case that the gm/ID tables hold: the sizing cases and the leakage cases
+proc ::aquas::corners::table_cases {corners} {
+    return [dict merge [cases $corners] [leakage_cases $corners]]
+}
+
 # One bound (min or max) or the sample count of a [[spec]] row of a limits file
 proc ::aquas::corners::limit {path row key} {
     set number 0

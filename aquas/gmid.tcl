@@ -326,7 +326,7 @@ proc ::aquas::gmid::build {limits devices extra folder jobs command {report puts
     if {[catch {::aquas::ngspice::library $kit} library]} {
         error "gmid: $library"
     }
-    set corners [::aquas::corners::cases [::aquas::corners::read $limits]]
+    set corners [::aquas::corners::table_cases [::aquas::corners::read $limits]]
     foreach device $devices {
         polarity $device $kit
     }

@@ -1,6 +1,6 @@
 namespace eval ::aquas::netlist {
     # cells that the netlister writes, each by the procedure of its name
-    variable cells {comparator bootstrap_switch cdac}
+    variable cells {comparator bootstrap_switch cdac sar_logic dac_drivers sar10}
 }
 
 proc ::aquas::netlist::number {value} {
@@ -58,6 +58,18 @@ proc ::aquas::netlist::cdac {sizes command} {
     return [subcircuit cdac [::aquas::cdac::ports $sizes] {} [::aquas::cdac::capacitors $sizes] $command units]
 }
 
+proc ::aquas::netlist::sar_logic {sizes command} {
+    return [subcircuit sar_logic [::aquas::logic::ports $sizes] [::aquas::logic::devices $sizes] {} $command]
+}
+
+proc ::aquas::netlist::dac_drivers {sizes command} {
+    return [subcircuit dac_drivers [::aquas::logic::driver_ports $sizes] [::aquas::logic::driver_devices $sizes] {} $command]
+}
+
+proc ::aquas::netlist::sar10 {sizes command} {
+    return [::aquas::logic::top $sizes $command]
+}
+
 # Writes one netlist for each cell of the sizes file and returns their paths
 proc ::aquas::netlist::write {sizes_path out_dir command} {
     variable cells
@@ -65,7 +77,7 @@ proc ::aquas::netlist::write {sizes_path out_dir command} {
     file mkdir $out_dir
     set paths {}
     foreach cell $cells {
-        if {![dict exists $sizes $cell]} {
+        if {$cell ni {sar10 dac_drivers} && ![dict exists $sizes $cell]} {
             error "sizes file $sizes_path has no cell '$cell'"
         }
         set path [file join $out_dir $cell.spice]

@@ -90,6 +90,11 @@ proc ::aquas::sizer::run {spec_path tables wiring_path command {switch_wiring_pa
         $wiring]
     append text [::aquas::cdac::sizes_text $cdac]
 
+    # the logic and drivers on the sizes so far
+    set leakage_cases [::aquas::leakage::cases [dict get $spec limits] $tables]
+    set logic [::aquas::logic::size $spec $cases $leakage_cases [::aquas::dict_text $text]]
+    append text [::aquas::logic::sizes_text $logic]
+
     # the budget again with the array's own kT/C, error and power
     set power [dict create]
     foreach name {tt ff} {
@@ -102,6 +107,7 @@ proc ::aquas::sizer::run {spec_path tables wiring_path command {switch_wiring_pa
         "error budget with the sized array:" [::aquas::budget::report $sized_budget] "" \
         [::aquas::comparator::report $sized $predicted $spec] "" \
         [::aquas::bootstrap_switch::report $switch $switch_predicted $spec $load] "" \
-        [::aquas::cdac::report $cdac $predicted $spec]] \n]
+        [::aquas::cdac::report $cdac $predicted $spec] "" \
+        [::aquas::logic::report $logic $spec]] \n]
     return [list $text $report]
 }

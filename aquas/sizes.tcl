@@ -41,13 +41,22 @@ proc ::aquas::greatest {values} {
 
 # A file that holds one Tcl dict, with comment lines starting with #
 proc ::aquas::dict_file {path what} {
+    set lines [::aquas::file_lines $path $what]
+    if {[catch {::aquas::dict_text [join $lines \n]} body]} {
+        error "$what $path is not a Tcl dict"
+    }
+    return $body
+}
+
+# One Tcl dict from text, without its comment lines
+proc ::aquas::dict_text {text} {
     set body {}
-    foreach line [::aquas::file_lines $path $what] {
+    foreach line [split $text \n] {
         if {[string match #* [string trimleft $line]]} continue
         append body $line \n
     }
     if {[catch {dict size $body}]} {
-        error "$what $path is not a Tcl dict"
+        error "the text is not a Tcl dict"
     }
     return $body
 }

@@ -29,11 +29,16 @@ block, and medium where it would only make a run fail or cost time.
      - The benches are budgeted as conversions x timepoints x iterations x
        instances x the time an instance and iteration. The converter is held
        to 0.9 CPU-s a conversion, and every bench sets ``minutes``.
-     - Partly. ``benches/runtime.tcl`` on the extracted comparator
-       gives 1.8 us an instance and iteration and 34 timepoints a decision,
-       and ``doc/runtime.rst`` extrapolates it to 1.8 CPU-s a conversion for
-       300 transistors. The timing of the first converter (32 conversions at
-       ss) is not built yet and belongs to ``aquas:cell:sar10``.
+     - Partly, and over budget. ``benches/runtime.tcl`` on the extracted
+       comparator gives 1.8 us an instance and iteration and 34 timepoints a
+       decision. The first converter, 508 transistors on its schematic
+       netlists, was timed on the ``conversion`` bench at ss, 32 conversions:
+       2938 timepoints and 10.0 CPU-s a conversion, 7.9 CPU-s with
+       ``bypass=1``, which gives the same codes (``doc/runtime.rst``, The
+       converter). That is eleven to fourteen times the 0.7 CPU-s of the
+       revised plan.
+       The locked pending list takes no row for it, so it stands in that
+       note.
    * - R2
      - Halving the added load capacitors need not take the comparator past
        0.5 mV, and a fit of 2000 decisions scatters by about 4 %, so a
@@ -86,9 +91,17 @@ block, and medium where it would only make a run fail or cost time.
        power-down state by ``pd`` on the real rails. Only blocks whose
        power-down state is high sit behind the footer, and every bottom-plate
        driver outputs high.
-     - Not built yet. The logic belongs to ``aquas:cell:sar_logic`` and
-       ``aquas:cell:dac_drivers``, and the standby bench at all three
-       corners, entered from a running conversion, to ``sar10:spec:standby*``.
+     - Partly. The SAR logic forces every signal that leaves it through
+       devices on the real rails, and its footer sits only under the slices
+       and their ``dec`` gates (``doc/sar_logic.rst``, Power-down).
+       ``tests/logic.test`` (``logic-power-down-states``) finds the
+       comparator clock, ``trk`` and ``done`` low and every plate high from
+       the transistors with ``pd`` high, and the ``powerdown`` bench, entered
+       from a running conversion, holds them in the rows
+       ``powerdown_clkc_low``, ``powerdown_switches_off``,
+       ``powerdown_drivers_high`` and ``powerdown_done_low`` at tt, ss and ff
+       on the schematic. The standby bench itself belongs to
+       ``sar10:spec:standby*``.
    * - R5
      - At ss, with ``pd`` released 25 ns before a rising ``clk`` edge, boost
        capacitors that charge only in the first low half-period spoil the
@@ -274,21 +287,24 @@ stand in the pending rows of those parts.
        conversion, so the self-timed loop converts the leaked top plates and
        raises ``done`` with a meaningless code. The ``wakeup`` bench skips that
        code because it waits for a code near the settled one.
-     - not built yet
+     - held on the schematic
      - The loop may start only after a tracking phase has taken place since
-       ``pd`` fell, and ``wakeup`` must fail on any ``done`` before the first
-       falling ``clk`` edge after release. Both rules are in the pending row
-       ``sar10:spec:first_code*``.
+       ``pd`` fell: ``pd`` clears the latch ``armed``, which only ``trk`` sets,
+       and the comparator clock needs it. The ``powerdown`` bench releases
+       ``pd`` while ``clk`` is low and stopped and holds the row
+       ``powerdown_no_early_done`` (no ``done`` before the first falling
+       ``clk`` edge) at tt, ss and ff. The ``wakeup`` bench with its rule
+       stays in the pending row ``sar10:spec:first_code*``.
    * - 2
      - The port table holds ``data`` until the next conversion ends, while the
        power-down text forces ``data`` to a fixed state. A microcontroller that
        raises ``pd`` right after ``done`` then reads a constant, which is a
        legal code, and no bench reads ``data`` after ``pd`` rises.
-     - not built yet
+     - held on the schematic
      - The output register stays static on the real rails, its load input is
-       blocked by ``pd`` and its contents are not cleared. A check must read
-       ``data`` after ``pd`` rises. Both are in the pending row
-       ``aquas:cell:sar_logic``.
+       blocked by ``pd`` and its contents are not cleared. The ``powerdown``
+       bench raises ``pd`` in the middle of a conversion and reads ``data``
+       before and after, in the row ``powerdown_data_kept`` at tt, ss and ff.
    * - 3
      - The comparator is sized and checked at ss (85 C) and ff (-40 C), but
        ff at 1.26 V and 85 C lies inside the specified ranges and is noisier.
@@ -409,8 +425,9 @@ on commit 10138c0.
      - fixed
      - The tables hold ff at 85 C, and a case with no table is refused with a
        message, which ``gmid-missing-empty`` in ``tests/gmid.test`` checks.
-       The 27 C cases of ss and ff are not swept, because no model reads them
-       before the standby bench is built (pending row ``sar10:spec:standby*``).
+       The 27 C cases of ss and ff are swept as ``ss_27`` and ``ff_27`` for
+       the power-down leakage (``aquas/leakage.tcl``), and the sizer does
+       not size over them.
    * - 18
      - At the plan's own bounds CI took over its hour, and a width axis swept
        as one deck a table would add about 20 CPU minutes of model loading.

@@ -9,10 +9,13 @@ the nFET and 0.35, 0.5 and 1 um for the pFET, and at finger widths of 0.42,
 0.55, 1, 2 and 5 um (0.56 um in place of 0.55 um for the pFET). ``-lengths``
 adds more lengths to both devices. Each device, length, width and corner gives
 one table, ``build/gmid/DEVICE_L_W_CORNER.tsv``, for example
-``build/gmid/nfet_01v8_lvt_0.35_1_ss.tsv``, 140 tables in all. The sweep also
+``build/gmid/nfet_01v8_lvt_0.35_1_ss.tsv``, 210 tables in all. The sweep also
 covers ``ff_hot``, the fast corner at 85 C, because the comparator is sized for
-the noisier of ss and that case. The summary and the plots below cover the
-three locked corners.
+the noisier of ss and that case, and ``ss_27`` and ``ff_27``, ss and ff at
+their own supply and 27 C, because the power-down leakage is judged at 27 C at
+every corner (``::aquas::corners::leakage_cases``). The sizer sizes over tt,
+ss, ff and ``ff_hot`` only. The summary and the plots below cover the three
+locked corners.
 
 A table is swept in VGS from 0 to the supply in 25 mV steps, at VDS of 0.025,
 0.1, 0.2, 0.4, 0.6, 0.8, 1.0 V and the supply, and at VSB of 0, 0.2, 0.4, 0.6,
@@ -240,3 +243,19 @@ at tt when it is 0.42 um wide, so the reset and precharge devices of the
 comparator and every pFET in the power-down path want a longer channel. gamma
 of the nFET is 1.6 to 1.8 in moderate inversion, so noise estimates that take
 2/3 are low by more than a factor of 2.
+
+Power-down leakage
+------------------
+
+``aquas/leakage.tcl`` adds up the off current of the devices that hold the
+whole supply in power-down. ``::aquas::leakage::sum`` reads ``ioff_w`` of each
+device at its own finger width and length, at VGS = 0, VSB = 0 and VDS at the
+supply of the case, and multiplies it by the finger width and the count. The
+VDS axis of every table ends at the supply of its case, so the point lies on
+the table and nothing is extrapolated. ``::aquas::leakage::check`` sums at
+every case it is given, tt, ``ss_27`` and ``ff_27`` from
+``::aquas::leakage::cases``, names the largest and fails when that exceeds the
+limit. A device whose length, model or case has no table, or whose tables give
+no positive off current, fails with its name and the case. A device in a
+stack sees less than the supply but is counted as if it held all of it, so
+the sum overstates the leakage of a stack.

@@ -108,6 +108,14 @@ comes from the Tcl process reading a raw file. The eight raw files are read one
 after the other once every run has ended, which leaves up to about 100 s of the
 sweep, eight reads of at most 12.5 CPU-s, on one core.
 
+The leakage cases ``ss_27`` and ``ff_27`` add four runs and 70 tables, 210
+in all. Swept alone into a folder that held the other 140 tables, with
+``taskset -c 2,3 /usr/bin/time -v tclsh bin/aquas gmid
+signoff/sar10.limits.toml -jobs 1 -o build/gmid`` in the uncommitted work
+tree on top of commit 3ebbfb4, they took 5 min 6 s of wall time, 284 s + 14 s
+of CPU time and 2.28 GB at most. With the 604 CPU-s above, a sweep of all six
+cases comes to about 900 CPU-s, three times its allowance.
+
 With every table up to date the same command takes 2.6 s. Timed with Tcl's
 ``time`` in the same tree, the first lookup on a table's own length and width
 reads it in 27 ms, and the first lookup between two lengths and two widths
@@ -225,6 +233,97 @@ conversions at one corner). With 4.1 iterations a timepoint that is about
 logic and drivers. A lone comparator decision already takes 34, so the SAR
 logic and the drivers must add few timepoints of their own. A converter of
 300 transistors would need about 1.8 CPU-s a conversion, twice the budget.
+
+The converter
+-------------
+
+The SAR logic was counted before its netlist was written. The cheapest slice
+found keeps each decision in two precharged nodes with their keepers and
+hold devices, and lets a phase flip-flop, shared by all slices, keep a slice
+from taking its predecessor's decision (SAR logic note, Turns). As sized and
+written by ``bin/aquas netlist`` the converter holds these transistors:
+
+==========================================  ===========
+Part                                         Transistors
+==========================================  ===========
+comparator                                  19
+two bootstrapped switches                   28
+bottom-plate drivers (18 inverters, 6 NAND  60
+gates with ``pdb``)
+clock, power-down, footer and arming        21
+phase flip-flop and comparator ready        28
+settling delay and comparator clock         24
+ten bit slices (22 to 26 each)              253
+output register and ``done``                75
+total                                       508
+==========================================  ===========
+
+The logic and the register take 401 against the 250 that the plan left them,
+and the drivers 60 against 50, so the converter has 508 transistors against
+about 340. The array adds 1024 MIM instances, which cost little (section
+Capacitor array).
+
+The first assembled converter was timed on the ``conversion`` bench at ss,
+32 conversions in a transient of 32.55 us, with one thread. The deck was
+``build/benches/conversion.spice`` with ``rusage all`` after the transient,
+the kit's models at ss and the cell netlists of ``cells/`` included by hand,
+run by ``taskset -c 0 ngspice -b`` (and ``-c 1`` for the second) side by side
+with five other simulations on the 8-core machine, in the work tree of this
+change on top of commit 3ebbfb4:
+
+==============================  ================  ================
+Figure                          Without bypass    ``bypass=1``
+==============================  ================  ================
+Accepted timepoints             94 019            94 040
+Newton iterations               263 919           268 983
+Transient analysis time         320.2 s           252.4 s
+Timepoints a conversion         2938              2939
+Iterations a conversion         8247              8406
+CPU-s a conversion              10.0              7.9
+CPU us an instance and
+iteration                       2.39              1.85
+==============================  ================  ================
+
+The 32 codes came out the same with and without ``.option bypass=1``. With
+a 0.5 ns step they did not (959 and 960 for the highest level), so the bench
+does not use bypass yet. The cost is eleven to fourteen times the 0.7 CPU-s a
+conversion of the plan. The 1024-point dynamic bench would take about 135 CPU
+minutes a corner with bypass, 404 CPU minutes at three corners and 202
+minutes on two cores, against the 36 CPU minutes it is allowed. A row for
+this cost cannot be added to ``signoff/pending``: the locked list admits no
+project row but ``tool:`` rows, so the figure stands here and in the closing
+note of the change.
+
+The timepoints are not set by the events. The deck limits the step to
+0.35 ns, so a microsecond takes about 2900 timepoints whatever happens in it.
+In one conversion at ss (the same deck cut at 2.55 us, with more vectors
+saved) the tracking half took 1449 timepoints, the 313 ns of the ten
+decisions 907 and the rest of the low half 534. Larger steps lost or doubled
+decisions. On the first versions of the logic, with a 1 ns step and the
+trapezoidal rule, the top plates rang from step to step and the latch of
+``done`` was found flipped after a large step, and at 2 ns and 5 ns whole bits
+were lost. With the logic as it is now, a 0.5 ns step with Gear integration
+flipped the latch of ``done`` in one conversion of 32 at ff (a code 21 LSB
+off), which 0.35 ns and 0.25 ns steps did not, and 0.35 ns costs less than
+0.5 ns with ``trtol=1``, which also gave the codes (276 against 348 CPU-s for
+the 32 conversions at ff). Against 0.25 ns steps, two codes of 32 at ff
+differ by one at 0.35 ns. With the delay of the sizes before the last change
+of its model, the 32 conversions at tt with a 0.5 ns step gave 30 of the 32
+codes of a 0.1 ns step, and the lowest and the highest level read one code
+lower. The 0.1 ns run took 702 CPU-s, 22 CPU-s a conversion.
+
+What would bring the cost down, in order of effect:
+
+- A step limit only while the loop runs. The tracking half needs no 0.35 ns
+  steps, and it is half the timepoints, but ngspice takes one ``tmax`` for a
+  whole transient.
+- Latches that a large step cannot flip: the register and ``done`` are
+  ratioed latches with weak pMOS, written through single pass devices.
+- Fewer instances that switch every bit. Each slice's stack, its turn path
+  and its ``dec`` gate are evaluated at every timepoint, and 253 of the 508
+  transistors sit in the slices. A slice with a single decision node and the
+  cross devices shared would save about 60.
+- The register: 68 transistors that move once a conversion.
 
 Whole CI run with the width axis
 --------------------------------

@@ -87,3 +87,26 @@ cdac {
         ff_hot  {unit_fF 1.981 gain 0.9293 dnl_lsb 0.129 low_mode_V 0.5525 energy_pJ 2.642 bare_energy_pJ 1.331 power_uW 2.642}
     }
 }
+sar_logic {
+    devices {
+        n           {model nfet_01v8_lvt w 0.5 l 0.35 fingers 1 count 1}
+        p           {model pfet_01v8_lvt w 1 l 0.35 fingers 1 count 1}
+        capture     {model nfet_01v8_lvt w 1 l 0.35 fingers 1 count 1}
+        footer      {model nfet_01v8_lvt w 2 l 0.35 fingers 1 count 1}
+        keeper      {model pfet_01v8_lvt w 0.42 l 1 fingers 1 count 1}
+        release     {model pfet_01v8_lvt w 0.42 l 1 fingers 1 count 1}
+        latch_p     {model pfet_01v8_lvt w 0.42 l 0.5 fingers 1 count 1}
+        pass        {model nfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}
+        island      {model pfet_01v8_lvt w 0.42 l 0.35 fingers 1 count 1}
+        delay       {model nfet_01v8_lvt w 0.42 l 2 fingers 1 count 1}
+        delay_reset {model pfet_01v8_lvt w 2 l 0.35 fingers 1 count 1}
+        delay_cap   {model nfet_01v8_lvt w 3.42 l 2 fingers 1 count 2}
+    }
+    off_l 0.5
+    predicted {
+        bit_ns 39.11 logic_ns 9.93 delay_ns 16.27 settling_ns 25.46 window_ns 25 conversion_ns 391.2 transistors 401 drivers 60
+        tt      {leakage_nA 19.83}
+        ss_27   {leakage_nA 0.9433}
+        ff_27   {leakage_nA 323.5}
+    }
+}

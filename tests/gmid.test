@@ -416,7 +416,7 @@ test gmid-cache-fresh {a build on fresh tables sweeps nothing} -body {
     set devices {nfet_01v8_lvt pfet_01v8_lvt}
     set models [::aquas::gmid::models_stamp [::aquas::ngspice::library]]
     set stale {}
-    dict for {name corner} [::aquas::corners::cases [::aquas::corners::read $limits]] {
+    dict for {name corner} [::aquas::corners::table_cases [::aquas::corners::read $limits]] {
         foreach device $devices {
             foreach length [::aquas::gmid::lengths {} $device] {
                 foreach width [dict get $::aquas::gmid::widths $device] {
@@ -435,7 +435,7 @@ test gmid-cache-fresh {a build on fresh tables sweeps nothing} -body {
     set ::reported {}
     ::aquas::gmid::build $limits $devices {} $tables 1 tests/gmid.test {lappend ::reported}
     set ::reported
-} -result {{gmid: 140 tables, 140 up to date, 0 runs to sweep}}
+} -result {{gmid: 210 tables, 210 up to date, 0 runs to sweep}}
 
 # Each table is a device of its own in the deck, so longer lists of lengths
 # and widths leave the tables it already had valid.

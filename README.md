@@ -6,11 +6,12 @@ split-monotonic CDAC, writes a sizes file and builds the converter from it: netl
 xschem testbenches and a CACE datasheet. The first design is `sar10`, a 10 bit, 1 MS/s duty-cycled SAR ADC
 on SKY130 at 1.2 V for a sensor-node microcontroller.
 
-Today the gm/ID tables are swept, the error budget is worked out, and the comparator and the
-bootstrapped sampling switch are sized from their own equations and built from the sizes through
-netlist, layout, extraction and their testbenches. The capacitor array is sized (unit capacitor,
-switching scheme, bottom-plate drivers) and its netlist is written from the sizes, while its layout
-and weights bench are still to come. The other cells and the converter are listed as open in
+Today the gm/ID tables are swept, the error budget is worked out, and the comparator, the
+bootstrapped sampling switch and the capacitor array are sized from their own equations and built
+from the sizes through netlist, layout, extraction and their testbenches. The asynchronous SAR logic
+and the bottom-plate drivers are sized and written as transistor netlists, and `sar10` is assembled
+from the cell netlists and converts on its `conversion` and `powerdown` benches. The logic, the
+drivers and the whole converter are not laid out yet. What is still open is listed in
 `signoff/pending`.
 
 ## Use
@@ -19,7 +20,7 @@ and weights bench are still to come. The other cells and the converter are liste
 |---|---|
 | `make` | sweeps the gm/ID tables into `build/gmid/`, sizes `specs/sar10.tcl` into `build/sizes/` with its report, writes the error budget into `build/budget/`, writes the netlists from `sizes/sar10.tcl` into `build/cells/`, netlists the testbenches from `xschem/` into `build/benches/`, draws the layouts into `build/gds/`, extracts them into `build/extracted/` and reads their wiring tables into `build/wiring/`, and writes the plain-formula comparator noise into `build/noise/report.txt` |
 | `bin/aquas budget specs/sar10.tcl` | prints the error budget and writes it as a Tcl dict (`doc/budget.rst`) |
-| `bin/aquas size specs/sar10.tcl` | sizes the comparator, the capacitor array and the bootstrapped switch from the specification, the tables and the extracted wiring, writes `sizes/sar10.tcl` and prints the sizing report (`doc/comparator.rst`, `doc/cdac.rst`, `doc/bootstrap_switch.rst`) |
+| `bin/aquas size specs/sar10.tcl` | sizes the comparator, the capacitor array, the bootstrapped switch and the SAR logic from the specification, the tables and the extracted wiring, writes `sizes/sar10.tcl` and prints the sizing report (`doc/comparator.rst`, `doc/cdac.rst`, `doc/bootstrap_switch.rst`, `doc/sar_logic.rst`) |
 | `bin/aquas ramp sizes/sar10.tcl`, `make ramp` | converts a slow ramp with the ideal model of the sized array and its switching scheme, and fails unless every code comes once and in order (`doc/cdac.rst`) |
 | `make resize` | sizes into `build/sizes/` and copies the sizes over the committed `sizes/sar10.tcl` |
 | `make gmid` | sweeps the gm/ID tables of both LVT devices at every corner into `build/gmid/` when the models, the corners or the sweep changed, and plots them (`doc/gmid.rst`) |
@@ -105,8 +106,31 @@ DC input, all on the sizes of commit 10138c0 (`doc/bootstrap_switch.rst`, Predic
 The error is predicted within 15 % at tt, ss and ff at 85 C and 26 % high at ff, which stays open in
 `signoff/pending`. HD3 is within 2.0 dB and the gate within 7 mV at every corner. The first
 tracking phase after power-down boosts 1.1 % to 1.7 % more than the later ones (`switch_first_boost`).
-The switch passes drc, lvs and pex in `signoff run signoff/sar10.toml`. The verdict is
-`SIGNOFF OPEN`, because the rows of the converter benches are still open.
+The switch passes drc, lvs and pex in `signoff run signoff/sar10.toml`.
+
+The asynchronous SAR logic (`doc/sar_logic.rst`) has 401 transistors and the bottom-plate drivers 60,
+so the converter has 508 with the comparator and both switches. Its settling delay is sized so that
+the array gets the 25 ns it needs at ss from a decision to the next comparator clock, and every pMOS
+that power-down leaves off across the supply is drawn at 0.5 um, which holds the leakage sum to
+324 nA at ff and 27 C against 0.5 uA. The figures below are from `signoff sim signoff/sar10.toml
+conversion --corner C` and `signoff sim signoff/sar10.toml powerdown --corner C` (`--at temp=27` at
+ff) on the schematic netlists, in the work tree of the logic change on top of commit 3ebbfb4:
+
+| Corner | `conversion_error` | `conversion_time` | Power-down states | Standby current, measured and summed |
+|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 0.47 LSB | 214 ns | all held | 19.7 nA, 19.8 nA |
+| ss, 1.14 V, 85 C | 0.53 LSB | 314 ns | all held | 38.6 nA (no sum at 85 C) |
+| ff, 1.26 V, -40 C | 0.86 LSB | 141 ns | all held | 4.4 nA (no sum at -40 C) |
+| ff, 1.26 V, 27 C | not run | not run | all held | 311 nA, 324 nA |
+| Limit | 1 LSB | 500 ns | | 1 uA (`standby` row, not built) |
+
+The rows are met on the schematic and stay open in `signoff/pending` until `sar10` is laid out; the
+locked pending list takes only `tool:` rows, so they stand there as such, and the items met on the
+schematic gate CI. At ff and 85 C, outside the rows' corners, the conversion reads 0.78 LSB. A
+conversion costs 10.0 CPU-s at ss (7.9 with `bypass=1`), eleven to fourteen times the plan's
+0.7 CPU-s, mostly because the benches hold the step to 0.35 ns (`doc/runtime.rst`). The fault `inverted_bit` makes bit 5 take the inverted decision and is caught
+by the `conversion_error` item. The verdict is `SIGNOFF OPEN`, because the rows of the converter's
+layout and of its dynamic, standby and wakeup benches are still open.
 
 ## Layout of the repository
 
