@@ -338,3 +338,12 @@ parts were not timed one by one in that run. From the runs above, the sweep
 14 CPU minutes, so install, ``make`` and the unit tests come close to their
 15 CPU minutes. The rest is ``signoff run``.
 
+With the converter benches (commit 4b59576), ``.ci/run`` in a clean clone
+held to two cores with ``taskset -c 6,7`` and an empty HOME took about 46
+minutes of wall time: about 20 minutes for install, ``make`` with the full
+gm/ID sweep of six cases, and the unit tests (517 passed, 0 failed), 788 s for
+the spec check with the ``conversion`` and ``powerdown`` benches at three
+corners, and 929 s for the three faults, of which ``inverted_bit`` runs the
+``conversion`` bench again. It printed ``SIGNOFF OPEN``. That leaves about 14
+minutes of the hour for the dynamic bench, which at today's cost does not fit.
+
