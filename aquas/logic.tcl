@@ -256,6 +256,14 @@ proc ::aquas::logic::drawn {sizes} {
 # whole supply across it, at either level of the stopped clock, gets the
 # power-down length of the sizes file.
 proc ::aquas::logic::devices {sizes} {
+    return [dict get [powered_down $sizes] logic]
+}
+
+# The power-down state of the converter: the logic's transistors with the
+# power-down length, and for each level of the stopped clock the devices off
+# across the supply, {logic LIST 0 LIST 1 LIST}. The levels do not depend on
+# the lengths, so one pass a clock level finds both.
+proc ::aquas::logic::powered_down {sizes} {
     set drawn [drawn $sizes]
     set cell [dict get $sizes sar_logic]
     if {![dict exists $cell off_l]} {
@@ -265,23 +273,29 @@ proc ::aquas::logic::devices {sizes} {
     if {![string is double -strict $length] || $length < [dict get $::aquas::sizes::models pfet_01v8_lvt lmin]} {
         error "sar_logic: off_l '$length' is not a length of at least [dict get $::aquas::sizes::models pfet_01v8_lvt lmin] um"
     }
-    set long [dict create]
     set converter [converter_devices $sizes $drawn]
+    set off [dict create]
+    set long [dict create]
     foreach clock {0 1} {
         set fixed [dict create vdd 1 vss 0 pd 1 clk $clock vinp X vinn X topp X topn X]
-        foreach device [off_devices $converter [levels $converter $fixed]] {
-            set name [dict get $device name]
-            if {[string match xlogic.* $name] && [string match pfet* [dict get $device model]]} {
-                dict set long [string range $name 7 end] 1
+        dict set off $clock [off_devices $converter [levels $converter $fixed]]
+        foreach device [dict get $off $clock] {
+            if {[string match xlogic.* [dict get $device name]] && [string match pfet* [dict get $device model]]} {
+                dict set long [dict get $device name] 1
             }
         }
     }
-    return [lmap device $drawn {
-        if {[dict exists $long [dict get $device name]] && [dict get $device l] < $length} {
+    set lengthen [list apply {{long length prefix device} {
+        if {[dict exists $long $prefix[dict get $device name]] && [dict get $device l] < $length} {
             dict set device l $length
         }
-        set device
-    }]
+        return $device
+    }} $long $length]
+    set result [dict create logic [lmap device $drawn {{*}$lengthen xlogic. $device}]]
+    foreach clock {0 1} {
+        dict set result $clock [lmap device [dict get $off $clock] {{*}$lengthen "" $device}]
+    }
+    return $result
 }
 
 # Bottom-plate drivers: an inverter on every plate that falls, a NAND with
@@ -313,7 +327,8 @@ proc ::aquas::logic::driver_devices {sizes} {
                 } else {
                     set in a${decision}$bit
                     lappend list [driver_device ${name}_p $p $out $in vdd vdd]
-                    lappend list [driver_device ${name}_ppd $p $out pdb vdd vdd 0.42]
+                    lappend list [driver_device ${name}_ppd $p $out pdb vdd vdd \
+                        [dict get $::aquas::sizes::models pfet_01v8_lvt wmin]]
                     lappend list [driver_device ${name}_n $n $out $in ${name}_s vss]
                     lappend list [driver_device ${name}_npd $n ${name}_s pdb vss vss]
                 }
@@ -669,15 +684,9 @@ proc ::aquas::logic::converter_devices {sizes {logic ""}} {
 }
 
 # Devices that leak with the full supply across them in power-down, the
-# clock stopped at either level
+# clock stopped at either level: {0 LIST 1 LIST}
 proc ::aquas::logic::power_down {sizes} {
-    set devices [converter_devices $sizes]
-    set result [dict create]
-    foreach clock {0 1} {
-        set fixed [dict create vdd 1 vss 0 pd 1 clk $clock vinp X vinn X topp X topn X]
-        dict set result $clock [off_devices $devices [levels $devices $fixed]]
-    }
-    return $result
+    return [dict remove [powered_down $sizes] logic]
 }
 
 # Timing

@@ -266,8 +266,8 @@ Capacitor array).
 The first assembled converter was timed on the ``conversion`` bench at ss,
 32 conversions in a transient of 32.55 us, with one thread. The deck was
 ``build/benches/conversion.spice`` with ``rusage all`` after the transient,
-the kit's models at ss and the cell netlists of ``cells/`` included by hand,
-run by ``taskset -c 0 ngspice -b`` (and ``-c 1`` for the second) side by side
+and a shell script put the kit's library at ss and ``.include`` lines for the
+netlists of ``cells/`` in front of it; it was run by ``taskset -c 0 ngspice -b`` (and ``-c 1`` for the second) side by side
 with five other simulations on the 8-core machine, in the work tree of this
 change on top of commit 3ebbfb4:
 
