@@ -905,12 +905,13 @@ proc ::aquas::cdac::top_loads {case comparator switch wiring} {
     set vtail [::aquas::comparator::tail_voltage $case $comparator 0]
 
     set read [list apply {{case device quantity args} {
-        ::aquas::sizer::get $case nfet_01v8_lvt $quantity [dict get $device l] [dict get $device w] {*}$args
+        ::aquas::sizer::get $case [dict get $device model] $quantity [dict get $device l] [dict get $device w] {*}$args
     }}]
-    set gate [list -vgs [expr {$vcm - $vtail}] -vds [expr {$vdd - $vtail}] -vsb $vtail]
+    set drive [expr {$vdd - $vcm}]
+    set gate [list -vgs [expr {$drive - $vtail}] -vds [expr {$vdd - $vtail}] -vsb $vtail]
     set cgg [expr {$pair_width * [{*}$read $case $input cgg_w {*}$gate]}]
     set cgs [expr {$pair_width * [{*}$read $case $input cgs_w {*}$gate]}]
-    set still [list -vgs [expr {$vcm - $vtail}] -vds $first -vsb $vtail]
+    set still [list -vgs [expr {$drive - $vtail}] -vds $first -vsb $vtail]
     set source [expr {$pair_width * ([{*}$read $case $input cdd_w {*}$still] - [{*}$read $case $input cgd_w {*}$still])}]
     set tail_drain [expr {[::aquas::bootstrap_switch::total_width $tail] \
         * [{*}$read $case $tail cdd_w -vgs 0 -vds [expr {max($first, $vtail)}] -vsb 0]}]

@@ -60,18 +60,28 @@ proc ::aquas::corners::kit {path} {
     error "$path: no kit"
 }
 
-# The locked corners and the fast corner at the hottest temperature of the
-# range, which the second review found noisier than either.
+# The locked corners, the fast corner at the hottest temperature of the
+# range, which the second review found noisier than either, and the slow
+# corner at the coldest, where the input pair decides slowest at the low
+# common mode of the last bits.
 proc ::aquas::corners::cases {corners} {
     set hottest ""
+    set coldest ""
     dict for {name corner} $corners {
-        if {$hottest eq "" || [dict get $corner temp] > $hottest} {
-            set hottest [dict get $corner temp]
+        set temp [dict get $corner temp]
+        if {$hottest eq "" || $temp > $hottest} {
+            set hottest $temp
+        }
+        if {$coldest eq "" || $temp < $coldest} {
+            set coldest $temp
         }
     }
     set cases $corners
     if {[dict exists $corners ff]} {
         dict set cases ff_hot [dict replace [dict get $corners ff] temp $hottest]
+    }
+    if {[dict exists $corners ss]} {
+        dict set cases ss_cold [dict replace [dict get $corners ss] temp $coldest]
     }
     return $cases
 }

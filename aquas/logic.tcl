@@ -391,19 +391,22 @@ namespace eval ::aquas::logic {
         decided   {dp1 xlogic.xdp1_p 1}
         release   {{xlogic.clockb xlogic.clocks xlogic.turn*_p xlogic.turn*_n} xlogic.xclock_release 1}
         clock_off {clkc xlogic.xclkc_n 1}
-        reset     {xcomparator.lat_p xcomparator.xreset_p1 1}
-        outputs   {outp xcomparator.xinverter_n_p1 1}
+        tail_off  {xcomparator.clkb xcomparator.xclock_p1 1}
+        reset     {xcomparator.lat_n xcomparator.xreset_n1 1}
+        inverted  {xcomparator.outb_n xcomparator.xinverter_p_n1 1}
+        outputs   {outp xcomparator.xbuffer_n_n1 1}
         ready     {xlogic.ready xlogic.xready_pb 2}
         settled   {xlogic.settled xlogic.xsettled_p1 1}
         go_low    {xlogic.gob xlogic.xgo_n1 3}
         go        {xlogic.go xlogic.xgo_p 1}
         turn      {xlogic.clockb xlogic.xclock_go 5}
         clock_on  {clkc xlogic.xclkc_p 1}
+        tail_on   {xcomparator.clkb xcomparator.xclock_n1 1}
     }
 
     # the stages from a bit's decision to the next bit's clock, in which the
     # array settles besides the delay
-    variable settling_stages {release clock_off reset outputs ready settled go_low go turn clock_on}
+    variable settling_stages {release clock_off tail_off reset inverted outputs ready settled go_low go turn clock_on tail_on}
 }
 
 proc ::aquas::logic::device {model w l {count 1}} {
@@ -788,15 +791,46 @@ proc ::aquas::logic::bit_timing {case sizes decision} {
 }
 
 # A bit must fit its window, and the conversion the low half of the clock
-proc ::aquas::logic::check_timing {bit window conversion half} {
+proc ::aquas::logic::check_timing {name bit window conversion half} {
     if {$bit > $window} {
-        error "logic: a bit takes [format %.3g [expr {1e9 * $bit}]] ns at the slow corner, longer than the\
+        error "logic: a bit takes [format %.3g [expr {1e9 * $bit}]] ns at $name, longer than the\
             [format %.3g [expr {1e9 * $window}]] ns bit window"
     }
     if {$conversion > $half} {
-        error "logic: the conversion takes [format %.4g [expr {1e9 * $conversion}]] ns at the slow corner, longer than the\
+        error "logic: the conversion takes [format %.4g [expr {1e9 * $conversion}]] ns at $name, longer than the\
             [format %.4g [expr {1e9 * $half}]] ns of the low clock phase"
     }
+}
+
+# Least delay capacitor, as a total gate width, whose delay at a case is at
+# least the time needed
+proc ::aquas::logic::delay_width {case devices needed} {
+    variable delay_length
+    variable delay_finger
+    set least [dict get $::aquas::sizes::models nfet_01v8_lvt wmin]
+    set short [list apply {{case devices finger length width} {
+        set count [expr {max(1, int(ceil($width / $finger - 1e-9)))}]
+        dict set devices delay_cap [::aquas::logic::device nfet_01v8_lvt [expr {$width / $count}] $length $count]
+        return [::aquas::logic::delay_time $case $devices]
+    }} $case $devices $delay_finger $delay_length]
+    set low $least
+    set high 200.0
+    if {[{*}$short $high] < $needed} {
+        error "logic: [format %g $high] um of delay capacitor gives less than the [format %.3g [expr {1e9 * $needed}]] ns\
+            that the settling window needs besides the logic at [dict get $case name]"
+    }
+    if {[{*}$short $low] >= $needed} {
+        return $low
+    }
+    while {$high - $low > $::aquas::sizer::grid} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$short $middle] < $needed} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $high
 }
 
 # Sizing
@@ -817,9 +851,13 @@ proc ::aquas::logic::size {spec cases leakage_cases sizes} {
     set wp [dict get $digital wp]
     set l [dict get $digital l]
     set least [dict get $::aquas::sizes::models nfet_01v8_lvt wmin]
-    set slow [dict get $cases $::aquas::comparator::timing_case]
-    if {![dict exists $sizes comparator predicted [dict get $slow name] low_decision_ns]} {
-        error "logic: the sizes give no decision time of the comparator at [dict get $slow name]"
+    set slow [lmap name $::aquas::comparator::timing_cases {dict get $cases $name}]
+    foreach case $slow {
+        foreach key {decision_ns low_decision_ns} {
+            if {![dict exists $sizes comparator predicted [dict get $case name] $key]} {
+                error "logic: the sizes give no decision time of the comparator at [dict get $case name]"
+            }
+        }
     }
 
     set devices [dict create \
@@ -834,34 +872,15 @@ proc ::aquas::logic::size {spec cases leakage_cases sizes} {
         delay_cap [device nfet_01v8_lvt $delay_finger $delay_length]]
 
     # Settling delay: the least gate capacitance with which the array gets
-    # its settling window from a decision to the next clock. The stages do
-    # not depend on the delay node, so they are found once.
+    # its settling window from a decision to the next clock at every timing
+    # case. The stages do not depend on the delay node, so they are found
+    # once a case.
     set window [expr {[dict get $timing bit_window] - [dict get $timing decision] - [dict get $timing logic]}]
     dict set sizes sar_logic [dict create devices $devices off_l $l]
-    set times [stage_times $slow $sizes]
-    set needed [expr {$window - [settling_time $times 0.0]}]
-    set short [list apply {{case devices finger length width} {
-        set count [expr {max(1, int(ceil($width / $finger - 1e-9)))}]
-        dict set devices delay_cap [::aquas::logic::device nfet_01v8_lvt [expr {$width / $count}] $length $count]
-        return [::aquas::logic::delay_time $case $devices]
-    }} $slow $devices $delay_finger $delay_length]
-    set low $least
-    set high 200.0
-    if {[{*}$short $high] < $needed} {
-        error "logic: [format %g $high] um of delay capacitor gives less than the [format %.3g [expr {1e9 * $needed}]] ns\
-            that the settling window needs besides the logic"
-    }
-    if {[{*}$short $low] < $needed} {
-        while {$high - $low > $::aquas::sizer::grid} {
-            set middle [expr {($low + $high) / 2}]
-            if {[{*}$short $middle] < $needed} {
-                set low $middle
-            } else {
-                set high $middle
-            }
-        }
-    } else {
-        set high $low
+    set high $least
+    foreach case $slow {
+        set needed [expr {$window - [settling_time [stage_times $case $sizes] 0.0]}]
+        set high [expr {max($high, [delay_width $case $devices $needed])}]
     }
     set count [expr {max(1, int(ceil($high / $delay_finger - 1e-9)))}]
     dict set devices delay_cap [device nfet_01v8_lvt [expr {$high / $count + $::aquas::sizer::grid / 2}] $delay_length $count]
@@ -894,21 +913,32 @@ proc ::aquas::logic::size {spec cases leakage_cases sizes} {
         error "logic: no power-down length holds the leakage:\n[join $tried \n]"
     }
 
-    # timing at the slow corner
-    set decision [expr {1e-9 * [dict get $sizes comparator predicted [dict get $slow name] low_decision_ns]}]
-    set bit [bit_timing $slow $sizes $decision]
+    # Timing at every timing case, each bit with the slower decision of the
+    # two common modes; the longest conversion is kept.
     set bits [llength [bits $sizes]]
-    set start [expr {[stage_time $slow [converter_devices $sizes] xlogic.clkb xlogic.xclkb_p 1]}]
-    set conversion [expr {$start + $bits * [dict get $bit bit]}]
     set half [expr {0.5 / [dict get $spec sample_rate]}]
-    check_timing [dict get $bit bit] [dict get $timing bit_window] $conversion $half
+    set conversion ""
+    foreach case $slow {
+        set name [dict get $case name]
+        set predicted [dict get $sizes comparator predicted $name]
+        set decision [expr {1e-9 * max([dict get $predicted decision_ns], [dict get $predicted low_decision_ns])}]
+        set timed [bit_timing $case $sizes $decision]
+        set start [stage_time $case [converter_devices $sizes] xlogic.clkb xlogic.xclkb_p 1]
+        set total [expr {$start + $bits * [dict get $timed bit]}]
+        check_timing $name [dict get $timed bit] [dict get $timing bit_window] $total $half
+        if {$conversion eq "" || $total > $conversion} {
+            set conversion $total
+            set bit $timed
+            set slowest $name
+        }
+    }
 
     set delays [dict create]
     dict for {name case} $cases {
         dict set delays $name [delay_time $case $devices]
     }
     return [dict create devices $devices off_l [dict get $sizes sar_logic off_l] leakage $leakage tried $tried \
-        timing $bit window $window conversion $conversion delays $delays \
+        timing $bit window $window conversion $conversion slowest $slowest delays $delays \
         count [llength [devices $sizes]] drivers [llength [driver_devices $sizes]]]
 }
 
@@ -920,8 +950,8 @@ proc ::aquas::logic::sizes_text {sized} {
     lappend lines "    \}" "    off_l [dict get $sized off_l]"
     set timing [dict get $sized timing]
     lappend lines "    predicted \{"
-    lappend lines [format "        bit_ns %.4g logic_ns %.3g delay_ns %.4g settling_ns %.4g window_ns %.4g conversion_ns %.4g transistors %d drivers %d" \
-        [expr {1e9 * [dict get $timing bit]}] [expr {1e9 * [dict get $timing logic]}] \
+    lappend lines [format "        slowest %s bit_ns %.4g logic_ns %.3g delay_ns %.4g settling_ns %.4g window_ns %.4g conversion_ns %.4g transistors %d drivers %d" \
+        [dict get $sized slowest] [expr {1e9 * [dict get $timing bit]}] [expr {1e9 * [dict get $timing logic]}] \
         [expr {1e9 * [dict get $timing delay]}] [expr {1e9 * [dict get $timing settling]}] [expr {1e9 * [dict get $sized window]}] \
         [expr {1e9 * [dict get $sized conversion]}] [dict get $sized count] [dict get $sized drivers]]
     dict for {name amps} [dict get $sized leakage] {
@@ -935,15 +965,15 @@ proc ::aquas::logic::report {sized spec} {
     set timing [dict get $sized timing]
     set lines [list "SAR logic and drivers:" \
         [format "  %d transistors in the logic, %d in the drivers" [dict get $sized count] [dict get $sized drivers]] \
-        [format "  settling delay %s x %s um, l %s um: %.3g ns at the slow corner, and with the logic after a decision\
+        [format "  settling delay %s x %s um, l %s um: %.3g ns at %s, and with the logic after a decision\
             %.3g ns for the array to settle against a window of %.3g ns" \
             [dict get $sized devices delay_cap count] [dict get $sized devices delay_cap w] \
-            [dict get $sized devices delay_cap l] [expr {1e9 * [dict get $timing delay]}] \
+            [dict get $sized devices delay_cap l] [expr {1e9 * [dict get $timing delay]}] [dict get $sized slowest] \
             [expr {1e9 * [dict get $timing settling]}] [expr {1e9 * [dict get $sized window]}]]]
     dict for {name delay} [dict get $sized delays] {
         lappend lines [format "    %-7s delay %.3g ns" $name [expr {1e9 * $delay}]]
     }
-    lappend lines "  one bit at the slow corner, ns:"
+    lappend lines "  one bit at [dict get $sized slowest], the slowest timing case, ns:"
     dict for {name time} [dict get $timing stages] {
         lappend lines [format "    %-10s %6.3f" $name [expr {1e9 * $time}]]
     }

@@ -73,7 +73,8 @@ proc ::aquas::noise::subcircuit {sizes} {
 }
 
 # Start-of-evaluation deck for one case: clk high, both inputs at vdd/2 and
-# the mid nodes held at vdd, as in the comparator_noise bench.
+# the mid nodes held at vss, as in the comparator_noise bench. The pMOS
+# pair reads a negative drain current, so its magnitude is taken.
 proc ::aquas::noise::deck {sizes library case} {
     variable frequency
     variable hold
@@ -98,7 +99,7 @@ proc ::aquas::noise::deck {sizes library case} {
     for {set k 1} {$k <= [dict get $load count]} {incr k} {
         lappend cgg [format $instance load_p$k [dict get $load model] cgg]
     }
-    set latch [dict get $cell devices latch_n]
+    set latch [dict get $cell devices latch_p]
 
     return [join [list \
         "* comparator start of evaluation for the predicted noise, [dict get $case process]" \
@@ -111,22 +112,22 @@ proc ::aquas::noise::deck {sizes library case} {
         "vclk clk 0 {vdd}" \
         "vinp inp 0 {vdd/2}" \
         "vinn inn 0 {vdd/2}" \
-        "rhold_p xdut.mid_p vdd $hold noisy=0" \
-        "rhold_n xdut.mid_n vdd $hold noisy=0" \
-        "iprobe vdd xdut.mid_p dc 0 ac 1" \
-        "xprobe vdd vdd probe_source 0 sky130_fd_pr__[dict get $latch model] w=[dict get $latch w] l=[dict get $latch l]" \
-        "vprobe probe_source 0 {vdd}" \
+        "rhold_p xdut.mid_p 0 $hold noisy=0" \
+        "rhold_n xdut.mid_n 0 $hold noisy=0" \
+        "iprobe 0 xdut.mid_p dc 0 ac 1" \
+        "xprobe 0 0 probe_source vdd sky130_fd_pr__[dict get $latch model] w=[dict get $latch w] l=[dict get $latch l]" \
+        "vprobe probe_source 0 0" \
         ".control" \
         "set num_threads=1" \
         "op" \
         "let input_gm = [join $gm { + }]" \
-        "let input_id = [join $id { + }]" \
+        "let input_id = abs([join $id { + }])" \
         "let load_cgg = [join $cgg { + }]" \
         "print input_gm input_id load_cgg" \
         "set side_current = \"\$&input_id\"" \
         "save probe_source vprobe#branch" \
-        "dc vprobe [dict get $case vdd] 0 -0.002" \
-        "let drop = [dict get $case vdd] - v(probe_source)" \
+        "dc vprobe 0 [dict get $case vdd] 0.002" \
+        "let drop = v(probe_source)" \
         "let latch_vth = vecmin(drop + 10 * (abs(vprobe#branch) lt \$side_current))" \
         "print latch_vth" \
         "save all" \

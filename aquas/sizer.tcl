@@ -39,8 +39,9 @@ proc ::aquas::sizer::solve {function low high what} {
     return [expr {($low + $high) / 2.0}]
 }
 
-# Cases of the sizer: the locked corners and the hot fast one, each with what
-# the equations need besides its process, supply and temperature
+# Cases of the sizer: the locked corners, the hot fast one and the cold slow
+# one, each with what the equations need besides its process, supply and
+# temperature
 proc ::aquas::sizer::cases {spec tables} {
     set common_mode $::aquas::comparator::common_mode
     set kit [::aquas::corners::kit [dict get $spec limits]]
@@ -51,7 +52,7 @@ proc ::aquas::sizer::cases {spec tables} {
             common_mode $common_mode lowest_mode [::aquas::cdac::lowest_mode $spec] digital [dict get $spec digital] \
             mim [::aquas::budget::mim $kit $cap] sample_rate [dict get $spec sample_rate]]]
     }
-    foreach name [concat $::aquas::comparator::noise_cases $::aquas::comparator::timing_case] {
+    foreach name [concat $::aquas::comparator::noise_cases $::aquas::comparator::timing_cases] {
         if {![dict exists $result $name]} {
             error "sizer: the limits file gives no case '$name'"
         }
@@ -65,9 +66,10 @@ proc ::aquas::sizer::run {spec_path tables wiring_path command {switch_wiring_pa
     set spec [::aquas::spec::read $spec_path]
     set budget [::aquas::budget::compute $spec]
     set wiring [::aquas::sizes::read $wiring_path]
-    foreach pair {mid lat} {
+    foreach pair {mid lat outb out} {
         ::aquas::wiring::node $wiring $pair
     }
+    ::aquas::wiring::single $wiring clkb
     ::aquas::wiring::inputs $wiring
     set bits [dict get $spec resolution]
     set cdac_wiring [::aquas::wiring::cdac_node [::aquas::sizes::read $cdac_wiring_path] \
@@ -78,15 +80,18 @@ proc ::aquas::sizer::run {spec_path tables wiring_path command {switch_wiring_pa
     set predicted [::aquas::comparator::predict $spec $cases [dict get $sized devices] $wiring]
     set text [::aquas::comparator::sizes_text $command [dict get $sized devices] $predicted]
 
-    # unit capacitor, then the sampling switch that drives one side of the array
+    # Unit capacitor, then the sampling switch that drives one side of the
+    # array. The cold slow case times the comparator and the logic only, so
+    # the switch and the array are sized and predicted without it.
     set unit [::aquas::cdac::unit $spec [dict get $budget mim]]
     set load [expr {2 ** ($bits - 1) * [dict get $unit capacitance]}]
+    set sizing [dict remove $cases ss_cold]
     ::aquas::bootstrap_switch::use_wiring [::aquas::sizes::read $switch_wiring_path]
-    set switch [::aquas::bootstrap_switch::size $spec $cases $load]
-    set switch_predicted [::aquas::bootstrap_switch::predict $spec $cases $switch $load]
+    set switch [::aquas::bootstrap_switch::size $spec $sizing $load]
+    set switch_predicted [::aquas::bootstrap_switch::predict $spec $sizing $switch $load]
     append text [::aquas::bootstrap_switch::sizes_text $switch $switch_predicted $load]
 
-    set cdac [::aquas::cdac::finish $spec $cases $unit [dict get $sized devices] [dict get $switch devices] $cdac_wiring \
+    set cdac [::aquas::cdac::finish $spec $sizing $unit [dict get $sized devices] [dict get $switch devices] $cdac_wiring \
         $wiring]
     append text [::aquas::cdac::sizes_text $cdac]
 

@@ -25,11 +25,11 @@ The deck runs five analyses in one ngspice session:
 
 1. ``op`` and ``.noise`` at the start of evaluation. The clock sits at its dc
    value vdd, both inputs at vdd/2, and two noiseless 10 ohm resistors hold
-   ``mid_p`` and ``mid_n`` at vdd, as the precharge leaves them. The input pair
+   ``mid_p`` and ``mid_n`` at vss, as the reset leaves them. The input pair
    is then in saturation and the latch is off, and the density is the
    differential noise current of the mid nodes over the transconductance. It is
    read at 30 MHz, above the flicker corner of the input pair. The run stops if
-   a held node sits more than 50 mV below vdd. The transients open the two
+   a held node sits more than 50 mV above vss. The transients open the two
    resistors (1e15 ohm).
 2. A noiseless transient at 1 mV input gives the decision time. Every timing
    of the later runs is a multiple of a quantum of one twelfth of it, which is
@@ -43,7 +43,9 @@ The deck runs five analyses in one ngspice session:
    the decision at half an LSB, ``vdd/2^bits``, above and below it. The
    parameter ``lowest`` moves the common mode there and puts half an LSB on
    the level source, a shift on the ramp source moves the input, and the
-   noise runs go back to vdd/2.
+   noise runs go back to vdd/2. These runs hold ``clk`` high for 300 ns, so
+   that a decision of up to 290 ns still reads as a figure and not as a
+   failed run.
 4. A pilot of 600 decisions on a ramp over four guessed sigmas either side of
    zero. The guess is the density integrated over half the decision time.
 5. The main run of 6200 decisions at two levels, 1.57 sigma of the pilot
@@ -82,11 +84,13 @@ Figure               Meaning                                         Unit
 ``sigma_se_pct``     standard error of ``sigma_mv``                  %
 ``decisions``        decisions in the fit                            count
 ``decision_ns``      decision time at 1 mV and mid supply, the       ns
-                     spec row ``comparator_decision``
+                     rows ``comparator_decision`` and
+                     ``comparator_decision_cold``
 ``offset_low_mv``    threshold at the lowest common mode             mV
 ``decision_low_ns``  the slower decision at half an LSB either side  ns
-                     of that threshold, the spec row
-                     ``comparator_decision_low_cm``
+                     of that threshold, the rows
+                     ``comparator_decision_low_cm`` and
+                     ``comparator_decision_low_cm_cold``
 ===================  ==============================================  ========
 
 ``trnoise`` does not repeat from run to run, so two runs differ by about the
@@ -97,14 +101,10 @@ Why the mid nodes are held
 --------------------------
 
 Without the two resistors the DC solution with the clock high is the balanced
-latch, where the comparator ends a tie. There the mid nodes sit near 40 mV, the
-input pair is in the linear region and the latch pMOS, latch nMOS and output
-inverters all conduct and add noise with gain. An uncommitted first version of
-the deck read its density there, 90 nV/rtHz at tt, and ``signoff sim
-signoff/sar10.toml comparator_noise --corner C --schematic`` gave 1.08 mV (tt),
-1.19 mV (ss) and 1.01 mV (ff), about five times the density of the integrating
-input pair. During integration the latch is off, so that figure was a bound and not an
-estimate.
+latch, where the comparator ends a tie. There the mid nodes sit near vdd, the
+input pair is in the linear region and the latch devices and the inverters
+all conduct and add noise with gain. During integration the latch is off, so
+a density read at that point is a bound and not an estimate.
 
 Note that the held point leaves out the noise of the latch devices after they
 turn on. The figure is the noise of the input pair, filtered by the real
@@ -113,18 +113,18 @@ comparator in the transient.
 Hand check of the density
 -------------------------
 
-The check below was made on the hand-sized comparator, before the sizer (commit
-755e24c and earlier). ``ngspice -b benches/comparator_start_op.spice`` (tt,
-schematic netlist, the same held point) gave gm = 153.5 uS and ID = 8.45 uA for one side of the input pair
-(two devices), so gm/ID is 18.2. The long-channel density
-``sqrt(2 * 4kT * (2/3) / gm)`` is 12.0 nV/rtHz, against 18.2 nV/rtHz from the
-bench at tt on the extracted netlist. The ratio of 1.5 in density is a ratio
-of 2.3 in power, so the kit's model behaves like gamma = 1.5 here, against the
-long-channel 2/3.
+``ngspice -b benches/comparator_start_op.spice`` (tt, the schematic netlist of
+the committed sizes, the same held point) gives gm = 147.2 uS and ID =
+18.71 uA for one side of the input pair (two devices), so gm/ID is 7.87. The
+long-channel density ``sqrt(2 * 4kT * (2/3) / gm)`` is 12.3 nV/rtHz, against
+13.3 nV/rtHz from the bench at tt on the extracted netlist. The ratio of 1.08
+in density is 1.18 in power, so the kit's model behaves like gamma = 0.79
+here, against the long-channel 2/3.
 
 The integrated noise follows ``sigma^2 = 4kT gamma / ((gm/ID) C Vth)``. With
-gamma = 1.5, C = 46 fF (29 fF of load gate, about 10 fF of wiring from the
-extraction and the device junctions) and the 0.64 V threshold of the latch nMOS
-with its body effect, this gives 0.22 mV at tt, 22 % above the 0.18 mV of the
-bench. ``make noise`` computes the same plain figure at every corner. The
-sizer adds the latch phase to it (see the comparator note, section Sizing).
+gamma = 0.79, C = 11.4 fF (the sizer's node at tt: 1.7 fF of load gate,
+6.3 fF of wiring and 3.4 fF of device junctions) and Vth = 0.69 V, the rise at
+which the latch pMOS carries the current of its side, this gives 0.46 mV at
+tt, 54 % above the 0.298 mV of the bench (the mean of three runs). ``make noise`` computes the
+same plain figure at every corner. The sizer adds the latch phase to it
+(comparator note, Sizing) and predicts 0.336 mV.

@@ -512,3 +512,8 @@ array wiring change on top of commit 8b0d632.
        out, extract and read the wiring reached its fixed point in one round:
        the new array model moved only the drivers, which the array's layout
        does not hold, so the layouts and the tables stayed the same.
+   * - 20
+     - At ss, 1.14 V and -40 C the nMOS pair took 130 ns for half an LSB at
+       the last common mode, and no conversion ended.
+     - fixed
+     - A pMOS pair, timed at ``ss_cold``; the ``_cold`` rows.

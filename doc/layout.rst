@@ -11,30 +11,43 @@ and wire to them, so the wiring follows the kit generator exactly.
 Floorplan
 ---------
 
-The transistors sit in rows that are mirror images about the vertical centre line,
-with the p half (driven by ``inp``) on the left. From the bottom the rows are:
+The transistors sit in rows that are mirror images about the vertical centre
+line, with the p half (driven by ``inp``) on the left and the n half on the
+right, so that every net of one half has the same neighbours as its mirror.
+The n rows lie below the p rows, under one n-well. From the bottom the rows
+are:
 
+#. the reset switches and the buffers, with the nMOS of the clock inverter on
+   the centre line,
+#. the precharge switches, the first inverters' nMOS and the latch nMOS,
+#. the buffers' and first inverters' pMOS and the latch pMOS,
 #. the load capacitors, at most two per side in a row,
-#. the input pair with the tail transistors in the middle,
-#. the inverter and latch nMOS,
-#. the precharge and reset switches,
-#. the inverter and latch pMOS.
+#. the input pair, the two devices of each side together, with the tail on
+   the centre line,
+#. the pMOS of the clock inverter, on the centre line.
 
-The precharge row sits directly above the latch nMOS, because the mid nodes
-(``mid_p``, ``mid_n``) reach the loads, the input drains, the latch nMOS sources and
-the precharge drains. Their spine then ends one row lower than it would with the
-precharge row on top, which took the extracted wiring of each mid node from 8.2 fF
-to 7.3 fF with the sizes of the first sized comparator.
+The two latch rows meet at the edge of the well with the latch devices
+innermost and their drains facing the middle. The cross-coupled latch nodes
+cannot be an exact mirror, so they cross twice, once over each latch row, and
+in each crossing one node steps over the other on a short metal3 jog while the
+other passes under on metal1, with the roles swapped between the two rows.
+The generator fails if a pair of mirrored nets crosses an odd number of times
+or if a row is not its own mirror image. The inverters and buffers sit at
+the outer ends, away from the mid nodes.
 
-The input pair is placed in alternating AB and BA pairs with the tail in the middle,
-for example ``A B T B A`` for two devices a side. With an even or odd count this puts
-the centroids of both sides on the centre line. With one device a side the pair is
-only mirrored.
+Each side's two input devices sit together on their own side of the tail
+(``A A T B B``), so the pair is a mirror image and not a common centroid.
+With two devices a side it cannot be both, and a common-centroid pair
+interleaves the two halves' drains and puts the mid nodes on unequal tracks.
+A linear gradient across the 8 um of the row is not cancelled. A single
+device on the centre line is drawn with twice the fingers at half the width,
+its drain in the middle, so that it is symmetric too.
 
 Every row has a tap strip along its bottom edge. The nMOS rows have substrate taps on
 ``vss`` and the pMOS rows have n-well taps on ``vdd``, so every device is within a
 few microns of a tap of its own well. A metal1 bar at each edge joins the strips of
-each supply. The two pMOS rows share one n-well.
+each supply. The p rows share one n-well, which reaches over the gate channel of the
+n latch row, so that both crossings of the latch nodes sit over the same well.
 
 Wiring
 ------
@@ -42,16 +55,17 @@ Wiring
 Gates are wired up into a channel above their row and sources and drains down into a
 channel below it. Supply terminals run straight down to the tap strip. The channel
 tracks are metal2, and a net that appears in more than one channel, or is a port,
-climbs a metal3 spine at the edge of its own half. Common nets such as ``clk`` get a
-spine at both edges.
+climbs a metal3 spine in its own half, placed over the rows where its tracks are
+shortest, and its mirror climbs the mirrored spine. The spines of the mid, latch and
+input nodes are placed first and keep two pitches from every other spine. Common nets
+such as ``clk`` run to each half on their own where they have no terminal in the
+middle.
 
-When the tracks of a mirrored pair (for example ``inp`` and ``inn``) would overlap,
-both are given the same mirrored length and are placed above the common tracks, so
-the stubs of both halves cross the common nets alike. Where that channel also carries
-a common net with spines on both sides, a second track of that net is laid above the
-pair, so each half of the pair has the same neighbours. With the sizes of
-``sizes/sar10.tcl`` the extracted wiring capacitance of each mirrored pair of nets
-agrees within 4%.
+The tracks of a mirrored pair share a level, and the tracks of the mid and latch
+nodes run nearest the transistors. With the sizes of ``sizes/sar10.tcl`` every
+coupling of a net agrees with its mirror's within 1 % or 0.01 fF, and the
+``comparator_noise`` bench reads an offset of -0.01 to -0.08 mV at mid supply (comparator note, Predicted and
+measured).
 
 Ports
 -----
@@ -62,8 +76,8 @@ Port       Layer   Place
 clk        met3    left spine (the right spine is joined)
 inp        met3    left spine
 inn        met3    right spine
-outp       met3    left spine
-outn       met3    right spine
+outp       met3    right spine, at the end of side n's inverters
+outn       met3    left spine
 vdd        met1    left edge bar over the pMOS rows
 vss        met1    left edge bar over the nMOS rows
 =========  ======  =========================================

@@ -246,7 +246,7 @@ written by ``bin/aquas netlist`` the converter holds these transistors:
 ==========================================  ===========
 Part                                         Transistors
 ==========================================  ===========
-comparator                                  19
+comparator                                  25
 two bootstrapped switches                   28
 bottom-plate drivers (18 inverters, 6 NAND  60
 gates with ``pdb``)
@@ -255,12 +255,13 @@ phase flip-flop and comparator ready        28
 settling delay and comparator clock         24
 ten bit slices (22 to 26 each)              253
 output register and ``done``                75
-total                                       508
+total                                       514
 ==========================================  ===========
 
 The logic and the register take 401 against the 250 that the plan left them,
-and the drivers 60 against 50, so the converter has 508 transistors against
-about 340. The array adds 1024 MIM instances, which cost little (section
+and the drivers 60 against 50, so the converter has 514 transistors against
+about 340. The comparator's clock inverter and second output inverters add
+six of them. The array adds 1024 MIM instances, which cost little (section
 Capacitor array).
 
 The first assembled converter was timed on the ``conversion`` bench at ss,
@@ -294,6 +295,14 @@ this cost cannot be added to ``signoff/pending``: the locked list admits no
 project row but ``tool:`` rows, so the figure stands here and in the closing
 note of the change.
 
+The deck now sets reltol to 1e-4, because with the default the pMOS-pair
+comparator decided 2 mV the wrong way at tt (``doc/sar_logic.rst``,
+Conversion bench). Two conversions at tt (the deck cut at 2.55 us) took
+45.4 CPU-s with it against 39.4 CPU-s without, on a machine that ran five
+other simulations, about 15 % more. On the same machine two conversions took
+28.0 CPU-s with the comparator of this change and 26.9 CPU-s with the
+comparator of commit addcda5, both with the default reltol.
+
 The timepoints are not set by the events. The deck limits the step to
 0.35 ns, so a microsecond takes about 2900 timepoints whatever happens in it.
 In one conversion at ss (the same deck cut at 2.55 us, with more vectors
@@ -320,7 +329,7 @@ What would bring the cost down, in order of effect:
 - Latches that a large step cannot flip: the register and ``done`` are
   ratioed latches with weak pMOS, written through single pass devices.
 - Fewer instances that switch every bit. Each slice's stack, its turn path
-  and its ``dec`` gate are evaluated at every timepoint, and 253 of the 508
+  and its ``dec`` gate are evaluated at every timepoint, and 253 of the 514
   transistors sit in the slices. A slice with a single decision node and the
   cross devices shared would save about 60.
 - The register: 68 transistors that move once a conversion.

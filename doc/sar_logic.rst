@@ -113,8 +113,9 @@ capacitors of 2 um length. It is read by a NAND with ``clockb``, which latches
 the clock high once the delay has run, so the slow ramp of the node gives a
 sharp clock edge.
 
-The sizer times the logic's stages at ss from the tables and finds the least
-delay capacitance with which stages and delay together give the 25 ns. The
+The sizer times the logic's stages from the tables at ss and at ss with -40 C
+(``ss_cold``), and finds the least delay capacitance with which stages and
+delay together give the 25 ns at both. The
 delay is the stack's current, from its middle node solved so that both
 devices carry the same current, into the node's gate and drain capacitances
 at each voltage down to the NAND's switching level, and then on until the
@@ -123,8 +124,9 @@ supply. A stage is the charge on its nodes over the saturation current of the
 device that drives them; the release charges the clock's complement with the
 turn paths of every undecided slice.
 
-One delay serves every bit, because the ten bits at ss, 391 ns by the sizer,
-fit the low phase of ``clk`` with the longest settling for all of them. A
+One delay serves every bit, because the ten bits at ``ss_cold``, 384.7 ns by
+the sizer, fit the low phase of ``clk`` with the longest settling for all of
+them. A
 delay for each bit would shorten the conversion and its energy, at the cost
 of about 40 more transistors. Every decision node has its keeper and its hold
 device, and every other node of the logic is driven or latched, so the levels
@@ -179,69 +181,121 @@ and what it costs to simulate.
 Timing
 ------
 
-The sizer's timing of one bit at ss is the report of ``make sized``. The
-measured one is the conversion of the level -0.93 V at ss, the second of the
-``conversion`` deck cut at 2.55 us with the comparator clock, its outputs,
-``ready`` and the decision nodes saved, run with the kit's models and the cell
-netlists of ``cells/``. Both are from the work tree of this change on top of
-commit 3ebbfb4. Each step is timed from the end of the one above it.
+The sizer times one bit at ss and at ``ss_cold``, each with the comparator's
+slower decision of the two input common modes (comparator note, Sizing), and
+keeps the longer conversion. At ``ss_cold`` the comparator decides slowest,
+the logic's stages take 0.5 ns longer than at ss and the delay 2.1 ns less,
+because the delay is sized at both cases. The figures are the report of
+``make sized`` in the work tree of this change on top of commit addcda5.
 
-==================================  ==========  ==========================
-Step of a bit at ss                 Sizer, ns   Measured, bits 1 to 10, ns
-==================================  ==========  ==========================
-comparator clock rises, decision    12.9        0.8 to 6.4
-(output at vdd/2)
-decision taken, clock falls         7.4         6.9 to 10.1
-comparator back in reset (ready)    1.3         1.9 to 2.0
-delay and clock path to next bit    17.6        19.0 to 19.3
-one bit                             39.1        31.9 to 34.7
-array settling, decision to clock   25.5        29.8 (bit 1)
-conversion, clk to ``done``         391         313
-==================================  ==========  ==========================
+====================================  ============  ============
+Step of a bit, ns                     ss            ``ss_cold``
+====================================  ============  ============
+decision, clock to output             4.00          12.70
+latched in the slice                  0.74          0.50
+comparator clock released             6.57          8.18
+comparator back in reset, ready       1.54          1.17
+next slice armed                      1.07          0.69
+settling delay                        17.10         15.03
+comparator clock on                   0.28          0.19
+one bit                               31.31         38.45
+array settling, decision to clock     26.57         25.26
+conversion, clk to ``done``           313.3         384.7
+====================================  ============  ============
 
-The sizer takes the decision at half an LSB and the lowest common mode for
-every bit, 12.9 ns, so its bit of 39.1 ns is longer than every measured one,
-and the bit window of 45 ns holds with 5.9 ns to spare on the sizer's figures
-and 10.3 ns on the measured ones. The logic itself reads slower than its
-model: the release of the clock by up to 2.7 ns, and the delay with its
-clock path by 1.4 to 1.7 ns. The delay counts the NAND that reads the delay
-node until its output is at half the supply, and alone it agrees with ngspice
-within 10 % (``tests/logic.test``, ``logic-delay-ngspice``). Both errors
-lengthen the time the array gets to settle, 29.8 ns against the 25 ns it
-needs, so the settling is on the safe side.
+Each step is timed from the end of the one above it, and each sums the
+report's stages from ``capture`` to ``tail_on``. The comparator's clock now
+passes its own inverter (``tail_off``, ``tail_on``), and each output two
+inverters (``inverted``, ``outputs``). The bit window of 45 ns holds with
+6.55 ns to spare at ``ss_cold``.
 
-The first sizing counted the 25 ns from the comparator's reset instead of
-from the decision. Its bits read 43.9 to 46.7 ns at ss, over the window, and
-the conversion 424 ns.
+The conversion bench reads 305 ns at ``ss_cold`` on the schematic netlists
+and 370 ns on the extracted comparator, switches and array (below), against
+the sizer's 384.7 ns. At ``ss_cold`` the sizer's decision reads above the
+comparator's bench (comparator note, Predicted and measured).
 
 Conversion bench
 ----------------
 
-``signoff sim signoff/sar10.toml conversion --corner C`` on the schematic
-netlists, in the work tree of this change on top of commit 3ebbfb4. The rows
-are met on the schematic; the rows themselves stay open until ``sar10`` is
-laid out.
+``signoff sim signoff/sar10.toml conversion`` runs the schematic netlists, in
+the work tree of this change on top of commit addcda5. The rows are met on
+the schematic; the rows themselves stay open until ``sar10`` is laid out.
 
-============  ======================  =====================  ========================
-Corner        ``conversion_error``    ``conversion_time``    Limit
-============  ======================  =====================  ========================
-tt            0.47 LSB                214 ns                 1 LSB, 500 ns
-ss            0.53 LSB                314 ns                 1 LSB, 500 ns
-ff            0.86 LSB                141 ns                 1 LSB, 500 ns
-============  ======================  =====================  ========================
+================================  ======================  =====================
+Case                              ``conversion_error``    ``conversion_time``
+================================  ======================  =====================
+tt, 1.20 V, 27 C                  0.85 LSB                204 ns
+tt, 1.20 V, -40 C                 0.49 LSB                190 ns
+ss, 1.14 V, 85 C                  0.82 LSB                300 ns
+ss, 1.14 V, -40 C (``_cold``)     0.50 LSB                305 ns
+ff, 1.26 V, -40 C                 0.87 LSB                135 ns
+Limit                             1 LSB                   500 ns
+================================  ======================  =====================
 
-At tt and ss the distances from the fitted line are those of the
-quantisation, up to plus and minus half an LSB. At ff the highest level,
-+0.87 of full scale, reads 0.86 LSB low and every other level within 0.57 LSB.
 The bench's step of 0.35 ns decides codes that lie within a few hundredths of
-an LSB of a transition: against 0.25 ns steps two of the 32 codes at ff
-differ by one.
+an LSB of a transition, so a code can move by one against smaller steps. The
+deck sets reltol to 1e-4. The pMOS pair integrates for about half a
+nanosecond at tt, and with the default of 1e-3 the comparator decided 2 mV
+the wrong way in the 8th bit of the 15th level, and the conversion at tt
+read 1.49 LSB. With 1e-4, with 1e-5 or with 0.05 ns steps every bit of that
+conversion was right, and the deck takes about 15 % more CPU time.
 
-At ff and 85 C, which is not a corner of these rows, ``signoff sim
-signoff/sar10.toml conversion --corner ff --at temp=85`` reads 0.78 LSB and
-161 ns. With a 0.5 ns step it read 1.05 LSB on the sizes before the last
-change of the delay model, and 1.10 LSB with a delay half as long again, so
-that reading came from the step and not from the array's settling.
+At tt and ss the error is larger than with the nMOS comparator, which read
+0.47 and 0.53 LSB at commit 3ebbfb4. The last decisions see a threshold of
+about -0.7 mV: the 17th level at tt decides its 10th bit high at -0.72 mV,
+alike with reltol 1e-4 and 1e-5 and with 0.05 ns steps, and at ff the 17th
+level does the same at -0.73 mV, while the ``comparator_noise`` bench puts
+the threshold at the lowest common mode at -0.06 mV. That bench leaves the
+comparator's outputs unloaded, and in the converter they drive the logic.
+The cause is not traced.
+
+Extracted cells at the crossings
+--------------------------------
+
+``tclsh benches/crossing.tcl conversion PROCESS TEMP VDD`` runs the same deck
+with the extracted comparator, switches and array (``build/extracted/``, from
+``make``) and the logic and drivers from ``cells/``, with the process's
+passives at its locked corner, and then the post script. It stands in for
+the rows' layout until ``sar10`` is laid out, and it runs outside CI, at
+about 15 to 20 CPU minutes a run. On the schematic netlists of commit addcda5 at
+ss, 1.14 V and -40 C it gave the same 0.4956 LSB and 496.8 ns as ``signoff
+sim signoff/sar10.toml conversion --corner ss --at temp=-40``. Every one of
+the 32 conversions ends at every crossing, in the work tree of this change on
+top of commit addcda5:
+
+=================  ==========  ==========  ======================  =====================
+Process            Supply      Temp        ``conversion_error``    ``conversion_time``
+=================  ==========  ==========  ======================  =====================
+tt                 1.14 V      -40 C       0.50 LSB                255 ns
+tt                 1.14 V      85 C        0.64 LSB                271 ns
+tt                 1.26 V      -40 C       0.50 LSB                201 ns
+tt                 1.26 V      85 C        0.65 LSB                230 ns
+ss                 1.14 V      -40 C       0.94 LSB                370 ns
+ss                 1.14 V      0 C         0.94 LSB                355 ns
+ss                 1.14 V      27 C        0.94 LSB                351 ns
+ss                 1.14 V      85 C        0.99 LSB                350 ns
+ss                 1.26 V      -40 C       0.94 LSB                274 ns
+ss                 1.26 V      85 C        0.94 LSB                292 ns
+ff                 1.14 V      -40 C       0.53 LSB                193 ns
+ff                 1.14 V      85 C        0.70 LSB                216 ns
+ff                 1.26 V      -40 C       0.53 LSB                157 ns
+ff                 1.26 V      85 C        0.68 LSB                186 ns
+=================  ==========  ==========  ======================  =====================
+
+The longest conversion is 370 ns at ss, 1.14 V and -40 C. At ss the error reads 0.94 to
+0.99 LSB, within the row's 1 LSB but above the schematic's. The 25th level
+reads 0.94 to 0.99 LSB below its line at every ss crossing, where the
+quantization alone gives at most half an LSB. In that
+conversion at ss, 1.14 V and -40 C the top plates still move by about
+0.3 mV a nanosecond when the second decision is taken, more than 2 mV short
+of where they settle. When the MSB plates switch, their bottom-plate wires
+kick the held plates beside them (``1h`` of side n rises 185 mV above vdd),
+and each held plate returns through the least-width device of its driver
+with a time constant of about 8 ns. The sizer's driver model times only the
+moving plate. The comparator of commit addcda5 read 1.43 LSB at ss, 1.14 V
+and 85 C on the same extracted array and drivers, so the error comes from
+the array's wiring and its drivers, and it stays listed with the crossing
+study in ``signoff/pending``.
 
 Power-down bench
 ----------------
@@ -256,15 +310,19 @@ current with ``pd`` high and ``clk`` stopped, against the sizer's sum:
 =================  ================  ==================
 Case               Measured          Sizer's sum
 =================  ================  ==================
-tt, 1.20 V, 27 C   19.7 nA           19.8 nA
-ss, 1.14 V, 27 C   1.7 nA            0.9 nA
-ff, 1.26 V, 27 C   311 nA            324 nA
-ss, 1.14 V, 85 C   38.6 nA           (no sum at 85 C)
-ff, 1.26 V, -40 C  4.4 nA            (no sum at -40 C)
+tt, 1.20 V, 27 C   22.4 nA           19.8 nA
+ss, 1.14 V, 27 C   1.9 nA            0.9 nA
+ff, 1.26 V, 27 C   341 nA            324 nA
+ss, 1.14 V, 85 C   43.8 nA           (no sum at 85 C)
+ff, 1.26 V, -40 C  4.9 nA            (no sum at -40 C)
 =================  ================  ==================
 
 At ff and 27 C the sum counts 156 nA of its 324 nA in the four pMOS of the
-comparator's output inverters and of the switches' delay inverters, which
+comparator's output buffers and of the switches' delay inverters, which
 are drawn at 0.35 um, and most of the rest in the logic's pMOS at the 0.5 um
-power-down length, 4.1 nA for each of the twenty decision inverters. With 0.35 um there the sum was 1.57 uA at ff, so the
-sizer took 0.5 um.
+power-down length, 4.1 nA for each of the twenty decision inverters. With
+0.35 um there the sum was 1.57 uA at ff, so the sizer took 0.5 um. The sum
+now reads 12 % below the measured current at tt and 5 % below it at ff and
+27 C, and the difference has not been traced. One path that the sum leaves
+out is the comparator's pMOS tail: no device drives its node in power-down,
+so the level analysis takes it as floating and does not count the tail.

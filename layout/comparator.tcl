@@ -2,9 +2,41 @@
 namespace eval ::aquas::layout::comparator {
     namespace import ::aquas::layout::rule ::aquas::layout::rect
 
+    # Rows from the bottom, each as its roles from the outside in. The n rows
+    # lie below the p rows, under one n-well. The two latch rows meet at the
+    # edge of the well with the latch devices innermost, where the latch nodes
+    # cross over them, and the inverters and buffers at their outer ends keep
+    # the output nodes away from the mid nodes. Each half of the clock
+    # inverter sits on the centre line, at the bottom and at the top.
+    variable plan {
+        {reset buffer_n clock_n}
+        {precharge inverter_n latch_n}
+        {buffer_p inverter_p latch_p}
+        load
+        {input tail}
+        clock_p
+    }
+
+    # Nets whose spines are placed first, whose tracks run nearest the
+    # transistors, and whose spines keep two pitches from those of other nets
+    variable critical_nets {mid_p mid_n lat_p lat_n inp inn}
+
+    # Roles whose drain faces the middle: the latch devices, so that the
+    # crossing of the latch nodes above them sees their own drains rather
+    # than the mid nodes or a rail. Several devices of a role on one side
+    # alternate, the outermost facing in, so that their drains meet.
+    variable inward_roles {latch_n latch_p}
+
     # Largest number of load capacitors per side in one row
     variable loads_per_row 2
     variable device_gap 92
+
+    # Between the two innermost devices of a row, wide enough for a crossing
+    # above them to sit on the centre line between their gate stubs
+    variable centre_gap 120
+
+    # n-well to n diffusion, 0.34 um and a margin
+    variable well_clear 80
 }
 
 proc ::aquas::layout::comparator::members {groups role side} {
@@ -14,19 +46,56 @@ proc ::aquas::layout::comparator::members {groups role side} {
     return {}
 }
 
+proc ::aquas::layout::comparator::polarity {device} {
+    return [dict get $::aquas::sizes::models [dict get $device model] polarity]
+}
+
 # Slot lists, one per row from the bottom, as {device flip} pairs
 proc ::aquas::layout::comparator::rows {devices} {
-    variable loads_per_row
+    variable plan
     set groups {}
     foreach device $devices {
         dict lappend groups [dict get $device role],[dict get $device side] $device
     }
 
     set rows {}
+    foreach roles $plan {
+        if {$roles eq "load"} {
+            lappend rows {*}[load_rows $groups]
+        } else {
+            lappend rows [mirrored_row $groups $roles]
+        }
+    }
 
-    # load capacitors
+    # every device once, each row of one polarity, the p rows together
+    set placed {}
+    set polarities {}
+    foreach slots $rows {
+        set kinds [lsort -unique [lmap slot $slots {polarity [lindex $slot 0]}]]
+        if {[llength $kinds] != 1} {
+            error "comparator: a row holds [join $kinds { and }] devices"
+        }
+        append polarities $kinds
+        foreach slot $slots {
+            lappend placed [dict get [lindex $slot 0] name]
+        }
+    }
+    set names [lmap device $devices {dict get $device name}]
+    if {[lsort $placed] ne [lsort $names]} {
+        error "comparator: the rows hold [lsort $placed], not [lsort $names]"
+    }
+    if {[regexp {p+n+p} $polarities]} {
+        error "comparator: an n row lies between p rows (rows $polarities)"
+    }
+    return $rows
+}
+
+# Load capacitors, the p side from the left and the n side mirrored
+proc ::aquas::layout::comparator::load_rows {groups} {
+    variable loads_per_row
     set load_p [members $groups load p]
     set load_n [members $groups load n]
+    set rows {}
     for {set first 0} {$first < [llength $load_p]} {incr first $loads_per_row} {
         set last [expr {$first + $loads_per_row - 1}]
         set slots {}
@@ -38,49 +107,52 @@ proc ::aquas::layout::comparator::rows {devices} {
         }
         lappend rows $slots
     }
-
-    # input pair in alternating AB and BA pairs, with the tail in the middle
-    set input_p [members $groups input p]
-    set input_n [members $groups input n]
-    set pattern {}
-    for {set k 0} {$k < [llength $input_p]} {incr k} {
-        if {$k % 2 == 0} {
-            lappend pattern p n
-        } else {
-            lappend pattern n p
-        }
-    }
-    set middle [llength $input_p]
-    set used {p 0 n 0}
-    set slots {}
-    foreach half $pattern position [lsearch -all $pattern *] {
-        if {$position == $middle} {
-            foreach device [members $groups tail {}] {
-                lappend slots [list $device 0]
-            }
-        }
-        set index [dict get $used $half]
-        dict incr used $half
-        set device [lindex [set input_$half] $index]
-        lappend slots [list $device [expr {$position >= $middle}]]
-    }
-    lappend rows $slots
-
-    # latch, inverters and the precharge and reset switches, outer to inner on the left
-    foreach roles {{inverter_n latch_n} {precharge reset} {inverter_p latch_p}} {
-        set left {}
-        set right {}
-        foreach role $roles {
-            foreach device [members $groups $role p] {
-                lappend left [list $device 0]
-            }
-            foreach device [members $groups $role n] {
-                set right [linsert $right 0 [list $device 1]]
-            }
-        }
-        lappend rows [concat $left $right]
-    }
     return $rows
+}
+
+# The p side of each role from the left, the n side mirrored on the right,
+# and the single devices in the middle
+proc ::aquas::layout::comparator::mirrored_row {groups roles} {
+    variable inward_roles
+    set left {}
+    set middle {}
+    set right {}
+    foreach role $roles {
+        set inward [expr {$role in $inward_roles || [llength [members $groups $role p]] > 1}]
+        foreach device [members $groups $role p] {
+            lappend left [list $device $inward]
+            set inward [expr {!$inward}]
+        }
+        foreach device [members $groups $role {}] {
+            lappend middle [list $device 0]
+        }
+        set inward [expr {$role in $inward_roles || [llength [members $groups $role n]] > 1}]
+        foreach device [members $groups $role n] {
+            set right [linsert $right 0 [list $device [expr {!$inward}]]]
+            set inward [expr {!$inward}]
+        }
+    }
+    return [concat $left $middle $right]
+}
+
+# A single device on the centre line is drawn with twice its fingers at half
+# the width, with its drain between them, so that both halves of the cell
+# see the same terminals; one that would fall under the least width keeps its
+# fingers. The kit draws a finger about its centre line on the 5 nm grid, so
+# the half width is taken to 10 nm, and the pair may be up to 10 nm wider or
+# narrower than the sized device.
+proc ::aquas::layout::comparator::centred {device} {
+    set half [expr {round([dict get $device w] * 50) / 100.0}]
+    set least [dict get $::aquas::sizes::models [dict get $device model] wmin]
+    if {[dict get $device side] ne "" || [dict get $device fingers] % 2 == 0 || $half < $least} {
+        return $device
+    }
+    dict set device w $half
+    dict set device fingers [expr {2 * [dict get $device fingers]}]
+    set drain [dict get $device source]
+    dict set device source [dict get $device drain]
+    dict set device drain $drain
+    return $device
 }
 
 # The mirror of each net, from the p and n devices in the same position
@@ -124,95 +196,212 @@ proc ::aquas::layout::comparator::mirrors {devices} {
     return [list $mirror $sides]
 }
 
-# Track levels of one channel, as {spans levels shields}. A mirrored pair whose
-# tracks would overlap gets the same span on both and is stacked above the other
-# tracks, so that the stubs of both cross the common nets alike. The side nearer
-# the transistors alternates from one channel to the next of the same pair. Above
-# the pairs, a second track of a common net that has spines on both sides gives
-# both halves of the pair the same neighbours.
-proc ::aquas::layout::comparator::levels {spans mirror sides shieldable flips_var} {
+# Tracks of one channel, as a dict: pieces {net level x0 x1}, jogs {net x
+# level}, lines {net drop far level}, the common nets split at the middle,
+# and the count of levels. The tracks of a mirrored pair that do not meet
+# share a level. A pair that crosses the centre line is twisted nearest the
+# transistors: on each half the net of that half runs on the outer of two
+# levels, and in the middle one net, the climber, steps down a metal3 jog to
+# the inner level while its mirror, the passer, drops to a metal1 line that
+# passes under it. No crossing is a mirror image of itself, so the climber
+# alternates from one crossing of the pair to the next, and the two crossings
+# together are one.
+proc ::aquas::layout::comparator::route {terminals spines mirror sides flips_var} {
+    variable critical_nets
     upvar $flips_var flips
+    set end [rule track_end]
     set gap [rule track_gap]
     set overlap {{a b gap} {
         expr {[lindex $a 0] < [lindex $b 1] + $gap && [lindex $b 0] < [lindex $a 1] + $gap}
     }}
 
-    set split {}
-    set middle {}
-    foreach net [lsort [dict keys $spans]] {
+    # points of each net: its terminals and its spines
+    set points {}
+    foreach terminal $terminals {
+        lassign $terminal x net
+        if {$net ni {vdd vss}} {
+            dict lappend points $net $x
+        }
+    }
+    set spans {}
+    dict for {net xs} $points {
+        if {[dict exists $spines $net]} {
+            lappend xs {*}[dict get $spines $net]
+            dict set points $net $xs
+        }
+        dict set spans $net [list [expr {[tcl::mathfunc::min {*}$xs] - $end}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $end}]]
+    }
+
+    # the critical nets first, the common nets last
+    set order [lsort -command [list apply {{critical sides a b} {
+        set rank [lmap net [list $a $b] {
+            expr {$net in $critical ? 0 : [dict get $sides $net] eq "" ? 2 : 1}
+        }]
+        if {[lindex $rank 0] != [lindex $rank 1]} {
+            return [expr {[lindex $rank 0] - [lindex $rank 1]}]
+        }
+        return [string compare $a $b]
+    }} $critical_nets $sides] [dict keys $spans]]
+    set groups {}
+    set twisted {}
+    foreach net $order {
         set other [dict get $mirror $net]
         if {[dict get $sides $net] eq "n" && [dict exists $spans $other]} continue
         if {[dict get $sides $net] ne "p" || ![dict exists $spans $other]} {
-            lappend middle $net
-            continue
-        }
-        set mine [dict get $spans $net]
-        set theirs [dict get $spans $other]
-        if {![apply $overlap $mine $theirs $gap]} {
-            lappend middle $net $other
-            continue
-        }
-        set x0 [expr {min([lindex $mine 0], -[lindex $theirs 1])}]
-        set x1 [expr {max([lindex $mine 1], -[lindex $theirs 0])}]
-        dict set spans $net [list $x0 $x1]
-        dict set spans $other [list [expr {-$x1}] [expr {-$x0}]]
-        if {[dict exists $flips $net]} {
-            lappend split $other
-            dict unset flips $net
+            lappend groups [list [list $net [dict get $spans $net]]]
+        } elseif {![apply $overlap [dict get $spans $net] [dict get $spans $other] $gap]} {
+            lappend groups [list [list $net [dict get $spans $net]] [list $other [dict get $spans $other]]]
+        } elseif {[tcl::mathfunc::max {*}[dict get $points $net]] > 0} {
+            lappend twisted $net
         } else {
-            lappend split $net
-            dict set flips $net 1
+            error "comparator: the tracks of $net and $other meet at the centre line"
         }
     }
 
-    # the packed middle nearest the transistors, then each split pair
-    set result {}
+    # A common net with a spine on each half and no terminal in the middle
+    # runs to each spine apart.
+    set split {}
+    set middle [middle]
+    set groups [lmap group $groups {
+        lassign [lindex $group 0] net
+        set xs [dict get $points $net]
+        if {[llength $group] > 1 || ![dict exists $spines $net]
+                || [llength [dict get $spines $net]] != 2
+                || [llength [lmap x $xs {expr {abs($x) < $middle ? $x : [continue]}}]]} {
+            set group
+        } else {
+            lappend split $net
+            set left [tcl::mathfunc::max {*}[lmap x $xs {expr {$x < 0 ? $x : [continue]}}]]
+            set right [tcl::mathfunc::min {*}[lmap x $xs {expr {$x > 0 ? $x : [continue]}}]]
+            lassign [dict get $spans $net] x0 x1
+            list [list $net [list $x0 [expr {$left + $end}]]] [list $net [list [expr {$right - $end}] $x1]]
+        }
+    }]
+
+    # twisted pairs
+    set pieces {}
+    set jogs {}
+    set lines {}
     set level 0
+    foreach net $twisted {
+        set other [dict get $mirror $net]
+
+        # worked out with the climber on the left, then mirrored back
+        if {[dict exists $flips $net]} {
+            dict unset flips $net
+            set climber $other
+            set sign -1
+        } else {
+            dict set flips $net 1
+            set climber $net
+            set sign 1
+        }
+        set passer [dict get $mirror $climber]
+        set seen [lmap terminal $terminals {
+            list [expr {$sign * [lindex $terminal 0]}] [lindex $terminal 1]
+        }]
+        set climbing [lmap x [dict get $points $climber] {expr {$sign * $x}}]
+        set passing [lmap x [dict get $points $passer] {expr {$sign * $x}}]
+        set blocked [lmap x [concat {*}[dict values $spines]] {expr {$sign * $x}}]
+        lassign [crossing $passer $climbing $passing $seen $blocked] jog drop
+
+        set climber_left [lmap x $climbing {expr {$x < 0 ? $x : [continue]}}]
+        set climber_right [lmap x $climbing {expr {$x > 0 ? $x : [continue]}}]
+        set passer_left [lmap x $passing {expr {$x < 0 ? $x : [continue]}}]
+        set passer_right [lmap x $passing {expr {$x > 0 ? $x : [continue]}}]
+        set outer [expr {$level + 1}]
+        set far [tcl::mathfunc::min {*}$passer_left]
+        foreach piece [list \
+            [list $climber $outer [tcl::mathfunc::min {*}$climber_left] $jog] \
+            [list $climber $level $jog [tcl::mathfunc::max {*}$climber_right]] \
+            [list $passer $outer $drop [tcl::mathfunc::max {*}$passer_right]]] {
+            lassign $piece piece_net piece_level x0 x1
+            set x0 [expr {$sign * $x0}]
+            set x1 [expr {$sign * $x1}]
+            lappend pieces [list $piece_net $piece_level \
+                [expr {min($x0, $x1) - $end}] [expr {max($x0, $x1) + $end}]]
+        }
+        lappend jogs [list $climber [expr {$sign * $jog}] $level]
+        lappend lines [list $passer [expr {$sign * $drop}] [expr {$sign * $far}] $level]
+        incr level 2
+    }
+
+    # packed pairs above the crossings
+    set count $level
+    set first $level
     set taken {}
-    foreach net $middle {
-        set span [dict get $spans $net]
-        for {set k 0} {1} {incr k} {
+    foreach group $groups {
+        for {set k $first} {1} {incr k} {
             set free 1
-            if {[dict exists $taken $k]} {
-                foreach other [dict get $taken $k] {
-                    if {[apply $overlap $span $other $gap]} {
+            foreach track $group {
+                foreach span [expr {[dict exists $taken $k] ? [dict get $taken $k] : {}}] {
+                    if {[apply $overlap [lindex $track 1] $span $gap]} {
                         set free 0
-                        break
                     }
                 }
             }
             if {$free} break
         }
-        dict lappend taken $k $span
-        dict set result $net $k
-        set level [expr {max($level, $k + 1)}]
+        foreach track $group {
+            lassign $track net span
+            dict lappend taken $k $span
+            lappend pieces [list $net $k {*}$span]
+        }
+        set count [expr {max($count, $k + 1)}]
     }
-    foreach net $split {
-        dict set result $net $level
-        dict set result [dict get $mirror $net] [expr {$level + 1}]
-        incr level 2
-    }
+    return [dict create pieces $pieces jogs $jogs lines $lines split $split count $count]
+}
 
-    set shields {}
-    if {[llength $split]} {
-        set widest ""
-        foreach net $middle {
-            if {$net ni $shieldable} continue
-            lassign [dict get $spans $net] x0 x1
-            if {$widest eq "" || $x1 - $x0 > $width} {
-                set widest $net
-                set width [expr {$x1 - $x0}]
+# Half width of the middle of the cell, kept free of spines for the jogs of
+# the crossings
+proc ::aquas::layout::comparator::middle {} {
+    return [expr {[rule track_end] + [rule track_gap] / 2 + [rule spine_pitch]}]
+}
+
+# Crossing of a twisted pair, worked out with the climber on the left: the x
+# of the climber's metal3 jog from its outer level to its inner one, and the
+# x where the passer drops from its outer track to a metal1 line on the inner
+# level, which runs under the climber to the passer's terminals on the left.
+# The jog and the drop are a track gap apart and as near the centre as the
+# stubs of the other nets, which the line must clear, and the spines allow.
+proc ::aquas::layout::comparator::crossing {passer climbing passing terminals spines} {
+    set step [expr {2 * [rule track_end] + [rule track_gap]}]
+    set clearance [expr {[rule via1] + [rule m1_gap]}]
+    set far [tcl::mathfunc::min {*}[lmap x $passing {expr {$x < 0 ? $x : [continue]}}]]
+    set low [expr {[tcl::mathfunc::max {*}[lmap x $climbing {expr {$x < 0 ? $x : [continue]}}]] + $step}]
+    set high [tcl::mathfunc::min {*}[lmap x $passing {expr {$x > 0 ? $x : [continue]}}]]
+    set best ""
+    for {set drop $low} {$drop <= $high} {incr drop} {
+        set jog [expr {$drop - $step}]
+        set free 1
+        foreach terminal $terminals {
+            lassign $terminal tx net
+            if {$net ne $passer && $tx > $far - $clearance && $tx < $drop + $clearance} {
+                set free 0
+                break
             }
         }
-        if {$widest ne ""} {
-            dict set shields $widest $level
+        foreach spine $spines {
+            if {abs($spine - $jog) < [rule spine_pitch]} {
+                set free 0
+            }
+        }
+        if {$free && ($best eq "" || abs($drop + $jog) < abs($best + $best - $step))} {
+            set best $drop
         }
     }
-    return [list $spans $result $shields]
+    if {$best eq ""} {
+        error "comparator: no room for $passer to pass under its mirror"
+    }
+    return [list [expr {$best - $step}] $best]
 }
 
 proc ::aquas::layout::comparator::draw {sizes top} {
     variable device_gap
+    variable centre_gap
+    variable well_clear
+    variable critical_nets
     set ports $::aquas::comparator::ports
     set devices [::aquas::comparator::devices $sizes]
     lassign [mirrors $devices] mirror sides
@@ -226,6 +415,7 @@ proc ::aquas::layout::comparator::draw {sizes top} {
     }
 
     # transistor cells, drawn before the top cell is opened
+    set devices [lmap device $devices {centred $device}]
     set rows [rows $devices]
     set cells {}
     foreach device $devices {
@@ -240,14 +430,19 @@ proc ::aquas::layout::comparator::draw {sizes top} {
     set placed {}
     set half_width 0
     foreach slots $rows {
-        set total [expr {-$device_gap}]
+        set count [llength $slots]
+        set gaps [lrepeat [expr {$count - 1}] $device_gap]
+        if {$count % 2 == 0 && $count > 0} {
+            lset gaps [expr {$count / 2 - 1}] $centre_gap
+        }
+        set total [tcl::mathop::+ 0 {*}$gaps]
         foreach slot $slots {
             lassign [dict get $cells [dict get [lindex $slot 0] name] diff] x0 - x1
-            incr total [expr {$x1 - $x0 + $device_gap}]
+            incr total [expr {$x1 - $x0}]
         }
         set cursor [expr {-$total / 2}]
         set row {}
-        foreach slot $slots {
+        foreach slot $slots gap [concat $gaps 0] {
             lassign $slot device flip
             set cell [dict get $cells [dict get $device name]]
             lassign [dict get $cell diff] x0 - x1
@@ -257,10 +452,24 @@ proc ::aquas::layout::comparator::draw {sizes top} {
                 set origin [expr {$cursor - $x0}]
             }
             lappend row [dict create device $device cell $cell flip $flip x $origin]
-            incr cursor [expr {$x1 - $x0 + $device_gap}]
+            incr cursor [expr {$x1 - $x0 + $gap}]
         }
         set half_width [expr {max($half_width, $total / 2 + $total % 2)}]
         lappend placed $row
+    }
+
+    # each row its own mirror image
+    foreach row $placed {
+        foreach slot $row twin [lreverse $row] {
+            set a [dict get $slot device]
+            set b [dict get $twin device]
+            set halves [dict get $a side][dict get $b side]
+            if {[dict get $slot x] != -[dict get $twin x] || [dict get $a role] ne [dict get $b role]
+                    || [dict get $a index] != [dict get $b index] || $halves ni {pn np ""}
+                    || ($halves ne "" && [dict get $slot flip] == [dict get $twin flip])} {
+                error "comparator: [dict get $a name] and [dict get $b name] are not mirror images"
+            }
+        }
     }
 
     # terminals of each channel: sd below a row, gate above it
@@ -314,58 +523,130 @@ proc ::aquas::layout::comparator::draw {sizes top} {
             }
         }
     }
-    set left [lsort -command [list apply {{uses a b} {
-        set order [expr {[dict get $uses $b] - [dict get $uses $a]}]
+
+    # the critical nets first, then by use
+    set ranks {}
+    foreach net $left {
+        set rank [lsearch $critical_nets $net]
+        if {$rank < 0} {
+            set rank [llength $critical_nets]
+        }
+        dict set ranks $net $rank
+    }
+    set left [lsort -command [list apply {{ranks uses a b} {
+        set order [expr {[dict get $ranks $a] - [dict get $ranks $b]}]
+        if {$order == 0} {
+            set order [expr {[dict get $uses $b] - [dict get $uses $a]}]
+        }
         if {$order == 0} {
             return [string compare $a $b]
         }
         return $order
-    }} $uses] $left]
-    set spines {}
-    set first [expr {$half_width + [rule spine_margin]}]
-    foreach net $left k [lsearch -all $left *] {
-        set x [expr {$first + $k * [rule spine_pitch]}]
-        dict lappend spines $net [expr {-$x}]
-        dict lappend spines [dict get $mirror $net] $x
+    }} $ranks $uses] $left]
+
+    # reach of each net on the left half in every channel, and the channels
+    # it spans, counted from the bottom
+    set reaches {}
+    set ranges {}
+    dict for {key terminals} $channels {
+        lassign [split $key ,] r kind
+        if {$kind eq "power"} continue
+        set index [expr {2 * $r + ($kind eq "gate")}]
+        set xs {}
+        foreach terminal $terminals {
+            lassign $terminal x net
+            if {$x <= 0} {
+                dict lappend xs $net $x
+            }
+            if {![dict exists $ranges $net]} {
+                dict set ranges $net [list $index $index]
+            }
+            lassign [dict get $ranges $net] low high
+            dict set ranges $net [list [expr {min($low, $index)}] [expr {max($high, $index)}]]
+        }
+        dict for {net list} $xs {
+            dict lappend reaches $net [list [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list]]
+        }
     }
-    set outer [expr {$first + max([llength $left] - 1, 0) * [rule spine_pitch]}]
+
+    # Each spine where it lengthens its tracks least and, of such places, the
+    # one nearest the median of its reaches; outside the middle of the cell,
+    # and clear of the spines and mirrors already placed over the same
+    # channels
+    set pitch [rule spine_pitch]
+    set middle [middle]
+    set limit [expr {$half_width + [rule spine_margin] + [llength $left] * $pitch}]
+    set spines {}
+    set taken {}
+    foreach net $left {
+        lassign [dict get $ranges $net] low high
+        set critical [expr {$net in $critical_nets}]
+        set centres [lsort -real [lmap reach [dict get $reaches $net] {
+            expr {([lindex $reach 0] + [lindex $reach 1]) / 2.0}
+        }]]
+        set median [lindex $centres [expr {[llength $centres] / 2}]]
+        set best ""
+        for {set x [expr {-$middle}]} {$x >= -$limit} {incr x -2} {
+            set free 1
+            foreach spine $taken {
+                lassign $spine other other_low other_high other_critical
+                set apart [expr {$critical == $other_critical ? $pitch : 2 * $pitch}]
+                if {abs($x - $other) < $apart && $low <= $other_high + 1 && $other_low <= $high + 1} {
+                    set free 0
+                    break
+                }
+            }
+            if {!$free} continue
+            set cost 0
+            foreach reach [dict get $reaches $net] {
+                lassign $reach x0 x1
+                incr cost [expr {max(0, $x0 - $x, $x - $x1)}]
+            }
+            set lean [expr {abs($x - $median)}]
+            if {$best eq "" || $cost < $best_cost || ($cost == $best_cost && $lean < $best_lean)} {
+                set best $x
+                set best_cost $cost
+                set best_lean $lean
+            }
+        }
+        if {$best eq ""} {
+            error "comparator: no room for the spine of $net"
+        }
+        lappend taken [list $best $low $high $critical] [list [expr {-$best}] $low $high $critical]
+        dict lappend spines $net $best
+        dict lappend spines [dict get $mirror $net] [expr {-$best}]
+    }
+    set outer [expr {$half_width + [rule spine_margin]}]
+    foreach x [concat {*}[dict values $spines]] {
+        set outer [expr {max($outer, abs($x))}]
+    }
     set bar [expr {$outer + [rule spine] / 2 + [rule bar_gap] + [rule bar] / 2}]
     set edge [expr {$bar + [rule bar] / 2}]
 
-    # track spans and levels of each channel
-    set end [rule track_end]
-    set shieldable {}
-    dict for {net xs} $spines {
-        if {[llength $xs] == 2} {
-            lappend shieldable $net
-        }
-    }
+    # tracks of each channel
     set plan {}
     set flips {}
     foreach key [dict keys $channels *,sd] {
         set r [lindex [split $key ,] 0]
         foreach kind {sd gate} {
-            set spans {}
-            foreach terminal [dict get $channels $r,$kind] {
-                lassign $terminal tx net
-                if {$net in {vdd vss}} continue
-                if {![dict exists $spans $net]} {
-                    set span [list [expr {$tx - $end}] [expr {$tx + $end}]]
-                    if {[dict exists $spines $net]} {
-                        foreach sx [dict get $spines $net] {
-                            set span [list [expr {min([lindex $span 0], $sx - $end)}] \
-                                [expr {max([lindex $span 1], $sx + $end)}]]
-                        }
-                    }
-                    dict set spans $net $span
-                }
-                lassign [dict get $spans $net] a0 a1
-                dict set spans $net [list [expr {min($a0, $tx - $end)}] [expr {max($a1, $tx + $end)}]]
+            dict set plan $r,$kind [route [dict get $channels $r,$kind] $spines $mirror $sides flips]
+        }
+    }
+    foreach net [dict keys $flips] {
+        error "comparator: $net crosses to the other half an odd number of times"
+    }
+
+    # the two spines of a common net joined somewhere
+    foreach net [dict keys $spines] {
+        set whole 0
+        dict for {key route} $plan {
+            if {$net ni [dict get $route split]
+                    && [lsearch -index 0 [dict get $route pieces] $net] >= 0} {
+                set whole 1
             }
-            lassign [levels $spans $mirror $sides $shieldable flips] spans track_levels shields
-            dict set plan $r,$kind spans $spans
-            dict set plan $r,$kind levels $track_levels
-            dict set plan $r,$kind shields $shields
+        }
+        if {!$whole && [llength [dict get $spines $net]] == 2} {
+            error "comparator: no track joins the two spines of $net"
         }
     }
 
@@ -374,15 +655,14 @@ proc ::aquas::layout::comparator::draw {sizes top} {
     set clear [rule track_clear]
     set tap [rule tap]
     set y 0
+    set floor ""
     set well {}
     set taps {n {} p {}}
     set spine_y {}
     foreach row $placed r [lsearch -all $placed *] {
         set polarity [dict get [lindex $row 0] cell polarity]
-        set sd_levels [dict get $plan $r,sd levels]
-        set gate_levels [dict get $plan $r,gate levels]
-        set sd_count [level_count [dict merge $sd_levels [dict get $plan $r,sd shields]]]
-        set gate_count [level_count [dict merge $gate_levels [dict get $plan $r,gate shields]]]
+        set sd_count [dict get $plan $r,sd count]
+        set gate_count [dict get $plan $r,gate count]
 
         ::aquas::layout::tap_strip $polarity [expr {-$edge}] $edge $y
         dict lappend taps $polarity [list $y [expr {$y + $tap}]]
@@ -408,47 +688,54 @@ proc ::aquas::layout::comparator::draw {sizes top} {
         set row $row_placed
 
         # sd stubs down to their tracks or to the tap strip
-        set level_y {}
-        dict for {net level} $sd_levels {
-            dict set level_y $net [expr {$diff_y - $clear - $level * $pitch}]
-        }
+        set base [expr {$diff_y - $clear}]
+        set step [expr {-$pitch}]
         foreach terminal [dict get $channels $r,sd] slot_terminal [sd_terminals $row] {
             lassign $terminal tx net
             set top [lindex $slot_terminal 1]
             if {$net in {vdd vss}} {
                 ::aquas::layout::stub $tx [expr {$y + $tap / 2}] $top
             } else {
-                set ty [dict get $level_y $net]
+                lassign [level_at [dict get $plan $r,sd] $net $tx] level via
+                set ty [expr {$base + $step * $level}]
                 ::aquas::layout::stub $tx $ty $top
+                if {$via} {
+                    ::aquas::layout::via1 $tx $ty
+                }
+            }
+        }
+        draw_tracks [dict get $plan $r,sd] $base $step $spines spine_y
+
+        # gate stubs up to their tracks
+        set base [expr {$gate_top + $clear}]
+        set step $pitch
+        foreach terminal [dict get $channels $r,gate] slot_terminal [gate_terminals $row] {
+            lassign $terminal tx net
+            lassign [level_at [dict get $plan $r,gate] $net $tx] level via
+            set ty [expr {$base + $step * $level}]
+            ::aquas::layout::stub $tx [lindex $slot_terminal 1] $ty
+            if {$via} {
                 ::aquas::layout::via1 $tx $ty
             }
         }
-        draw_tracks [dict get $plan $r,sd spans] $level_y $spines spine_y
-        dict for {net level} [dict get $plan $r,sd shields] {
-            set shield_y [dict create $net [expr {$diff_y - $clear - $level * $pitch}]]
-            draw_tracks [dict create $net [dict get $plan $r,sd spans $net]] $shield_y $spines spine_y
-        }
+        draw_tracks [dict get $plan $r,gate] $base $step $spines spine_y
 
-        # gate stubs up to their tracks
-        set level_y {}
-        dict for {net level} $gate_levels {
-            dict set level_y $net [expr {$gate_top + $clear + $level * $pitch}]
-        }
-        foreach terminal [dict get $channels $r,gate] slot_terminal [gate_terminals $row] {
-            lassign $terminal tx net
-            set ty [dict get $level_y $net]
-            ::aquas::layout::stub $tx [lindex $slot_terminal 1] $ty
-            ::aquas::layout::via1 $tx $ty
-        }
-        draw_tracks [dict get $plan $r,gate spans] $level_y $spines spine_y
-        dict for {net level} [dict get $plan $r,gate shields] {
-            set shield_y [dict create $net [expr {$gate_top + $clear + $level * $pitch}]]
-            draw_tracks [dict create $net [dict get $plan $r,gate spans $net]] $shield_y $spines spine_y
-        }
-
+        # The well reaches down over the gate channel of the n row below it, so
+        # that the crossings over both latch rows lie over the well.
         set row_top [expr {$gate_top + $clear + max($gate_count - 1, 0) * $pitch + $clear}]
-        if {$polarity eq "p"} {
-            dict lappend well rows [list $y $row_top]
+        if {$polarity eq "n"} {
+            set floor [expr {$well_clear + [tcl::mathfunc::max {*}[lmap slot $row {
+                expr {[dict get $slot y] + [lindex [dict get $slot cell diff] 3]}
+            }]]}]
+        } else {
+            if {![llength $well]} {
+                set bottom [expr {$y - [rule well_margin]}]
+                if {$floor ne ""} {
+                    set bottom [expr {min($bottom, $floor)}]
+                }
+                set well [list $bottom $bottom]
+            }
+            lset well 1 [expr {$row_top + [rule well_margin]}]
         }
         set y $row_top
     }
@@ -464,9 +751,9 @@ proc ::aquas::layout::comparator::draw {sizes top} {
         set y0 [expr {[lindex $ys 0] - [rule spine_end]}]
         set y1 [expr {[lindex $ys end] + [rule spine_end]}]
         if {$y1 - $y0 < [rule spine_min]} {
-            set middle [expr {($y0 + $y1) / 2}]
-            set y0 [expr {$middle - [rule spine_min] / 2}]
-            set y1 [expr {$middle + [rule spine_min] / 2}]
+            set centre [expr {($y0 + $y1) / 2}]
+            set y0 [expr {$centre - [rule spine_min] / 2}]
+            set y1 [expr {$centre + [rule spine_min] / 2}]
         }
         foreach sx $xs {
             rect m3 [expr {$sx - $half}] $y0 [expr {$sx + $half}] $y1
@@ -489,12 +776,9 @@ proc ::aquas::layout::comparator::draw {sizes top} {
     }
 
     # n-well over the p rows
-    if {[dict exists $well rows]} {
+    if {[llength $well]} {
         set margin [rule well_margin]
-        set y0 [lindex [dict get $well rows] 0 0]
-        set y1 [lindex [dict get $well rows] end 1]
-        rect nwell [expr {-$edge - $margin}] [expr {$y0 - $margin}] \
-            [expr {$edge + $margin}] [expr {$y1 + $margin}]
+        rect nwell [expr {-$edge - $margin}] [lindex $well 0] [expr {$edge + $margin}] [lindex $well 1]
     }
 
     # ports, on the left spine of p and common nets and on the right of n nets
@@ -515,12 +799,22 @@ proc ::aquas::layout::comparator::draw {sizes top} {
     return [list [expr {2 * $edge}] $height]
 }
 
-proc ::aquas::layout::comparator::level_count {levels} {
-    set count 0
-    foreach level [dict values $levels] {
-        set count [expr {max($count, $level + 1)}]
+# Level of the track of a net that reaches x, and whether it is a metal2
+# track, which its stub meets through a via, or a metal1 line
+proc ::aquas::layout::comparator::level_at {route net x} {
+    foreach piece [dict get $route pieces] {
+        lassign $piece piece_net level x0 x1
+        if {$piece_net eq $net && $x0 <= $x && $x <= $x1} {
+            return [list $level 1]
+        }
     }
-    return $count
+    foreach line [dict get $route lines] {
+        lassign $line line_net drop far level
+        if {$line_net eq $net && min($drop, $far) <= $x && $x <= max($drop, $far)} {
+            return [list $level 0]
+        }
+    }
+    error "comparator: no track of $net reaches $x"
 }
 
 # Contacts of a placed row, as {x y}: the drain and source contacts
@@ -546,18 +840,42 @@ proc ::aquas::layout::comparator::gate_terminals {row} {
     return [row_terminals $row fingers gate_y]
 }
 
-proc ::aquas::layout::comparator::draw_tracks {spans level_y spines spine_var} {
+# Track pieces of one channel at base + level * step, with vias to the
+# spines they reach, and the jogs and lines of its crossings
+proc ::aquas::layout::comparator::draw_tracks {route base step spines spine_var} {
     upvar $spine_var spine_y
     set half [expr {[rule track] / 2}]
-    dict for {net span} $spans {
-        lassign $span x0 x1
-        set ty [dict get $level_y $net]
+    foreach piece [dict get $route pieces] {
+        lassign $piece net level x0 x1
+        set ty [expr {$base + $level * $step}]
         rect m2 $x0 [expr {$ty - $half}] $x1 [expr {$ty + $half}]
-        if {[dict exists $spines $net]} {
-            foreach sx [dict get $spines $net] {
+        if {![dict exists $spines $net]} continue
+        foreach sx [dict get $spines $net] {
+            if {$x0 < $sx && $sx < $x1} {
                 ::aquas::layout::via2 $sx $ty
+                dict lappend spine_y $net $ty
             }
-            dict lappend spine_y $net $ty
         }
+    }
+
+    set wide [expr {[rule spine] / 2}]
+    foreach jog [dict get $route jogs] {
+        lassign $jog net x level
+        set y0 [expr {$base + $level * $step}]
+        set y1 [expr {$y0 + $step}]
+        rect m3 [expr {$x - $wide}] [expr {min($y0, $y1) - $wide}] \
+            [expr {$x + $wide}] [expr {max($y0, $y1) + $wide}]
+        ::aquas::layout::via2 $x $y0
+        ::aquas::layout::via2 $x $y1
+    }
+
+    set half [expr {[rule m1_stub] / 2}]
+    foreach line [dict get $route lines] {
+        lassign $line net drop far level
+        set y [expr {$base + $level * $step}]
+        rect m1 [expr {min($drop, $far) - $half}] [expr {$y - $half}] \
+            [expr {max($drop, $far) + $half}] [expr {$y + $half}]
+        ::aquas::layout::stub $drop $y [expr {$y + $step}]
+        ::aquas::layout::via1 $drop [expr {$y + $step}]
     }
 }

@@ -610,7 +610,8 @@ test cdac-energy-network-bare {the network without wiring gives the energy of th
 
 # The extracted comparator in reset, inputs at half the supply: ngspice's
 # operating point against the tables' balance of the pair's current and the
-# tail device's leakage. A tail at half or twice its voltage misses 0.2 V.
+# tail device's leakage, as the tail's drop below vdd. A drop of half or
+# twice its size misses 0.2 V.
 test cdac-reset-tail-ngspice {the comparator's tail in reset lies within 0.2 V of ngspice's operating point at tt, ss and ff} -body {
     set spec [::aquas::spec::read $cdac_spec]
     set cases [::aquas::sizer::cases $spec [file join $root build gmid]]
@@ -633,6 +634,7 @@ test cdac-reset-tail-ngspice {the comparator's tail in reset lies within 0.2 V o
             error "no tail voltage in the ngspice log of $name"
         }
         set modelled [::aquas::comparator::tail_voltage [dict get $cases $name] $devices 0]
+        set simulated [expr {[dict get $cases $name vdd] - $simulated}]
         if {abs($modelled - $simulated) > 0.2} {
             lappend far $name [format "%.3f against %.3f" $modelled $simulated]
         }

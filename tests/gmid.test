@@ -435,7 +435,7 @@ test gmid-cache-fresh {a build on fresh tables sweeps nothing} -body {
     set ::reported {}
     ::aquas::gmid::build $limits $devices {} $tables 1 tests/gmid.test {lappend ::reported}
     set ::reported
-} -result {{gmid: 210 tables, 210 up to date, 0 runs to sweep}}
+} -result {{gmid: 245 tables, 245 up to date, 0 runs to sweep}}
 
 # Each table is a device of its own in the deck, so longer lists of lengths
 # and widths leave the tables it already had valid.

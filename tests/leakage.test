@@ -30,7 +30,7 @@ test leakage-cases {tt, ss and ff at 27 C, each at its own supply} -body {
 
 test leakage-cases-sizing {the sizer's cases leave the 27 C cases out} -body {
     dict keys [::aquas::corners::cases [::aquas::corners::read $leakage_limits]]
-} -result {tt ss ff ff_hot}
+} -result {tt ss ff ff_hot ss_cold}
 
 test leakage-cases-tables {the tables hold both devices at every leakage case} -body {
     lmap name {tt ss_27 ff_27} {

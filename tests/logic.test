@@ -14,16 +14,16 @@ proc mos {name model drain gate source {w 1} {l 0.35}} {
 
 # Timing
 test logic-timing-inside {a bit just inside its window and a conversion just inside the low phase pass} -body {
-    ::aquas::logic::check_timing 44.99e-9 45e-9 499.9e-9 500e-9
+    ::aquas::logic::check_timing ss 44.99e-9 45e-9 499.9e-9 500e-9
 } -result {}
 
 test logic-timing-bit-outside {a bit just past its window fails} -body {
-    ::aquas::logic::check_timing 45.01e-9 45e-9 400e-9 500e-9
-} -returnCodes error -result {logic: a bit takes 45 ns at the slow corner, longer than the 45 ns bit window}
+    ::aquas::logic::check_timing ss 45.01e-9 45e-9 400e-9 500e-9
+} -returnCodes error -result {logic: a bit takes 45 ns at ss, longer than the 45 ns bit window}
 
 test logic-timing-conversion-outside {a conversion just past the low clock phase fails} -body {
-    ::aquas::logic::check_timing 40e-9 45e-9 500.1e-9 500e-9
-} -returnCodes error -result {logic: the conversion takes 500.1 ns at the slow corner, longer than the 500 ns of the low clock phase}
+    ::aquas::logic::check_timing ss 40e-9 45e-9 500.1e-9 500e-9
+} -returnCodes error -result {logic: the conversion takes 500.1 ns at ss, longer than the 500 ns of the low clock phase}
 
 # Driver sizes
 test logic-driver-missing {a plate whose driver the sizes lack fails and names the plate} -body {

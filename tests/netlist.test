@@ -30,17 +30,17 @@ test netlist-no-multiplier {no instance carries m=} -body {
 
 test netlist-input-pair {inp drives mid_p and inn drives mid_n from the tail} -body {
     set text [::aquas::netlist::comparator $sizes test]
-    list [regexp -line {^xinput_p1 mid_p inp tail vss sky130_fd_pr__nfet_01v8_lvt } $text] \
-        [regexp -line {^xinput_n1 mid_n inn tail vss sky130_fd_pr__nfet_01v8_lvt } $text]
+    list [regexp -line {^xinput_p1 mid_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt } $text] \
+        [regexp -line {^xinput_n1 mid_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt } $text]
 } -result {1 1}
 
 test netlist-wrong-model {a device the kit set does not allow is named} -body {
     ::aquas::netlist::comparator [with_device $sizes tail model nokit_nfet] test
 } -returnCodes error -match glob -result {comparator tail: device 'nokit_nfet' is not one of *}
 
-test netlist-wrong-polarity {a pMOS in an nMOS position fails} -body {
-    ::aquas::netlist::comparator [with_device $sizes input model pfet_01v8_lvt] test
-} -returnCodes error -match glob -result {comparator input: device 'pfet_01v8_lvt' has the wrong polarity*}
+test netlist-wrong-polarity {an nMOS in a pMOS position fails} -body {
+    ::aquas::netlist::comparator [with_device $sizes input model nfet_01v8_lvt] test
+} -returnCodes error -match glob -result {comparator input: device 'nfet_01v8_lvt' has the wrong polarity*}
 
 test netlist-missing-key {a device without l is named with the key} -body {
     set broken $sizes

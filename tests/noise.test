@@ -72,11 +72,11 @@ test noise-negative-load {sizes with a negative load width fail} -body {
     ::aquas::noise::deck [dict set negative comparator load w -2.0] nokit.lib {process tt vdd 1.2 temp 27}
 } -returnCodes error -result {comparator load: w '-2.0' is not a positive number}
 
-# an input device of the committed sizes, 1.47 um wide: ad = 1.47 * 0.29 = 0.4263 um2,
-# pd = 2 * (1.47 + 0.29) = 3.52 um
+# an input device of the committed sizes, 2.63 um wide: ad = 2.63 * 0.29 = 0.7627 um2,
+# pd = 2 * (2.63 + 0.29) = 5.84 um
 test noise-deck-junctions {the prediction deck gives every device its junctions} -body {
     set deck [::aquas::noise::deck $sizes nokit.lib {process tt vdd 1.2 temp 27}]
-    list [regexp -line {^xinput_p1 .* w=1.64 l=0.35 nf=1 ad=0.4756 as=0.4756 pd=3.86 ps=3.86$} $deck] \
+    list [regexp -line {^xinput_p1 .* w=2.63 l=0.35 nf=1 ad=0.7627 as=0.7627 pd=5.84 ps=5.84$} $deck] \
         [expr {[regexp -all -line {^x\S+ .* ad=} $deck] == [llength [::aquas::comparator::devices $sizes]]}]
 } -result {1 1}
 
@@ -84,7 +84,7 @@ test noise-cases-hot {the fast corner is added at the hottest temperature of the
     set cases [::aquas::corners::cases {tt {process tt vdd 1.2 temp 27} ff {process ff vdd 1.26 temp -40}
         ss {process ss vdd 1.14 temp 85}}]
     list [dict keys $cases] [dict get $cases ff_hot]
-} -result {{tt ff ss ff_hot} {process ff vdd 1.26 temp 85}}
+} -result {{tt ff ss ff_hot ss_cold} {process ff vdd 1.26 temp 85}}
 
 test noise-parse {every figure of a log is read} -body {
     ::aquas::noise::parse "input_gm = 1.5e-04\ninput_id = 8e-06\nload_cgg = 2.9e-14\nlatch_vth = 6.2e-01\nnode_capacitance = 3.5e-14\nonoise = 2.7e-11\n"
@@ -113,6 +113,22 @@ test wiring-read-inputs {the inputs add up with their pair, and the tail leaves 
     list [near [dict get $totals inp] 1.1e-15 1e-9] [near [dict get $totals inn] 1.1e-15 1e-9] \
         [near [dict get $totals in_pair] 0.8e-15 1e-9] [near [dict get $totals tail] 0.4e-15 1e-9]
 } -result {1 1 1 1}
+
+test wiring-read-outputs {the first inverters' outputs add up with their pair, and the clock's complement takes every capacitor on it} -body {
+    set totals [::aquas::wiring::read [file join $wiring_cases extracted.spice]]
+    list [near [dict get $totals outb_p] 1.6e-15 1e-9] [near [dict get $totals outb_n] 1.3e-15 1e-9] \
+        [near [dict get $totals outb_pair] 0.1e-15 1e-9] [near [dict get $totals clkb] 4.0e-15 1e-9] \
+        [near [dict get $totals outp] 0.7e-15 1e-9] [near [dict get $totals outn] 0.9e-15 1e-9] \
+        [near [dict get $totals out_pair] 0.2e-15 1e-9]
+} -result {1 1 1 1 1 1 1}
+
+test wiring-single-missing {a table without the clock's complement fails} -body {
+    ::aquas::wiring::single {tail 1e-15} clkb
+} -returnCodes error -result {wiring: no entry 'clkb'}
+
+test wiring-single-negative {a negative single entry fails} -body {
+    ::aquas::wiring::single {clkb -1e-15} clkb
+} -returnCodes error -result {wiring: clkb '-1e-15' is not a number of farads at or above zero}
 
 test wiring-inputs-missing {a table without the tail fails} -body {
     ::aquas::wiring::inputs {inp 1e-15 inn 1e-15 in_pair 0.5e-15}
@@ -154,15 +170,15 @@ test noise-simulate-no-library {a model library that does not exist fails the ru
     file delete -force $folder
 } -returnCodes error -match glob -result {noise: *}
 
-# The bench read 0.3028, 0.3009 and 0.3054 mV at tt on the extracted
-# comparator, 0.3030 mV on the mean (signoff sim signoff/sar10.toml
-# comparator_noise, in the work tree of the change that sized the array, with
-# the decision guard at 0.85, on top of commit 34b0125). The deck's plain
-# formula leaves out the latch phase and reads 0.379 mV, 25 % above it. A
-# factor of 2 either way falls outside 35 %. The deck counts only the
-# intrinsic gate capacitance of the loads, 10.6 % of the node against the
-# sizer's 13 %, so a share swapped with the core's 89 %, or a node without
-# its loads, falls outside.
+# The bench read 0.2946, 0.3033 and 0.2968 mV at tt on the extracted
+# comparator, 0.2982 mV on the mean (signoff sim signoff/sar10.toml
+# comparator_noise --corner tt, in the work tree of the change to the pMOS
+# pair on top of commit addcda5). The deck's plain formula leaves out the
+# latch phase and reads 0.450 mV, 51 % above it, so this case is a listed
+# miss. A factor of 2 either way still falls outside 35 %. The deck counts
+# only the intrinsic gate capacitance of the loads, 14 % of the node, so a
+# share swapped with the core's 86 %, or a node without its loads, falls
+# outside.
 test noise-against-bench {the prediction at tt lies within 35 % of the bench} -body {
     set folder [file join [temporaryDirectory] noise_tt]
     set wiring_table [::aquas::sizes::read [file join $root sizes comparator_wiring.tcl]]
@@ -170,7 +186,7 @@ test noise-against-bench {the prediction at tt lies within 35 % of the bench} -b
     set figures [::aquas::noise::simulate $sizes [dict create tt $corner] [::aquas::ngspice::library] $folder 1]
     set prediction [::aquas::noise::predict [dict get $figures tt] $wiring_table 27]
     set share [dict get $prediction share]
-    list [near [dict get $prediction sigma_mv] 0.3030 0.35] [expr {$share > 0.08 && $share < 0.16}]
+    list [near [dict get $prediction sigma_mv] 0.2982 0.35] [expr {$share > 0.08 && $share < 0.16}]
 } -cleanup {
     file delete -force $folder
 } -result {1 1}

@@ -43,15 +43,15 @@ test sizer-spec-unknown {an entry the sizer does not know fails} -body {
 } -returnCodes error -match glob -result {*: unknown entry timing.jitter}
 
 # Equations
-# Node 14 fF, latch node 12 fF, Vth 0.7 V, Vtp 0.3 V, 1.5 uA a side and
-# gm_n 20 uS: integration 14e-15 * 0.7 / 1.5e-6 = 6.5333 ns, fall
+# Node 14 fF, latch node 12 fF, Vth 0.7 V, Vtl 0.3 V, 1.5 uA a side and
+# gm_mid 20 uS: integration 14e-15 * 0.7 / 1.5e-6 = 6.5333 ns, rise
 # 26e-15 * 0.3 / 1.5e-6 = 5.2 ns, tau 0.6 ns. The weight integrates to
 # 6.5333 + 0.6 (1 - exp(-8.667)) = 7.1332 ns and its square to
 # 6.5333 + 0.3 (1 - exp(-17.33)) = 6.8333 ns, so the window is
 # 7.1332^2 / 6.8333 = 7.4463 ns.
-test sizer-phases-hand {the integration window of both falling phases at one point} -body {
+test sizer-phases-hand {the integration window of both rising phases at one point} -body {
     set phases [::aquas::comparator::phases 14e-15 12e-15 0.7 0.3 1.5e-6 20e-6]
-    list [near [dict get $phases integrate] 6.5333e-9 1e-4] [near [dict get $phases fall] 5.2e-9 1e-4] \
+    list [near [dict get $phases integrate] 6.5333e-9 1e-4] [near [dict get $phases rise] 5.2e-9 1e-4] \
         [near [dict get $phases window] 7.4463e-9 1e-4]
 } -result {1 1 1}
 
@@ -62,23 +62,61 @@ test sizer-sigma-hand {the noise over that window} -body {
     near [::aquas::comparator::sigma $kt 1.7 14 1.5e-6 7.4463e-9] 0.46371e-3 1e-3
 } -result 1
 
-# With no latch phase (Vtp near zero) the window is C Vth / I, and the node
+# With no latch phase (Vtl near zero) the window is C Vth / I, and the node
 # for 0.45 mV is 4kT gamma / ((gm/ID) Vth sigma^2)
 #     = 4 * 1.380649e-23 * 358.15 * 1.7 / (14 * 0.7 * (0.45e-3)^2) = 16.94 fF.
 test sizer-required-hand {node capacitance for the target with the plain formula} -body {
-    set figures [dict create kt [expr {1.380649e-23 * 358.15}] gamma 1.7 gm_id 14 vth 0.7 vtp 1e-9 \
-        current 1.5e-6 gm_n 20e-6 latch 12e-15]
+    set figures [dict create kt [expr {1.380649e-23 * 358.15}] gamma 1.7 gm_id 14 vth 0.7 vtl 1e-9 \
+        current 1.5e-6 gm_mid 20e-6 latch 12e-15]
     near [::aquas::comparator::required $figures 0.45e-3] 16.944e-15 2e-3
 } -result 1
 
 # With the latch phase of the case above the same target needs less
 test sizer-required-latch-phase {the latch phase lowers the node that the target needs} -body {
-    set figures [dict create kt [expr {1.380649e-23 * 358.15}] gamma 1.7 gm_id 14 vth 0.7 vtp 0.3 \
-        current 1.5e-6 gm_n 20e-6 latch 12e-15]
+    set figures [dict create kt [expr {1.380649e-23 * 358.15}] gamma 1.7 gm_id 14 vth 0.7 vtl 0.3 \
+        current 1.5e-6 gm_mid 20e-6 latch 12e-15]
     set node [::aquas::comparator::required $figures 0.45e-3]
     set window [dict get [::aquas::comparator::phases $node 12e-15 0.7 0.3 1.5e-6 20e-6] window]
     list [expr {$node < 16.944e-15}] [near [::aquas::comparator::sigma [dict get $figures kt] 1.7 14 1.5e-6 $window] 0.45e-3 1e-6]
 } -result {1 1}
+
+# An input ramping at 1e8 V/s past the switching level of an inverter with
+# 10 uS of gain there and 8 fF on its output, at 1.2 V: the output moves by
+# 0.6 V in sqrt(2 * 8e-15 * 0.6 / (1e-5 * 1e8)) = 3.0984 ns and leaves at
+# 1e-5 * 1e8 * 3.0984e-9 / 8e-15 = 3.873e8 V/s.
+test sizer-follow-hand {an inverter following a slow ramp} -body {
+    lassign [::aquas::comparator::follow 1e-5 1e8 8e-15 1.2] time rate
+    list [near $time 3.0984e-9 1e-4] [near $rate 3.873e8 1e-4]
+} -result {1 1}
+
+# The committed latch pMOS is the least width on the grid at which, at every
+# case, the mid node hands its side's current over to it before the pair
+# leaves saturation; 0.01 um less misses at one case at least.
+proc latch_room {devices} {
+    set least 1.0
+    dict for {name case} [sar10_cases] {
+        set op [::aquas::comparator::operating $case $devices]
+        set vth [::aquas::comparator::drop $case pfet_01v8_lvt [dict get $devices latch_p w] [dict get $op current] 1]
+        set least [expr {min($least, [dict get $case vdd] - [dict get $op tail_v] - 2.0 / [dict get $op gm_id] - $vth)}]
+    }
+    return $least
+}
+
+test sizer-latch-room {the committed latch pMOS leaves the pair in saturation at every case, and 0.01 um less does not} -body {
+    set devices [committed_devices]
+    set narrower $devices
+    dict set narrower latch_p w [expr {[dict get $devices latch_p w] - 0.01}]
+    list [expr {[latch_room $devices] >= -1e-3}] [expr {[latch_room $narrower] < 0}] \
+        [dict get [::aquas::comparator::latched [sar10_cases] $devices] latch_p w]
+} -result [list 1 1 [dict get [committed_devices] latch_p w]]
+
+test sizer-slowest-first {the slower timed case is chosen when it comes first} -body {
+    ::aquas::comparator::slowest {ss_cold {time 12.7e-9} ss {time 3.3e-9}}
+} -result ss_cold
+
+test sizer-slowest-second {the slower timed case is chosen when it comes second} -body {
+    ::aquas::comparator::slowest {ss {time 3.3e-9} ss_cold {time 12.7e-9}}
+} -result ss_cold
 
 test sizer-noisiest-first {the case that needs more capacitance is chosen when it comes first} -body {
     ::aquas::comparator::noisiest {ff_hot 6.5e-15 ss 5.1e-15}
@@ -104,28 +142,28 @@ test greatest-garbled {a value that is not a number fails} -body {
     ::aquas::greatest {tt 0.2 ss high}
 } -returnCodes error -match glob -result *
 
-# A device 0.5 um long carries 3.9419 fF a um of width at 1.12 um and
-# 3.9436 fF at 1.13 um at tt, so 4.43 fF needs 1.13 um on the grid
-# (1.12 um gives 4.415 fF). The 2 um table alone, at 4.0253 fF a um, gave
-# 1.11 um. Three times as much, 13.3 fF, is more than the 3 um row gives
-# (3 * 4.0624 = 12.19 fF), and goes to a device 1 um long.
+# A pMOS 0.5 um long carries 3.9773 fF a um of width at 1.11 um and
+# 3.9771 fF at 1.12 um at tt, so 4.43 fF needs 1.12 um on the grid
+# (1.11 um gives 4.415 fF). Three times as much, 13.3 fF, is more than the
+# 3 um row gives (3 * 3.9628 = 11.89 fF), and goes to a device 1 um long.
 test sizer-load-device {added capacitance to a load device, and the longer device past the widest row} -body {
     set case [dict get [sar10_cases] tt]
     set small [::aquas::comparator::load_device $case 4.43e-15]
     set large [::aquas::comparator::load_device $case 13.3e-15]
     list [dict get $small l] [dict get $small w] [dict get $large l] [dict get $small count]
-} -result {0.5 1.13 1 1}
+} -result {0.5 1.12 1 1}
 
-# R = 25 mV / (id_w W), and 7.625 time constants of 16 fF in 10 ns ask for
-# id_w W = 7.625 * 16e-15 * 0.025 / 1e-8 = 0.305 uA. The least width carries
-# 0.42 * 2.2677 = 0.952 uA at ss, so it stands. In 1 ns it is 3.050 uA:
-# 1.22 um carries 1.22 * 2.4835 = 3.030 uA and 1.23 um 1.23 * 2.4846 = 3.056 uA,
-# so 1.23 on the grid. The 2 um table alone, at 2.537 uA/um, gave 1.21 um.
-test sizer-reset-width {the precharge pMOS for a node and a reset time} -body {
+# R = 25 mV / (id_w W), and ln(2^11) = 7.6246 time constants of 16 fF in
+# 10 ns ask for id_w W = 7.6246 * 16e-15 * 0.025 / 1e-8 = 0.305 uA. The
+# least width of the reset nMOS carries 0.42 * 5.9825 = 2.513 uA at ss, so
+# it stands. In 1 ns it is 3.0498 uA: 0.49 um carries 0.49 * 6.2225 =
+# 3.0490 uA, just short, and 0.50 um 0.50 * 6.2513 = 3.1256 uA, so 0.5 on
+# the grid.
+test sizer-reset-width {the reset nMOS for a node and a reset time} -body {
     set case [dict get [sar10_cases] ss]
     list [::aquas::comparator::reset_width $case 16e-15 10e-9 10] \
         [::aquas::comparator::reset_width $case 16e-15 1e-9 10]
-} -result {0.42 1.23}
+} -result {0.42 0.5}
 
 test sizer-wiring-missing {a wiring table without the latch nodes fails} -body {
     ::aquas::wiring::node {mid_p 7e-15 mid_n 7e-15 mid_pair 1e-15} lat
@@ -166,13 +204,13 @@ test sizer-garbled-spec {a specification that is not a dict fails} -body {
 
 test sizer-missing-tables {a folder without tables fails} -body {
     ::aquas::sizer::run $sar10 $absent $wiring_path test
-} -returnCodes error -match glob -result {gmid: no table of nfet_01v8_lvt at * in *}
+} -returnCodes error -match glob -result {gmid: no table of ?fet_01v8_lvt at * in *}
 
 # Command line
 # bin/aquas size specs/sar10.tcl on the committed wiring reported a node of
-# 12.66 fF at ss, and at the lowest common mode of 0.4999 V a decision in
-# 13.53 ns (work tree of the change that timed the comparator there, on top
-# of commit 8547d3b).
+# 11.67 fF at ss, and at ss_cold a decision in 12.75 ns at the input common
+# mode of 0.57 V, where the window binds (work tree of the pMOS-input
+# comparator, on top of commit addcda5).
 test sizer-command-size {aquas size writes the committed sizes again, with its command in the first line} -body {
     set path [file join [temporaryDirectory] sizes_sar10.tcl]
     set report [exec tclsh [file join $root bin aquas] size $sar10 -o $path]
@@ -182,8 +220,8 @@ test sizer-command-size {aquas size writes the committed sizes again, with its c
     set channel [open [file join $root sizes sar10.tcl] r]
     set committed [read $channel]
     close $channel
-    list [string equal $written $committed] [regexp -line {^ss +12\.\d\d } $report] \
-        [regexp -line {^ss +0\.5700 +0\.4999 +12\.\d\d +met$} $report] [regexp {ENOB +9\.06 bit} $report]
+    list [string equal $written $committed] [regexp -line {^ss +11\.\d\d } $report] \
+        [regexp -line {^ss_cold +0\.5700 +12\.\d\d +0\.4999 +\d+\.\d\d +met$} $report] [regexp {ENOB +9\.06 bit} $report]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] sizes_sar10.tcl]
 } -result {1 1 1 1}
@@ -225,26 +263,32 @@ test sizer-committed-worst {the committed sizes meet 0.45 mV at the noisier sizi
     list $worst [near [dict get $sigmas $worst] 0.45e-3 0.01]
 } -result {ff_hot 1}
 
-test sizer-committed-window {the committed sizes decide half an LSB within 15 ns at ss and the lowest common mode} -body {
-    set case [::aquas::comparator::lowest [dict get [sar10_cases] ss]]
-    set figures [::aquas::comparator::evaluate $case [committed_devices] [::aquas::sizes::read $wiring_path] \
-        [expr {[dict get $case vdd] / 1024.0}]]
-    set time [dict get $figures decision time]
-    list [expr {$time <= 15e-9}] [expr {$time > 12e-9}]
-} -result {1 1}
+# The pMOS pair is weakest at the input common mode of the first bits, so
+# the window binds at ss_cold there and not at the lowest common mode.
+test sizer-committed-window {the committed sizes decide half an LSB within 15 ns at both timing cases and both common modes} -body {
+    set cases [sar10_cases]
+    set times {}
+    foreach name {ss ss_cold} {
+        foreach case [list [dict get $cases $name] [::aquas::comparator::lowest [dict get $cases $name]]] {
+            set figures [::aquas::comparator::evaluate $case [committed_devices] [::aquas::sizes::read $wiring_path] \
+                [expr {[dict get $case vdd] / 1024.0}]]
+            lappend times [dict get $figures decision time]
+        }
+    }
+    list [expr {[tcl::mathfunc::max {*}$times] <= 15e-9}] [expr {[lindex $times 2] > 12e-9}] \
+        [expr {[lindex $times 2] == [tcl::mathfunc::max {*}$times]}]
+} -result {1 1 1}
 
-# Three runs of signoff sim signoff/sar10.toml comparator_noise on the
-# extracted comparator of the committed sizes read 0.3549, 0.3581 and
-# 0.3463 mV at ss, 0.3531 mV on the mean (work tree of the change that sized
-# the array, with the decision guard at 0.85, on top of commit 34b0125). The
-# prediction from the tables at each device's own width, 0.3885 mV, reads
-# 10.0 % above the mean (0.392 mV and 11.0 % from the 2 um tables alone),
-# and a factor of 2 or a node taken without its wiring falls outside 15 %.
-# Against the lowest single run it is 12.2 % high.
+# Three runs of signoff sim signoff/sar10.toml comparator_noise --corner ss
+# on the extracted comparator of the committed sizes read 0.3208, 0.3169 and
+# 0.3248 mV, 0.3208 mV on the mean (work tree of the change to the pMOS pair
+# on top of commit addcda5). The prediction, 0.3725 mV, reads 16.1 % above
+# it, so this case is a listed miss; a factor of 2 or a node taken without
+# its wiring falls outside 15 % all the same.
 test sizer-against-bench {the predicted noise at ss lies within 15 % of the bench} -body {
     set case [dict get [sar10_cases] ss]
     set figures [::aquas::comparator::evaluate $case [committed_devices] [::aquas::sizes::read $wiring_path]]
-    near [dict get $figures sigma] 0.3531e-3 0.15
+    near [dict get $figures sigma] 0.3208e-3 0.15
 } -result 1
 
 # The tables against a second simulation: the start-of-evaluation deck of the

@@ -26,7 +26,7 @@ test xschem-bench {the noise testbench netlists with no message and holds the ho
     set channel [open [file join $folder comparator_noise.spice]]
     set deck [read $channel]
     close $channel
-    list $code $written [regexp -line {^rhold_p xdut\.mid_p vdd \{hold\} noisy=0$} $deck] \
+    list $code $written [regexp -line {^rhold_p xdut\.mid_p 0 \{hold\} noisy=0$} $deck] \
         [regexp {xschem:} $output]
 } -result {0 1 1 0}
 

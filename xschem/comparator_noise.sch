@@ -11,7 +11,7 @@ An edge that lands on a noise sample point stalls the time step.} -880 -200 0 0 
 T {differential input (ramp, two-level pattern and noise), split about the common mode} -880 -130 0 0 0.3 0.3 {}
 T {start of evaluation for .noise} 460 -180 0 0 0.3 0.3 {}
 T {The clock sits at vdd in DC, and two noiseless resistors hold mid_p and mid_n
-at vdd, as they are when evaluation begins. Without them the DC solution is
+at vss, as they are when evaluation begins. Without them the DC solution is
 the balanced latch, whose conducting latch and inverter devices read several
 times the density of the integrating input pair. The transients open them.
 The resistors reach nodes inside xdut, so they are written out in HOLD.} 460 -40 0 0 0.25 0.25 {}
@@ -91,8 +91,8 @@ C {devices/noconn.sym} 360 0 0 1 {name=l8}
 C {devices/lab_wire.sym} 350 40 0 0 {name=p16 lab=outn}
 C {devices/noconn.sym} 360 40 0 1 {name=l9}
 C {devices/code_shown.sym} 460 -120 0 0 {name=HOLD only_toplevel=true value=".param hold=10
-rhold_p xdut.mid_p vdd \{hold\} noisy=0
-rhold_n xdut.mid_n vdd \{hold\} noisy=0"}
+rhold_p xdut.mid_p 0 \{hold\} noisy=0
+rhold_n xdut.mid_n 0 \{hold\} noisy=0"}
 C {devices/code.sym} 40 -540 0 0 {name=CONTROL only_toplevel=true value=".control
 set num_threads=1
 set pilot_count = 600
@@ -108,9 +108,9 @@ option sparse
 op
 let half = v(vdd) / 2
 set half = \\"$&half\\"
-let drop = v(vdd) - min(v(xdut.mid_p), v(xdut.mid_n))
-if drop > 0.05
-  echo \\"comparator_noise: the held mid nodes are $&drop V below vdd\\"
+let rise = max(v(xdut.mid_p), v(xdut.mid_n))
+if rise > 0.05
+  echo \\"comparator_noise: the held mid nodes are $&rise V above vss\\"
   quit 1
 end
 noise v(xdut.mid_p,xdut.mid_n) vramp lin 1 30meg 30meg
@@ -123,7 +123,7 @@ echo \\"density_nv = $&density_nv\\"
 option klu
 alterparam hold = 1e15
 reset
-tran 200p 250n 0 200p
+tran 200p 249.9n 0 200p
 let rise_at = 180.5 * 1n
 let settled = (time gt rise_at) * (v(outp) gt $half)
 let decision_time = vecmin(time + 1 - settled) - rise_at
@@ -140,9 +140,15 @@ echo \\"decision_ns = $&decision_ns\\"
 * because an alterparam to an expression of vdd fails in the sign-off deck.
 * A shift on the ramp source moves the input, which is the shift plus half
 * an LSB. Twelve halvings of 8 mV find the threshold to 2 uV; an input that
-* has not decided by 235 ns counts as below it. Every run opens a new plot,
-* so the search keeps its bounds in variables.
+* has not decided by 715 ns counts as below it. Every run opens a new plot,
+* so the search keeps its bounds in variables. Cold, this decision can take
+* several times the window, so clk stays high for 300 ns here and the
+* second rise comes at 420 ns. The runs stop at 719.9 ns: stopping at
+* 720 ns, a whole number of 200 ps steps, failed with a step too small at
+* ff in the last run of the search.
 alterparam lowest = 1
+alterparam eval_quanta = 300
+alterparam cycle_quanta = 360
 set lower = -4e-3
 set upper = 4e-3
 repeat 12
@@ -151,8 +157,8 @@ repeat 12
   alterparam ramp_low = $input_shift
   alterparam ramp_high = $input_shift
   reset
-  tran 200p 250n 0 200p
-  let decided_at = vecmax(v(outp) * (time gt 181n) * (time lt 235n))
+  tran 200p 719.9n 0 200p
+  let decided_at = vecmax(v(outp) * (time gt 421n) * (time lt 715n))
   if decided_at gt $half
     set upper = \\"$input_shift\\"
   else
@@ -175,13 +181,13 @@ repeat 2
   alterparam ramp_low = $input_shift
   alterparam ramp_high = $input_shift
   reset
-  tran 200p 250n 0 200p
-  let rise_at = 180.5 * 1n
+  tran 200p 719.9n 0 200p
+  let rise_at = 420.5 * 1n
   let winner = v(outp) * (1 - $below) + v(outn) * $below
   let settled = (time gt rise_at) * (winner gt $half)
   let time_low = vecmin(time + 1 - settled) - rise_at
-  if time_low > 50n
-    echo \\"comparator_noise: no decision within 50 ns half an LSB from the threshold at the lowest common mode\\"
+  if time_low > 290n
+    echo \\"comparator_noise: no decision within 290 ns half an LSB from the threshold at the lowest common mode\\"
     quit 1
   end
   if time_low > $decision_low

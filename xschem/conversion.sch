@@ -16,7 +16,9 @@ clk edge that started it, the done edge that ended it and the code read
 T {The deck keeps the default solver. With KLU this transient of the converter
 runs more than 40 times slower. The step is held to 0.35 ns with Gear
 integration: at 0.5 ns a latch of the logic was found flipped at ff and one
-code of 32 was wrong, and longer steps lost whole decisions.} -940 -530 0 0 0.25 0.25 {}
+code of 32 was wrong, and longer steps lost whole decisions. reltol is 1e-4:
+the comparator integrates for about half a nanosecond at tt, and with the
+default 1e-3 it decided 2 mV the wrong way.} -940 -530 0 0 0.25 0.25 {}
 N 40 -150 100 -150 {lab=data9}
 N 40 -130 100 -130 {lab=data8}
 N 40 -110 100 -110 {lab=data7}
@@ -28,7 +30,7 @@ N 40 -10 100 -10 {lab=data2}
 N 40 10 100 10 {lab=data1}
 N 40 30 100 30 {lab=data0}
 N 40 70 100 70 {lab=done}
-C {devices/code_shown.sym} -940 -600 0 0 {name=SETUP only_toplevel=true value=".option method=gear
+C {devices/code_shown.sym} -940 -600 0 0 {name=SETUP only_toplevel=true value=".option method=gear reltol=1e-4
 .param period=1u edge=1n
 .csparam period=\{period\}
 .func vd(i) \{vdd*(0.9*((2*i+1)/32-1)+0.37/1024)\}"}

@@ -44,31 +44,32 @@ that every failing item is still listed in `signoff/pending`, so nothing is sign
 
 ## Results
 
-The comparator is sized for 0.45 mV rms at the noisier of ss and of ff at 1.26 V and 85 C, and for a
-decision on half an LSB within 0.85 of 15 ns at ss and at the lowest input common mode of a
-conversion, 0.877 of vdd/2, where the monotonic steps of the array leave the last decision. The
-prediction is the sizing report of `make sized`, with every device read at its own finger width.
-The bench figures are from one run of `signoff run signoff/sar10.toml --only spec` on the extracted
-layout of the sizes of commit 10138c0. The noise figure changes by about its standard error (1.7 %)
-from run to run, because `trnoise` does not repeat, and the decision times do not change. Read at its
-own widths the comparator moved from a 2.05 um tail and a 1.47 um pair to a 1.15 um tail (ratio 0.35)
-and a 1.64 um pair; the seven tail ratios lie within 6 % in energy a decision.
+The comparator is a StrongARM latch with a pMOS input pair, sized for 0.45 mV rms at the noisier of
+ss and of ff at 1.26 V and 85 C, and for a decision on half an LSB within 0.85 of 15 ns at the slower
+of ss at 85 C and ss at -40 C (both at 1.14 V), at the input common mode and at the lowest one of a
+conversion, 0.877 of vdd/2, where the monotonic steps of the array leave the last decisions. The
+pair is pMOS because an nMOS pair is barely on at that common mode at ss, 1.14 V and -40 C. The
+prediction is the sizing report of `make sized`, and the bench figures are the mean of three runs of
+`signoff sim signoff/sar10.toml comparator_noise --corner C` on the extracted layout, in the work tree
+of the change to the pMOS pair on top of commit addcda5 (comparator note, Predicted and measured).
+The decision times are the same in every run.
 
-| Corner | Predicted noise | `sigma_mv` | Predicted decision, mid supply and lowest common mode | `decision_ns` (1 mV, mid supply) | `decision_low_ns` (half an LSB from the threshold, lowest common mode) | Limit |
+| Corner | Predicted noise | `sigma_mv`, mean of three | Predicted decision, mid supply and lowest common mode | `decision_ns` (1 mV, mid supply) | `decision_low_ns` (half an LSB from the threshold, lowest common mode) | Limit |
 |---|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | 0.333 mV | 0.304 mV | 3.24 ns, 8.39 ns | 3.64 ns | 9.40 ns | 0.5 mV rms, 15 ns |
-| ss, 1.14 V, 85 C | 0.377 mV | 0.340 mV | 5.42 ns, 12.9 ns | 5.64 ns | 13.64 ns | 0.5 mV rms, 15 ns |
-| ff, 1.26 V, -40 C | 0.276 mV | 0.243 mV | 2.03 ns, 6.07 ns | 2.40 ns | 7.0 ns | 0.5 mV rms, 15 ns |
-| ff, 1.26 V, 85 C (project row) | 0.444 mV | 0.384 mV | 1.35 ns, 2.19 ns | not run | not run | 0.5 mV rms, 15 ns |
+| tt, 1.20 V, 27 C | 0.336 mV | 0.298 mV | 2.77 ns, 2.40 ns | 3.0 ns | 2.64 ns | 0.5 mV rms, 15 ns |
+| ss, 1.14 V, 85 C | 0.373 mV | 0.321 mV | 4.00 ns, 3.47 ns | 4.2 ns | 3.8 ns | 0.5 mV rms, 15 ns |
+| ff, 1.26 V, -40 C | 0.285 mV | 0.262 mV | 1.96 ns, 1.67 ns | 2.2 ns | 2.0 ns | 0.5 mV rms, 15 ns |
+| ff, 1.26 V, 85 C (project row) | 0.447 mV | 0.396 mV | 1.66 ns, 1.54 ns | 2.0 ns | 2.0 ns | 0.5 mV rms, 15 ns |
+| ss, 1.14 V, -40 C (`_cold` rows) | 0.196 mV | 0.151 mV | 12.75 ns, 8.08 ns | 11.0 ns | 7.0 ns | 0.5 mV rms, 15 ns |
 
-The noise prediction reads 9 % to 16 % above the bench. At the lowest common mode the decision
-prediction reads 5 % to 13 % below the bench at tt, ss and ff, and at ss the bench leaves 1.4 ns of
-the window. The comparator of commit 34b0125, extracted, had an offset of about -0.6 mV at mid
-supply, and its threshold moved by up to 0.25 mV over a conversion at ff and 85 C (comparator note,
-section Predicted and measured). The comparator layout is 304.55 um2 (299.1 um2 at commit 34b0125,
-370.6 um2 before it was sized), and it passes drc, lvs and pex in the same run. The proof fault `half_load_caps` is not caught. The added capacitance is
-already below what the least load device gives, so the faulted sizer keeps the load, picks a wider
-tail, and the noise moves by -1 % to +3 %, to 0.349 mV at ss (comparator note, section Proof fault).
+The noise
+prediction reads 8 % to 30 % above the bench and the decision model 5 % to 23 % below it at tt, ss
+and ff, at either temperature of ff, and 15 % to 16 % above it at ss and -40 C, outside the 5 % and 10 % asked of them, so both stand
+in `signoff/pending`. The extracted offset is -0.01 to -0.08 mV. The comparator layout is
+359.51 um2 (304.55 um2 for the nMOS comparator of commit 10138c0), with 25 transistors, and it passes
+drc, lvs and pex (`signoff run signoff/sar10.toml --only drc,lvs,pex`, same work tree). The proof
+fault `half_load_caps` is not caught: the added capacitance is below what the least load device
+gives, so the faulted sizer writes the same sizes (comparator note, section Proof fault).
 The error budget of the allocations gives 9.00 bit against the 8.5 bit row, and 9.06 bit with the
 sized array's own kT/C and CDAC error (`doc/budget.rst`).
 
@@ -78,12 +79,12 @@ abs(DNL) of 0.231 LSB and a CDAC error of 0.056 LSB rms, and its switching, spli
 three MSBs, takes 423 C_u Vref^2 a conversion without wiring. The sizer reads the array's extracted
 wiring (`sizes/cdac_wiring.tcl`), which adds 111 fF from each top plate to its own bottom plates,
 74 fF to `vss`, 450 fF from the bottom-plate wires to `vss` and 156 fF between those wires on each side. With it, the
-comparator's input in reset and the switch's drain, the predicted gain is 0.9448, 0.9564 and 0.9295
-at tt, ss and ff against 0.9447, 0.9563 and 0.9292 on the `cdac_weights` bench, every step agrees
+comparator's input in reset and the switch's drain, the predicted gain is 0.9459, 0.9572 and 0.9309
+at tt, ss and ff against 0.9458, 0.9572 and 0.9307 on the `cdac_weights` bench, every step agrees
 within 0.06 unit, and the project row `cdac_gain` (at least 0.9215) is met at every corner. The switching
 energy is 2.80 pJ a conversion at tt with the wiring against 1.61 pJ without it, 2.8 uW at 1 MS/s
-(`make sized` and `signoff sim signoff/sar10.toml cdac_weights` in the work tree of the array wiring
-change on top of commit 8b0d632, `doc/cdac.rst`). `bin/aquas ramp` gives every code of its ideal
+(`make sized` and `signoff run signoff/sar10.toml` in the work tree of the change to the pMOS
+pair on top of commit addcda5, `doc/cdac.rst`). `bin/aquas ramp` gives every code of its ideal
 model once, and the fault `swapped_weights` is caught in `signoff run`.
 
 The bootstrapped switch is sized to drive one side of the sized array, 512 units of 2.645 fF (a
@@ -109,26 +110,37 @@ tracking phase after power-down boosts 1.1 % to 1.7 % more than the later ones (
 The switch passes drc, lvs and pex in `signoff run signoff/sar10.toml`.
 
 The asynchronous SAR logic (`doc/sar_logic.rst`) has 401 transistors and the bottom-plate drivers 60,
-so the converter has 508 with the comparator and both switches. Its settling delay is sized so that
-the array gets the 25 ns it needs at ss from a decision to the next comparator clock, and every pMOS
-that power-down leaves off across the supply is drawn at 0.5 um, which holds the leakage sum to
-324 nA at ff and 27 C against 0.5 uA. The figures below are from `signoff sim signoff/sar10.toml
-conversion --corner C` and `signoff sim signoff/sar10.toml powerdown --corner C` (`--at temp=27` at
-ff) on the schematic netlists, in the work tree of the logic change on top of commit 3ebbfb4:
+so the converter has 514 with the comparator and both switches. Its settling delay is sized so that
+the array gets the 25 ns it needs at ss and at ss, 1.14 V, -40 C from a decision to the next
+comparator clock, and every pMOS that power-down leaves off across the supply is drawn at 0.5 um,
+which holds the leakage sum to 324 nA at ff and 27 C against 0.5 uA. The figures below are from
+`signoff sim signoff/sar10.toml conversion --corner C` and `signoff sim signoff/sar10.toml powerdown
+--corner C` (`--at` for the other temperatures) on the schematic netlists, in the work tree of the
+change to the pMOS pair on top of commit addcda5:
 
 | Corner | `conversion_error` | `conversion_time` | Power-down states | Standby current, measured and summed |
 |---|---|---|---|---|
-| tt, 1.20 V, 27 C | 0.47 LSB | 214 ns | all held | 19.7 nA, 19.8 nA |
-| ss, 1.14 V, 85 C | 0.53 LSB | 314 ns | all held | 38.6 nA (no sum at 85 C) |
-| ff, 1.26 V, -40 C | 0.86 LSB | 141 ns | all held | 4.4 nA (no sum at -40 C) |
-| ff, 1.26 V, 27 C | not run | not run | all held | 311 nA, 324 nA |
+| tt, 1.20 V, 27 C | 0.85 LSB | 204 ns | all held | 22.4 nA, 19.8 nA |
+| ss, 1.14 V, 85 C | 0.82 LSB | 300 ns | all held | 43.8 nA (no sum at 85 C) |
+| ss, 1.14 V, -40 C (`_cold` rows) | 0.50 LSB | 305 ns | not run | not run |
+| ff, 1.26 V, -40 C | 0.87 LSB | 135 ns | all held | 4.9 nA (no sum at -40 C) |
+| ff, 1.26 V, 27 C | not run | not run | all held | 341 nA, 324 nA |
 | Limit | 1 LSB | 500 ns | | 1 uA (`standby` row, not built) |
 
 The rows are met on the schematic and stay open in `signoff/pending` until `sar10` is laid out; the
 locked pending list takes only `tool:` rows, so they stand there as such, and the items met on the
-schematic gate CI. At ff and 85 C, outside the rows' corners, the conversion reads 0.78 LSB. A
-conversion costs 10.0 CPU-s at ss (7.9 with `bypass=1`), eleven to fourteen times the plan's
-0.7 CPU-s, mostly because the benches hold the step to 0.35 ns (`doc/runtime.rst`). The fault `inverted_bit` makes bit 5 take the inverted decision and is caught
+schematic gate CI. The deck runs with reltol 1e-4, since with the default the comparator decided
+2 mV the wrong way at tt. The error at tt and ss is larger than with the nMOS comparator (0.47 and
+0.53 LSB), and the last decisions at tt and ff see the comparator's threshold at about -0.7 mV in the
+converter against -0.06 mV on its own bench; the cause is not traced (`doc/sar_logic.rst`,
+Conversion bench). On the
+extracted comparator, switches and array (`benches/crossing.tcl`, outside CI) every conversion ends
+at every crossing of tt, ss and ff with 1.14 V and 1.26 V and -40 C and 85 C, at most 370
+ns at ss, 1.14 V, -40 C. The error reads up to 0.99 LSB at ss, because a held bottom plate that
+its neighbour's wire kicks returns slowly through its least-width driver, which the schematic does
+not show (1.43 LSB at ss, 1.14 V, 85 C with the comparator of commit addcda5). A conversion of the first assembled converter cost
+10.0 CPU-s at ss (7.9 with `bypass=1`), eleven to fourteen times the plan's 0.7 CPU-s, mostly
+because the benches hold the step to 0.35 ns, and reltol 1e-4 adds about 15 % (`doc/runtime.rst`). The fault `inverted_bit` makes bit 5 take the inverted decision and is caught
 by the `conversion_error` item. The verdict is `SIGNOFF OPEN`, because the rows of the converter's
 layout and of its dynamic, standby and wakeup benches are still open.
 
