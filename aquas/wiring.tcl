@@ -188,25 +188,19 @@ proc ::aquas::wiring::switch_write {table path command} {
         outside it, in farads, from the Magic extraction." 6
 }
 
-# Wiring of one node of a mirrored pair (mid or lat) for the differential
-# mode. The capacitor to the mirror node counts twice, because the two move
-# in opposite senses.
+# Wiring of one node of a mirrored pair for the differential mode. The
+# capacitor to the mirror node counts twice, because the two move in
+# opposite senses.
 proc ::aquas::wiring::node {wiring pair} {
     variable pairs
     lassign [dict get $pairs $pair] first second
     foreach key [list $first $second ${pair}_pair] {
-        if {![dict exists $wiring $key]} {
-            error "wiring: no entry '$key'"
-        }
-        set value [dict get $wiring $key]
-        if {![string is double -strict $value] || $value < 0} {
-            error "wiring: $key '$value' is not a number of farads at or above zero"
-        }
+        single $wiring $key
     }
     return [expr {max([dict get $wiring $first], [dict get $wiring $second]) + [dict get $wiring ${pair}_pair]}]
 }
 
-# Wiring of one node that has no mirror, checked
+# Wiring of one node, checked
 proc ::aquas::wiring::single {wiring node} {
     if {![dict exists $wiring $node]} {
         error "wiring: no entry '$node'"
@@ -222,13 +216,7 @@ proc ::aquas::wiring::single {wiring node} {
 # {inp F inn F in_pair F tail F}
 proc ::aquas::wiring::inputs {wiring} {
     foreach key {inp inn in_pair tail} {
-        if {![dict exists $wiring $key]} {
-            error "wiring: no entry '$key'"
-        }
-        set value [dict get $wiring $key]
-        if {![string is double -strict $value] || !($value >= 0)} {
-            error "wiring: $key '$value' is not a number of farads at or above zero"
-        }
+        single $wiring $key
     }
     foreach key {inp inn} {
         if {[dict get $wiring in_pair] > [dict get $wiring $key]} {
