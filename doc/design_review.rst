@@ -294,7 +294,9 @@ stand in the pending rows of those parts.
        ``pd`` while ``clk`` is low and stopped and holds the row
        ``powerdown_no_early_done`` (no ``done`` before the first falling
        ``clk`` edge) at tt, ss and ff. The ``wakeup`` bench with its rule
-       stays in the pending row ``sar10:spec:first_code*``.
+       stays in the pending row ``sar10:spec:first_code*``. A tracking phase
+       of any length arms the loop, so a release of ``pd`` late in a high
+       phase of ``clk`` can give a wrong first code, and the next code is right.
    * - 2
      - The port table holds ``data`` until the next conversion ends, while the
        power-down text forces ``data`` to a fixed state. A microcontroller that

@@ -26,7 +26,11 @@ Port                      Direction  Description
 ``vinp``, ``vinn``        in         differential input, full scale plus and minus
                                      vdd, common mode vdd/2
 ``clk``                   in         1 MHz, tracked while high, converted while low
-``pd``                    in         power-down, active high
+``pd``                    in         power-down, active high. Release it while
+                                     ``clk`` is low. A release late in a high
+                                     phase arms the loop with a tracking phase too
+                                     short for the bottom plates, and the first
+                                     code can then be wrong.
 ``data9`` .. ``data0``    out        code, offset binary, ``data9`` the MSB, held
                                      until the next conversion ends
 ``done``                  out        rises when ``data`` holds the code, falls at the
@@ -142,7 +146,8 @@ falls, so ``go`` is low and the comparator clock too, ``trk`` is low, so both
 switches hold, ``done`` is cleared, and ``pdb`` makes every ``l`` plate high.
 The register is static and keeps its code, because its load is the AOI gate
 of the last slice's decision, ``clk`` and ``pd``. The loop is armed only by a
-tracking phase after ``pd`` falls (second review, case 1).
+tracking phase after ``pd`` falls, however short, so a release late in a high
+phase of ``clk`` can give a wrong first code (second review, case 1).
 
 The sizer finds the power-down state of every node of the converter from its
 transistors, with ``pd`` high and ``clk`` stopped at either level: a node
